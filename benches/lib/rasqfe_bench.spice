@@ -1,0 +1,30 @@
+* Bench models for rasqfe (architecture, "Bench models"). Not part of the IP: ideal elements here
+* stand for the detector, the charge, the ADC's reference and the outside world only.
+
+* Detector: 10 pF PIN diode, anode at `in`. Its 1 nA reverse leakage flows into `in`; the diode
+* element makes the 2qI shot noise that .noise sees. No temperature dependence (XTI = EG = 0).
+* The cathode is held at vdd through 10 kohm and AC-referenced to vdd by 1 nF, so a supply step
+* moves both ends of the 10 pF together (design review D8).
+.subckt rasqfe_det in cath vdd
+cdet in cath 10p
+ddet in cath dleak
+rcath cath vdd 10k
+ccath cath vdd 1n
+.model dleak d is=1n n=1 xti=0 eg=0 cjo=0 rs=0 bv=100
+.ends rasqfe_det
+
+* ADC sampling network: a 4 pF sampling capacitor behind a transmission gate of kit devices,
+* precharged to vdd/2 through a second one. samp and prech come from the ADC model's bridges;
+* the gates' complements come from inverters here.
+.subckt rasqfe_adcnet out samp prech cadc vdd vss
+xis sampb samp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xip sampb samp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtn cadc samp out vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtp cadc sampb out vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xjs prechb prech vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xjp prechb prech vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpn cadc prech vmid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpp cadc prechb vmid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+emid vmid vss vdd vss 0.5
+cadc cadc vss 4p
+.ends rasqfe_adcnet

@@ -1,0 +1,141 @@
+// rasqfe_seq: the channel's sequencer (architecture, "Sequencer").
+//
+// ARMED     pd_rst = 1: the peak detector tracks shp. On the synchronised rise of trig the detector
+//           is released into peak mode (pd_rst = 0) and a counter starts.
+// PEAK      HOLD_CYCLES after the rise: hold = 1 (past the latest peak).
+// HOLD      next cycle: ready = 1, but only while the synchronised done is low.
+// READY     four-phase handshake with the ADC: on done's synchronised rise ready, hold go low and
+//           pd_rst goes high for RESET_CYCLES (RESET).
+// REARM     waits until trig and done have both been low for REARM_CYCLES in a row, then ARMED.
+//           A trig that stays high (a comparator stuck by hysteresis, a long pile-up) keeps the
+//           channel here instead of starting a frame on a level.
+// err       a ready that has waited TIMEOUT_CYCLES for done raises err as a warning. The frame is
+//           NOT aborted: ready, hold and the held value stay until done, so a slow ADC that samples
+//           late still reads its own event and its done is never taken for the next one. err
+//           clears when done arrives.
+// rst_n     asynchronous, active low: the reset state is the re-arm state (pd_rst = 1, ready = 0,
+//           hold = 0), so a trig high at release never starts a frame.
+`timescale 1ns / 1ps
+module rasqfe_seq #(
+    parameter int HOLD_CYCLES    = 16,
+    parameter int RESET_CYCLES   = 8,
+    parameter int REARM_CYCLES   = 4,
+    parameter int TIMEOUT_CYCLES = 4096
+) (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic trig,
+    input  logic done,
+    output logic hold,
+    output logic pd_rst,
+    output logic ready,
+    output logic err
+);
+    typedef enum logic [2:0] {
+        S_REARM = 3'd0,
+        S_ARMED = 3'd1,
+        S_PEAK  = 3'd2,
+        S_HOLD  = 3'd3,
+        S_READY = 3'd4,
+        S_RESET = 3'd5
+    } state_t;
+
+    state_t state;
+    logic [1:0] trig_sync, done_sync;  // two-flop synchronisers, [1] is the synchronised value
+    logic done_q;                      // last synchronised done, for its rising edge
+    logic [12:0] count;                // wide enough for TIMEOUT_CYCLES = 4096
+
+    wire trig_s    = trig_sync[1];
+    wire done_s    = done_sync[1];
+    wire done_rise = done_s & ~done_q;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            trig_sync <= 2'b00;
+            done_sync <= 2'b00;
+            done_q    <= 1'b0;
+        end else begin
+            trig_sync <= {trig_sync[0], trig};
+            done_sync <= {done_sync[0], done};
+            done_q    <= done_s;
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state  <= S_REARM;
+            count  <= '0;
+            hold   <= 1'b0;
+            pd_rst <= 1'b1;
+            ready  <= 1'b0;
+            err    <= 1'b0;
+        end else begin
+            case (state)
+                S_REARM: begin
+                    pd_rst <= 1'b1;
+                    hold   <= 1'b0;
+                    ready  <= 1'b0;
+                    if (trig_s | done_s) begin
+                        count <= '0;
+                    end else if (count == 13'(REARM_CYCLES - 1)) begin
+                        count <= '0;
+                        state <= S_ARMED;
+                    end else begin
+                        count <= count + 13'd1;
+                    end
+                end
+                S_ARMED: begin
+                    // trig has been low for REARM_CYCLES before this state, so a high level is a rise
+                    if (trig_s) begin
+                        pd_rst <= 1'b0;
+                        count  <= '0;
+                        state  <= S_PEAK;
+                    end
+                end
+                S_PEAK: begin
+                    if (count == 13'(HOLD_CYCLES - 1)) begin
+                        hold  <= 1'b1;
+                        count <= '0;
+                        state <= S_HOLD;
+                    end else begin
+                        count <= count + 13'd1;
+                    end
+                end
+                S_HOLD: begin
+                    // ready only while done is low: a done left high by the ADC holds the frame here
+                    if (!done_s) begin
+                        ready <= 1'b1;
+                        count <= '0;
+                        state <= S_READY;
+                    end
+                end
+                S_READY: begin
+                    if (done_rise) begin
+                        ready  <= 1'b0;
+                        hold   <= 1'b0;
+                        pd_rst <= 1'b1;
+                        err    <= 1'b0;
+                        count  <= '0;
+                        state  <= S_RESET;
+                    end else if (count == 13'(TIMEOUT_CYCLES - 1)) begin
+                        err <= 1'b1;  // warning only: the frame waits for done
+                    end else begin
+                        count <= count + 13'd1;
+                    end
+                end
+                S_RESET: begin
+                    if (count == 13'(RESET_CYCLES - 1)) begin
+                        count <= '0;
+                        state <= S_REARM;
+                    end else begin
+                        count <= count + 13'd1;
+                    end
+                end
+                default: begin
+                    state <= S_REARM;
+                    count <= '0;
+                end
+            endcase
+        end
+    end
+endmodule
