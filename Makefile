@@ -2,26 +2,46 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 BUILD := build
-CONFIGS := $(sort $(wildcard signoff/*.toml))
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+# every configuration in signoff/ (the included limits files are not configurations)
+CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 
-.PHONY: all logic run test sizing pytest signoff pending clean deps
+.PHONY: all deps logic run test sizing pytest signoff pending clean
 
 all: logic
 
 deps:
 	@$(PYTHON) -c "import numpy, scipy, pytest, matplotlib" 2>/dev/null || \
-	  $(PYTHON) -m pip install --quiet numpy scipy pytest matplotlib
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
 
 # the sequencer and the bench's ADC model, compiled for ngspice's d_cosim (Icarus)
 logic: $(BUILD)/rasqfe_cosim.vvp
 
 $(BUILD)/rasqfe_cosim.vvp: rtl/rasqfe_seq.sv benches/lib/rasqfe_adc.v benches/lib/rasqfe_cosim.v
 	@mkdir -p $(BUILD)
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -Wall -o $@ $^
 
+# the whole channel at tt: the frame bench's charges, a table of held amplitudes, one PNG
+run: deps logic
+	signoff sim signoff/rasqfe.toml frame --corner tt
+	$(PYTHON) tools/frame_plot.py $(BUILD)/signoff/rasqfe.sim.frame/spec/frame/tt $(BUILD)/frame_tt.png
+
+# the input device's sizing record (design/sizing.md, generated)
 sizing: deps
 	$(PYTHON) design/sizing.py --out design/sizing.md
+
+pytest: deps
+	$(PYTHON) -m pytest -q tests
+
+# signoff run on each configuration; FAIL (exit 1) or ERROR (exit 2) stops here
+signoff: deps logic
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit $$?; done
+
+pending:
+	@echo "== signoff/pending (what is not met or not built yet)"; cat signoff/pending
+
+test: deps logic pytest
+	@st=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || st=$$?; done; \
+	  echo "== signoff/pending (what is not met or not built yet)"; cat signoff/pending; exit $$st
 
 clean:
 	rm -rf $(BUILD)

@@ -68,6 +68,16 @@ echo "frame1_mv_fc = $&g1"
 echo "frame2_mv_fc = $&g2"
 echo "frame3_mv_fc = $&g3"
 echo "frame4_mv_fc = $&g4"
+let m1 = a1*1e3
+let m2 = a2*1e3
+let m3 = a3*1e3
+let m4 = a4*1e3
+echo "frame_read 1 2 $&m1"
+echo "frame_read 2 40 $&m2"
+echo "frame_read 3 2 $&m3"
+echo "frame_read 4 20 $&m4"
 echo "frames_ok = $&frames"
+* waveforms for `make run`'s plot, into this run's own folder
+wrdata frame_waves.txt v(xdut.shp) v(out) v(trig) v(readyin)
 .endc
 .end

@@ -17,6 +17,7 @@ tran 2n 8u 0 10n
 meas tran vb find v(xdut.shp) at=1.95u
 meas tran vpk min v(xdut.shp) from=2u to=8u
 let vpe = (vb - vpk)/(10e-15/1.602176634e-19)
+delete all
 noise v(xdut.shp) iq dec 20 100 100meg
 setplot noise2
 let enc = onoise_total/tran1.vpe

@@ -38,16 +38,18 @@ T_K = 300.15               # tt, 27 C
 C_DET = 10e-12             # detector (specification)
 C_F = 180e-15              # feedback capacitor (architecture, D7)
 C_WIRE = 0.3e-12           # input wire, pad and Mf/Cf bottom plates, estimate
-TAU = 0.45e-6              # CR-RC^2 time constant (architecture, D2)
+TAU = 0.335e-6             # CR-RC^2 time constant of the shaper as built (centres the peaking at 0.97 us with the CSA rise)
 I_LEAK = 1e-9              # detector leakage (specification)
 I_RESET = 1.3e-9           # reset device, 2q(I_F + I_R) at Vsd = 2 UT (D1)
-A0 = 2000.0                # the CSA's loaded open-loop gain aimed at (D12)
+A0 = 5000.0                # the CSA's loaded open-loop gain, measured at tt (5200) on its loop bench
 ENC_SHAPER_E = math.sqrt(100**2 + 75**2 + 40**2)  # R1, INT2 and passive RC, OTAs (budget, e rms)
 ENC_TARGET_E = 330.0       # budget total at tt (architecture, "Budgets")
 VSD = 1.2                  # input device's source-drain voltage in the folded cascode, estimate
 L_CHOICES = [0.35, 0.5, 1.0]   # um
 W_UNIT = 10.0              # um, the swept device
-SINK_VOV = 0.30            # folding NMOS sink's overdrive (long L, strong inversion), V
+SINK_GM_ID = 12.0          # folding NMOS sink's gm/ID, 1/V: the CSA's sink (nfet_01v8, L = 8 um) has
+                           # only 0.14..0.19 V of drain headroom (csa_out swings to 0.25 V at
+                           # ss_cold), so it runs in moderate inversion: 1.3 mS at 107.5 uA, tt
 GAMMA_SINK = 2.0 / 3.0
 
 KIT_LIB = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined",
@@ -177,7 +179,7 @@ def enc_parts(dev, w_um, i_a, integrals, a0=A0):
     sw = math.exp(interp_log(jd, xs, np.log(dev["sw_times_w"]))) / w_um
     kf = math.exp(interp_log(jd, xs, np.log(np.maximum(dev["kf_times_w"], 1e-30)))) / w_um
     # folding sink: carries the input current, strong inversion, referred to the gate by 1/gm^2
-    gm_sink = 2 * i_a / SINK_VOV
+    gm_sink = SINK_GM_ID * i_a
     s_sink = 4 * K_B * T_K * GAMMA_SINK * gm_sink / gm**2
     c_tot = C_DET + C_WIRE + C_F + cgg
     white = (sw + s_sink) * c_tot**2 * iv

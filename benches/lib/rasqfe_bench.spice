@@ -15,16 +15,17 @@ ccath cath vdd 1n
 
 * ADC sampling network: a 4 pF sampling capacitor behind a transmission gate of kit devices,
 * precharged to vdd/2 through a second one. samp and prech come from the ADC model's bridges;
-* the gates' complements come from inverters here.
+* the gates' complements come from inverters here. The gates are low-VT devices: a pfet_01v8 and
+* nfet_01v8 gate at 1.62 V and -40 C does not pass 0.9..1.05 V (the middle of out's range).
 .subckt rasqfe_adcnet out samp prech cadc vdd vss
 xis sampb samp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xip sampb samp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtn cadc samp out vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtp cadc sampb out vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtn cadc samp out vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtp cadc sampb out vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xjs prechb prech vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xjp prechb prech vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpn cadc prech vmid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpp cadc prechb vmid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpn cadc prech vmid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpp cadc prechb vmid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 emid vmid vss vdd vss 0.5
 cadc cadc vss 4p
 .ends rasqfe_adcnet

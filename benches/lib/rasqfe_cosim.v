@@ -21,5 +21,5 @@ module rasqfe_cosim (
         .clk(clk), .rst_n(rst_n), .trig(trig), .done(done),
         .hold(hold), .pd_rst(pd_rst), .ready(ready), .err(err)
     );
-    rasqfe_adc u_adc (.ready(ready_in), .samp(samp), .prech(prech), .done(adc_done));
+    rasqfe_adc u_adc (.clk(clk), .ready(ready_in), .samp(samp), .prech(prech), .done(adc_done));
 endmodule

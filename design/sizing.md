@@ -9,24 +9,24 @@ by that script. Method: architecture, "The technique".
 | quantity | value |
 |---|---|
 | L | 0.35 um |
-| W | 620 um |
-| drain current | 65.9 uA |
-| current density ID/W | 0.106 uA/um |
-| gm/ID (inversion level) | 17.9 1/V (moderate inversion) |
-| gm | 1.18 mS |
-| Cgg | 0.832 pF |
-| C_tot at the input | 11.31 pF |
-| finite-gain factor at A0 = 2000 | 1.031 |
+| W | 725 um |
+| drain current | 100.9 uA |
+| current density ID/W | 0.139 uA/um |
+| gm/ID (inversion level) | 17.4 1/V (moderate inversion) |
+| gm | 1.76 mS |
+| Cgg | 1.004 pF |
+| C_tot at the input | 11.48 pF |
+| finite-gain factor at A0 = 5000 | 1.013 |
 
-## ENC parts at the point (tt, 10 pF, CR-RC^2, tau = 0.45 us), against the budget
+## ENC parts at the point (tt, 10 pF, CR-RC^2, tau = 0.34 us), against the budget
 
 | part | this point, e rms | budget (architecture, "Budgets"), e rms |
 |---|---|---|
-| series white, input device and folding sink | 240 | 210 |
-| flicker, input device | 102 | 100 |
-| parallel: leakage 1 nA and reset 1.3 nA | 129 | 90 and 100 (135 together) |
+| series white, input device and folding sink | 260 | 210 |
+| flicker, input device | 94 | 100 |
+| parallel: leakage 1 nA and reset 1.3 nA | 111 | 90 and 100 (135 together) |
 | shaper, R1, INT2, OTAs (budgeted, not computed here) | 131 | 132 |
-| finite-gain factor | x1.031 | x1.1 |
+| finite-gain factor | x1.013 | x1.1 |
 | total | 329 | 330 |
 
 The objective: for each L and W, the least current whose total meets the budget total;
@@ -36,25 +36,23 @@ device costs less area and input capacitance). Least current against W:
 
 | L um | W um | least current uA | total e |
 |---|---|---|---|
-| 0.35 | 120 | 254.0 | 330 |
-| 0.35 | 192 | 108.5 | 330 |
-| 0.35 | 307 | 81.0 | 329 |
-| 0.35 | 491 | 69.9 | 329 |
-| 0.35 | 784 | 65.9 | 329 |
-| 0.35 | 1252 | 64.0 | 330 |
-| 0.35 | 2000 | 72.0 | 329 |
-| 0.5 | 130 | 261.5 | 330 |
-| 0.5 | 208 | 110.1 | 330 |
-| 0.5 | 332 | 82.2 | 329 |
-| 0.5 | 531 | 73.1 | 329 |
-| 0.5 | 848 | 68.9 | 330 |
-| 0.5 | 1354 | 74.1 | 329 |
-| 1.0 | 192 | 232.6 | 330 |
-| 1.0 | 307 | 139.2 | 329 |
-| 1.0 | 491 | 116.8 | 330 |
-| 1.0 | 784 | 116.8 | 330 |
-| 1.0 | 1252 | 139.2 | 329 |
-| 1.0 | 2000 | 197.9 | 329 |
+| 0.35 | 141 | 311.8 | 330 |
+| 0.35 | 225 | 152.0 | 329 |
+| 0.35 | 359 | 116.8 | 330 |
+| 0.35 | 574 | 107.0 | 329 |
+| 0.35 | 916 | 98.0 | 330 |
+| 0.35 | 1464 | 108.5 | 330 |
+| 0.5 | 165 | 298.4 | 330 |
+| 0.5 | 263 | 152.0 | 330 |
+| 0.5 | 420 | 120.3 | 329 |
+| 0.5 | 671 | 111.8 | 330 |
+| 0.5 | 1071 | 107.0 | 330 |
+| 0.5 | 1711 | 123.8 | 330 |
+| 1.0 | 284 | 325.8 | 330 |
+| 1.0 | 454 | 219.3 | 330 |
+| 1.0 | 725 | 200.9 | 329 |
+| 1.0 | 1158 | 229.2 | 330 |
+| 1.0 | 1850 | 294.0 | 330 |
 
 ## Device data (per um of width)
 
