@@ -1,17 +1,19 @@
 #!/usr/bin/env python3
 """Gain and nonlinearity of the held output, from the linearity bench's points.
 
-Reads the lines `lin_point Q_FC AMPLITUDE_MV` (and `lin_frames_in_order 1`) that benches/linearity.sp
-printed into run.log in $SIGNOFF_DIR (or a file given as the argument), fits the least-squares line
+Reads the lines `lin_point Q_FC AMPLITUDE_MV` and `lin_missed Q_FC` that benches/linearity.sp printed
+into run.log in $SIGNOFF_DIR (or a file given as the argument), fits the least-squares line
 amplitude = gain * Q + offset over all points, and prints
 
     gain_mv_fc = the fitted slope, mV/fC
     inl_pct    = the largest |residual| to that line, in % of full scale (the fitted line's value
                  at the largest charge)
 
-Exits non-zero, printing no figure, when a point is missing, repeated or garbled, when the frames
-were not read in order, or when the fit is degenerate.
+A charge that the channel did not read in its window (`lin_missed`) counts as an amplitude of 0:
+the channel gave nothing for it, which the residual then shows. Exits non-zero, printing no figure,
+when a charge has no line, has two, or its line is garbled, or when the fit is degenerate.
 """
+import math
 import os
 import sys
 
@@ -25,32 +27,23 @@ class FitError(Exception):
 def parse(text):
     """Points {q_fc: amplitude_mv} from a bench log; FitError on anything missing or garbled."""
     points = {}
-    in_order = None
     for line in text.splitlines():
         parts = line.split()
-        if not parts:
+        if not parts or parts[0] not in ("lin_point", "lin_missed"):
             continue
-        if parts[0] == "lin_frames_in_order":
-            if len(parts) != 2:
-                raise FitError(f"garbled line: {line!r}")
-            try:
-                in_order = float(parts[1])
-            except ValueError:
-                raise FitError(f"garbled line: {line!r}")
-        elif parts[0] == "lin_point":
-            if len(parts) != 3:
-                raise FitError(f"garbled line: {line!r}")
-            try:
-                q, a = float(parts[1]), float(parts[2])
-            except ValueError:
-                raise FitError(f"garbled line: {line!r}")
-            if q in points:
-                raise FitError(f"charge {q} fC given twice")
-            points[q] = a
-    if in_order is None:
-        raise FitError("no lin_frames_in_order line")
-    if in_order != 1:
-        raise FitError("the ADC's reads were not one per frame, in order")
+        want = 3 if parts[0] == "lin_point" else 2
+        if len(parts) != want:
+            raise FitError(f"garbled line: {line!r}")
+        try:
+            q = float(parts[1])
+            a = float(parts[2]) if want == 3 else 0.0
+        except ValueError:
+            raise FitError(f"garbled line: {line!r}")
+        if not (math.isfinite(q) and math.isfinite(a)):
+            raise FitError(f"garbled line: {line!r}")
+        if q in points:
+            raise FitError(f"charge {q} fC given twice")
+        points[q] = a
     missing = [q for q in EXPECTED_Q_FC if q not in points]
     if missing:
         raise FitError(f"missing charges: {missing}")

@@ -12,9 +12,10 @@ CASES = os.path.join(os.path.dirname(__file__), "cases")
 QS = linfit.EXPECTED_Q_FC
 
 
-def log_of(amps, in_order=1):
-    lines = ["lin_frames_in_order %g" % in_order]
-    lines += ["lin_point %g %.6f" % (q, a) for q, a in zip(QS, amps)]
+def log_of(amps, missed=()):
+    lines = ["ts1 = 1e-5", "some_figure = 3"]
+    lines += ["lin_missed %g" % q if q in missed else "lin_point %g %.6f" % (q, a)
+              for q, a in zip(QS, amps)]
     return "\n".join(lines) + "\n"
 
 
@@ -82,9 +83,22 @@ def test_garbled_number_fails():
         linfit.parse(text)
 
 
-def test_frames_out_of_order_fail():
+def test_a_missed_charge_counts_as_nothing_held():
+    amps = [10.0 * q for q in QS]
+    points = linfit.parse(log_of(amps, missed=(0.5,)))
+    assert points[0.5] == 0.0
+    gain, offset, inl = linfit.fit(points)
+    # 0.5 fC should give 5 mV; the least-squares line takes part of that miss into its offset
+    # (-1.19 mV) and slope (10.04 mV/fC), leaving a residual of 3.8 mV on 400.5 mV: 0.956 %
+    assert gain == pytest.approx(10.0419, abs=1e-3)
+    assert offset == pytest.approx(-1.1933, abs=1e-3)
+    assert inl == pytest.approx(0.9558, abs=1e-3)
+
+
+def test_a_charge_given_twice_fails():
+    text = log_of([10.0 * q for q in QS]) + "lin_missed 5\n"
     with pytest.raises(linfit.FitError):
-        linfit.parse(log_of([10.0 * q for q in QS], in_order=0))
+        linfit.parse(text)
 
 
 def test_command_prints_figures_from_a_case_file():

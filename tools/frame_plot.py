@@ -17,16 +17,17 @@ def main(argv):
     with open(os.path.join(folder, "run.log")) as fh:
         for line in fh:
             parts = line.split()
-            if parts[:1] == ["frame_read"] and len(parts) == 4:
-                reads.append((int(parts[1]), float(parts[2]), float(parts[3])))
+            if parts[:1] == ["frame_read"] and len(parts) == 5:
+                reads.append((int(float(parts[1])), float(parts[2]), float(parts[3]),
+                              float(parts[4]) == 1))
             elif line.startswith("frames_ok ="):
                 frames_ok = float(line.split("=")[1])
     if len(reads) != 4 or frames_ok is None:
         sys.stderr.write("frame_plot: the run log has no complete frame table\n")
         return 1
-    print("frame  charge fC  held mV  mV/fC  within 20% of 10 mV/fC")
-    for k, q, a in reads:
-        print(f"{k:5d}  {q:9.1f}  {a:7.1f}  {a / q:5.2f}  {'yes' if abs(a - 10 * q) <= 2 * q else 'no'}")
+    print("frame  charge fC  held mV  mV/fC  counted (held within 20%, read once, reset)")
+    for k, q, a, ok in reads:
+        print(f"{k:5d}  {q:9.1f}  {a:7.1f}  {a / q:5.2f}  {'yes' if ok else 'no'}")
     print(f"frames_ok = {frames_ok:g} (schematic, tt)")
     data = np.loadtxt(os.path.join(folder, "frame_waves.txt"))
     t = data[:, 0] * 1e6

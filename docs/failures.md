@@ -1,0 +1,96 @@
+# Design failures
+
+Each failure met while building rasqfe: what failed, its cause, its fix. Figures are from the
+schematic unless a line says otherwise. Attempts at a row that stays unmet are listed under that
+row at the end.
+
+## Bias and charge amplifier (rasqfe_bias, rasqfe_csa)
+
+- pfet_01v8 w = 0.42 l = 20 stops ngspice at the ss corners ("Pclm is not positive"), and pfet_01v8
+  with 1 um fingers at l = 4 stops at several corners. Cause: the kit's model bins. Fix: l <= 15 at
+  w = 0.42; 2 um fingers at l = 4; each new geometry tried at all four corners first.
+- The start-up pull-up drew 0.24 uA after start-up. Cause: a 0.42/45 pfet stack with its gates at vss
+  is still strongly on. Fix: its gates on the core's vbn, so it turns nearly off once the core runs
+  (0.04 uA at tt).
+- The vref2 follower lost its output resistance at ff_hot (20 mV for +-0.5 uA). Cause: the shunt pfet
+  was too strong, its node rose within 0.1 V of vref2 and the level-shift pfet went into triode. Fix:
+  shunt pfet W/L = 0.5 and a doubled follower sink: +-0.6 mV.
+- A pfet reset Mf (source at `in`) could not be biased in the first cut: its gate must sit |VT|
+  (about 1 V) below `in`, which is 0.5 V at ss_cold, i.e. below vss. Fix in the first cut: an
+  nfet_01v8 reset (drain at `in`, source at csa_out), the servo's output 0.6 V above csa_out; the
+  small-signal tau_f is then Cf UT (1 - e^-2)/I_leak, about 4 us, not 25 us. The specification asks
+  for a PMOS reset: see "Open" below.
+- ENC 3400 e at the first .noise of the CSA. Cause: the 46:1 mirror from the ib_csa diode to the fold
+  sink multiplied the diode's and the bias's noise by 46. Fix: RC filters on the mirror line (1 Mohm,
+  20 pF) and on the load and cascode gates: 470 e with an ideal shaper.
+- Fold-sink flicker: a 72/2 sink gave 73 uV of flicker at the shaper output. Fix: 334/8.
+- Slow CSA (0.5 us rise, loop crossover 0.57 MHz). Cause: the nfet cascode at 2.2 uA had 1/gm = 17 kohm,
+  comparable to the fold node's resistance, so half of the input's signal current was lost there. Fix:
+  cascode branch 6.8 uA, W/L = 30: crossover 1 MHz, rise 0.32 us.
+- The v2ut current was 1.5 I_core instead of 0.75 I_core (three fingers of the half unit, not 1.5).
+  Found in the bias and CSA bench. Fix: one finger in the bias (I_core/2) and a 3:2 mirror in the CSA.
+
+## Shaper and its OTA (rasqfe_shaper, rasqfe_ota)
+
+- OTA with pfet_01v8 loads: the pair's drains sat below its sources (ff_hot, common mode 1.5 V).
+  Cause: pfet_01v8's |VT| is near 1 V at small widths, so a diode needs about 1.15 V at 2 uA. Fix:
+  pfet_01v8_lvt loads and output mirror.
+- OTA mirror ratios made with fingers came out wrong (4.5 uA for 3.5 uA). Cause: edge effects of
+  different finger counts. Fix: identical unit devices.
+- Shaper ENC 640 e at tt, the OTA's NMOS output mirror the largest source. Cause: 4/1 um units in
+  moderate inversion, high flicker at L = 1 um. Fix: long-L, strong-inversion units (2/8 um).
+- shp's DC baseline off vref2 by -92 mV (ss_cold) and +86 mV (ff_hot) with the divider weighted G2 : 1.
+  Cause: the DC current through the passive RC needs I/gm at each OTA's input, which G2 multiplies.
+  Fix: divider weight set for the OTAs' output gm (now 4.8 : 1); residual within +13 mV.
+- A MIM instance with mult = 12 gave one unit's capacitance (the kit's model ignores mult in its
+  value), so the gain was 12 times low in a block bench. Fix: 12 separate instances.
+- The shaper's own ENC was 453 e at tt and 595 e at ff_hot in the first cut. Cause: INT1 swung only
+  92 mV at 40 fC (C1 = 2.4 pF), so INT2 needed a DC gain of 13 and multiplied the noise at its input
+  by about 14. Fix: C1 = 1.2 pF (i1 rises 0.22 V at 40 fC, within D5's 0.25 V), G2 = 6.1: 257 e at tt,
+  327 e at ff_hot.
+- INT2's loop lost its phase margin (37 deg) once R_in2 grew, and the noise at shp peaked near 10 MHz.
+  Cause: the crossover came close to the OTA's mirror poles with 0.5 pF at shp. Fix: Cs = 2 pF from
+  shp to vss (113..128 deg).
+- INL 1.4..1.8 % at ff_hot after C1 was cut. Cause: the OTA's PMOS output mirror left saturation when
+  i1 rose past vdd - 0.3 V. Fix: 6/2 um units (Vsd,sat about 0.15 V): 0.9 % in the block bench.
+- C1 = 1.0 pF with C2 >= 1 pF: i1 only 0.10 V at 40 fC. Cause: Rp + R_in2 = R2/G2 fell to 48 kohm, which
+  INT1's output (about 35 kohm closed loop) cannot drive. Fix: C2 = 0.4 pF, Rp = R_in2. The
+  architecture's C2 >= 1 pF is not met.
+- Peaking 1.268 us at ss_hot with tau = 310 ns. Fix: tau = 300 ns.
+
+## Peak detector and discriminator (rasqfe_pkd, rasqfe_disc)
+
+- PKD at ss_cold: the track loop latched 138 mV low. Cause: folding sources set by a W ratio came out
+  at 2.4 uA instead of 3.5 uA (narrow-width effect), less than half the tail, so one side starved.
+  Fix: every current ratio from unit copies, and the fold current above the whole tail current.
+- PKD hold error |mean| + 3 sigma 8.9 mV at 20 fC (30 seeds, tt). Cause: small fold sources and bottom
+  mirror (8 um2 each). Fix: pair 80 um2, fold sources 128 um2 a side, mirror 32 um2: 4.7 mV.
+- PKD phase margin at 20 nA fell from 64 to 28 deg after that resize. Cause: the mirror's gate
+  capacitance put a pole near the crossover. Fix: the hold-node mirror back to 1/1 um and a 3 pF hold
+  capacitor instead of 2 pF (53..57 deg).
+- PKD at 40 fC and 0.7x bias read 4.7 mV high. Cause: the 3 uA tail slewed behind the pulse. Fix:
+  tail 4 uA, fold 5 uA: 1.4 mV.
+- Bench ADC at ss_cold read 62 mV low at 20 fC. Cause: a pfet_01v8/nfet_01v8 transmission gate at
+  1.62 V and -40 C is off between about 0.9 and 1.05 V. Fix: the bench's sampling and precharge gates
+  are nfet_01v8_lvt and pfet_01v8_lvt (l >= 0.35 um). The datasheet states the reader's need.
+- DISC chattered at a slow crossing (11 edges). Cause: the second stage's swing coupled through a wide
+  sink's Cgd into the tail's bias node. Fix: a narrow sink and 0.5 pF on the bias node.
+- DISC delay 1..3 us and an apparent 2..3 mV hysteresis. Cause: a second-stage PMOS copied from the
+  mirror diode loaded the first stage. Fix: a small second-stage PMOS.
+- DISC at ss_cold with inputs at 1.30..1.35 V gave no output. Cause: the mirror diode's 0.9 V Vsg
+  pushed the pair into triode. Fix: mirror W/L = 20/4.
+
+## Benches and logic
+
+- The frame bench stopped with "time reversal ... in Icarus Shim VPI". Cause: the bench's ADC model
+  used # delays, so the co-simulated logic scheduled its own events ahead of a time step that ngspice
+  then rejected. Fix: the ADC model counts the bench clock; no logic event is scheduled by delay.
+- An `op` before `tran` in a deck with d_cosim hung ngspice. Fix: the threshold is sampled from shp by
+  a bench sample-and-hold during the first 2 us of the transient, not from an operating point.
+- The noise bench gave "no data saved for Noise analysis". Cause: the transient's `save` list also
+  limits .noise. Fix: `delete all` before the noise analysis.
+- The loop benches could not name the probe's x net when it is a subckt port (it takes the parent's
+  name). Fix: v(x) is taken from v(y) and the probe's own voltage.
+- The output buffer's loop measured with the track loop closed read a loop gain below 1 everywhere
+  (the track loop holds out). Fix: the buffer's loop is measured in HOLD, as when the ADC samples,
+  with a 1 Gohm bench resistor giving the floating hold node its operating point.
