@@ -5,7 +5,7 @@ BUILD := build
 # every configuration in signoff/ (the included limits files are not configurations)
 CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 
-.PHONY: all deps logic run test sizing pytest signoff pending clean
+.PHONY: all deps logic run test sizing pytest signoff pending review clean
 
 all: logic
 
@@ -42,6 +42,20 @@ pending:
 test: deps logic pytest
 	@st=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || st=$$?; done; \
 	  echo "== signoff/pending (what is not met or not built yet)"; cat signoff/pending; exit $$st
+
+# the design review's runs outside CI (docs/review.md records what they printed)
+REVIEW := $(BUILD)/review.txt
+review: deps logic
+	@mkdir -p $(BUILD); : > $(REVIEW)
+	@for c in tt ss_cold; do for i in 0.1n 1n 2n; do \
+	  signoff sim signoff/rasqfe.toml pulse --corner $$c --at ileak=$$i | head -1 | tee -a $(REVIEW); done; done
+	signoff sim signoff/rasqfe.toml pileup --corner ss_cold | head -1 | tee -a $(REVIEW)
+	@for c in tt ss_cold ss_hot ff_hot; do signoff sim signoff/rasqfe.toml supply --corner $$c | head -1 | tee -a $(REVIEW); done
+	@for c in ss_cold ff_hot; do signoff sim signoff/rasqfe.toml readers --corner $$c | head -1 | tee -a $(REVIEW); done
+	signoff sim signoff/rasqfe.toml pulse --corner ff_hot --at temp=-40 | head -1 | tee -a $(REVIEW)
+	signoff sim signoff/rasqfe.toml pulse --corner ff_hot --at vdd=1.62 | head -1 | tee -a $(REVIEW)
+	signoff sim signoff/rasqfe.toml frame --corner ff_hot --at vdd=1.62 | head -1 | tee -a $(REVIEW)
+	@echo "review runs: $(REVIEW)"
 
 clean:
 	rm -rf $(BUILD)

@@ -1,16 +1,17 @@
 * Bench models for rasqfe (architecture, "Bench models"). Not part of the IP: ideal elements here
 * stand for the detector, the charge, the ADC's reference and the outside world only.
 
-* Detector: 10 pF PIN diode, anode at `in`. Its 1 nA reverse leakage flows into `in`; the diode
+* Detector: 10 pF PIN diode, anode at `in`. Its reverse leakage ileak (1 nA) flows into `in`; the diode
 * element makes the 2qI shot noise that .noise sees. No temperature dependence (XTI = EG = 0).
 * The cathode is held at vdd through 10 kohm and AC-referenced to vdd by 1 nF, so a supply step
 * moves both ends of the 10 pF together (design review D8).
+.param ileak = 1n
 .subckt rasqfe_det in cath vdd
 cdet in cath 10p
 ddet in cath dleak
 rcath cath vdd 10k
 ccath cath vdd 1n
-.model dleak d is=1n n=1 xti=0 eg=0 cjo=0 rs=0 bv=100
+.model dleak d is={ileak} n=1 xti=0 eg=0 cjo=0 rs=0 bv=100
 .ends rasqfe_det
 
 * ADC sampling network: a 4 pF sampling capacitor behind a transmission gate of kit devices,
