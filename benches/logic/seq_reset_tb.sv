@@ -1,0 +1,47 @@
+// Reset test of the sequencer (rtl/rasqfe_seq.sv) in Icarus: from power-up, with trig and done
+// unknown, rst_n low must make every output known within a clock; after release, with known
+// inputs, no output may be unknown on any clock edge. Prints `unknown_outputs = N`, the number of
+// (clock edge, output) pairs that were X or Z after the first edge under reset.
+`timescale 1ns / 1ps
+module seq_reset_tb;
+    logic clk = 0, rst_n = 0, trig = 1'bx, done = 1'bx;
+    logic hold, pd_rst, ready, err;
+    int unknown = 0, edges = 0;
+    rasqfe_seq dut (.clk, .rst_n, .trig, .done, .hold, .pd_rst, .ready, .err);
+    always #50 clk = ~clk;
+    always @(negedge clk) begin
+        edges++;
+        if (edges > 1) begin
+            if (hold !== 1'b0 && hold !== 1'b1) unknown++;
+            if (pd_rst !== 1'b0 && pd_rst !== 1'b1) unknown++;
+            if (ready !== 1'b0 && ready !== 1'b1) unknown++;
+            if (err !== 1'b0 && err !== 1'b1) unknown++;
+        end
+    end
+    initial begin
+        #1 rst_n = 0;
+        repeat (4) @(posedge clk);
+        #13 trig = 0; done = 0;
+        repeat (2) @(posedge clk);
+        #13 rst_n = 1;
+        repeat (6) @(posedge clk);
+        #13 trig = 1;
+        repeat (40) @(posedge clk);
+        #13 trig = 0; done = 1;
+        repeat (10) @(posedge clk);
+        #13 done = 0;
+        repeat (20) @(posedge clk);
+        // reset again in the middle of a frame, inputs unknown while it is held
+        #13 trig = 1;
+        repeat (10) @(posedge clk);
+        #13 rst_n = 0; trig = 1'bx; done = 1'bx;
+        repeat (4) @(posedge clk);
+        #13 trig = 0; done = 0;
+        repeat (2) @(posedge clk);
+        #13 rst_n = 1;
+        repeat (20) @(posedge clk);
+        $display("edges = %0d", edges);
+        $display("unknown_outputs = %0d", unknown);
+        $finish;
+    end
+endmodule
