@@ -12,7 +12,7 @@ iq cath in pwl(0 0 2u 0 2.01u 0.5u 2.04u 0.5u 2.05u 0)
 
 .control
 set num_threads=1
-save v(xdut.shp) v(xdut.csa_out) v(xdut.i1) v(xdut.in) v(xdut.vref)
+save v(xdut.shp) v(xdut.csa_out) v(xdut.i1) v(in) v(xdut.vref)
 tran 2n 8u 0 10n
 meas tran vb find v(xdut.shp) at=1.95u
 meas tran vpk min v(xdut.shp) from=2u to=8u
@@ -21,7 +21,7 @@ meas tran cb find v(xdut.csa_out) at=1.95u
 meas tran cmin min v(xdut.csa_out) from=2u to=8u
 meas tran ib find v(xdut.i1) at=1.95u
 meas tran imax max v(xdut.i1) from=2u to=8u
-meas tran vin find v(xdut.in) at=1.95u
+meas tran vin find v(in) at=1.95u
 meas tran vref find v(xdut.vref) at=1.95u
 let peaking = (tpk - 2u)*1e6
 let dvcsa = (vref - cb)*1e3
