@@ -36,5 +36,7 @@ echo "shp_baseline_v = $&vb"
 echo "csa_in_v = $&vin"
 echo "csa_out_v = $&cb"
 echo "vref_minus_csa_out_mv = $&dvcsa"
+* shp's waveform for the datasheet's plot (tools/datasheet_plots.py), into this run's own folder
+wrdata pulse_waves.txt v(xdut.shp)
 .endc
 .end

@@ -30,6 +30,44 @@ row at the end.
 - The v2ut current was 1.5 I_core instead of 0.75 I_core (three fingers of the half unit, not 1.5).
   Found in the bias and CSA bench. Fix: one finger in the bias (I_core/2) and a 3:2 mirror in the CSA.
 
+### Revisions of the charge amplifier
+
+- The pfet_01v8 reset could not be biased at ss_cold: it needs VSG 0.92 V for 1.16 nA at VSD = 2 UT,
+  with `in` at 0.59 V, so its gate would sit at -0.33 V. Fix: pfet_01v8_lvt, 40/4 in 8 fingers, its
+  well on its own source: VSG 0.41..0.44 V, gate at 0.16..0.25 V at ss_cold for 0.1..2 nA. The reset
+  is now the PMOS the specification names; tau_f is Cf UT (e^2 - 1)/I_leak-like, 36..59 us at 1 fC.
+- The servo oscillated (period about 200 us, csa_out swinging 0.3 V) with the pfet reset. Cause: the
+  two-stage servo's crossover (a few kHz) sat above the reset's own pole (g_ds/Cf: 5 kHz at 1 nA,
+  0.5 kHz at 0.1 nA). Fix: a one-stage OTA with a 0.26 nA tail integrating on 14 pF at the gate:
+  crossover 0.1..0.3 kHz.
+- The CSA step is 11 % short of Q/Cf with the pfet reset. Cause: Mf's drain-to-well junction and gate
+  overlap (16 fF) lie across Cf once its well is on `in`. Kept: each Mpz has the same across its Cpz
+  unit, so the shaper still receives N Q.
+- ENC 455 e at tt with the input device at the sizing point. Cause: the fold sink and the noise of its
+  gate line. Fix: res_high_po degeneration of the sink (80 mV) and of the pfet load, mirror partners
+  on equal drops: 327 e (ideal shaper, tau 0.45 us).
+- A duplicate instance name (a resistor and a replica pfet both xrpl) was accepted by ngspice
+  silently. Fix: renamed.
+- CSA rise 294 ns (tt) to 473 ns (ss_hot); in the channel this cost gain (INT1 rose 2.9 mV/fC instead
+  of 5.5 mV/fC: ballistic deficit at the differentiator) and peaking (1.20 us tt, 1.50 us ss_cold and
+  ss_hot). Cause: one folded-cascode stage drove csa_out directly, and csa_out carries Cpz (2.16 pF into
+  a virtual ground) plus the reset drains: about 2.6 pF; the fold sink near triode added a 6 MHz pole.
+  Fix: an nfet_01v8_lvt source follower from the gain node to csa_out, the loop compensated on the gain
+  node (0.52 pF), the fold node raised: rise 55..66 ns, phase margin 71..78 deg.
+- A0 fell to 1140 at ss_hot with the follower. Cause: the gain node sits one follower VGS above
+  csa_out, about 0.32 V under vdd at ss_hot, and the degenerated pfet load did not fit. Fix: load
+  degeneration removed, the load at half the current density, the cascode gate from a diode at the
+  cascode's own density: A0 3250 at ss_hot.
+- 10 % overshoot at 40 fC, ss_cold. Cause: the follower pulls csa_out down with its bias current alone
+  (11 uA into 2.6 pF). Fix: follower at 21 uA (tt), compensation 0.52 pF: below 1 %. With the input
+  at the sizing point (more gm) it is 1.8 % at 40 fC at ss_cold again: not fixed.
+- vref 6.5 mV below `in` after the input device was widened to 784 um. Cause: its current density fell
+  below the replica's. Fix: the fold sink scaled to 125 uA (R_s 5.5 units) and the replica re-trimmed
+  together (the replica's sink shares the bias line's resistor, so its trim moves the input current):
+  vref - in = -1.4..-2.2 mV.
+- Widening the fold sink from 363.4 to 374.8 um left its current unchanged. Cause: its current is set
+  by the ratio of the degeneration resistors, not by its width.
+
 ## Shaper and its OTA (rasqfe_shaper, rasqfe_ota)
 
 - OTA with pfet_01v8 loads: the pair's drains sat below its sources (ff_hot, common mode 1.5 V).
