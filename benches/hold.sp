@@ -6,6 +6,7 @@
 .param dvth = 0.010
 .include $ROOT/benches/lib/rasqfe_chain.spice
 .include $ROOT/benches/lib/rasqfe_logic.spice
+vclkgate clkgate 0 1
 * 20 fC: 0.5 uA trapezoid, 10 ns edges, 30 ns top, at 5 us
 iq cath in pwl(0 0 5u 0 5.01u 0.5u 5.04u 0.5u 5.05u 0)
 

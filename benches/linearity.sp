@@ -1,5 +1,7 @@
 * linearity: gain and nonlinearity at the held output (rows gain, inl). Charges of 0.5, 1, 2, 5,
-* 10, 20, 30 and 40 fC, 20 us apart, each held and read by the bench ADC through the sequencer;
+* 10, 20, 30 and 40 fC, 200 us apart (the CSA's reset takes 100..250 us to recover from a large
+* charge: design review D7; the datasheet states the spacing), each held and read by the bench ADC
+* through the sequencer; the clock runs from 4 us before each charge to 15 us after it;
 * the amplitude is the tracked baseline at `out` just before the charge less the value the ADC
 * read in that charge's window. A charge that the channel did not read in its window (no trigger)
 * prints as missed. benches/linfit.py fits the line (post script). Threshold: half of 0.5 fC below
@@ -10,20 +12,28 @@
 .param dvth = 0.0025
 .include $ROOT/benches/lib/rasqfe_chain.spice
 .include $ROOT/benches/lib/rasqfe_logic.spice
+vclkgate clkgate 0 pwl(0 1 20.075u 1 20.076u 0
++ 201.075u 0 201.076u 1 220.075u 1 220.076u 0
++ 401.075u 0 401.076u 1 420.075u 1 420.076u 0
++ 601.075u 0 601.076u 1 620.075u 1 620.076u 0
++ 801.075u 0 801.076u 1 820.075u 1 820.076u 0
++ 1001.075u 0 1001.076u 1 1020.075u 1 1020.076u 0
++ 1201.075u 0 1201.076u 1 1220.075u 1 1220.076u 0
++ 1401.075u 0 1401.076u 1 1420.075u 1 1420.076u 0)
 * charges: trapezoids with 10 ns edges and a 30 ns top, area I x 40 ns
 iq cath in pwl(0 0 5u 0 5.01u 12.5n 5.04u 12.5n 5.05u 0
-+ 25u 0 25.01u 25n 25.04u 25n 25.05u 0
-+ 45u 0 45.01u 50n 45.04u 50n 45.05u 0
-+ 65u 0 65.01u 125n 65.04u 125n 65.05u 0
-+ 85u 0 85.01u 250n 85.04u 250n 85.05u 0
-+ 105u 0 105.01u 500n 105.04u 500n 105.05u 0
-+ 125u 0 125.01u 750n 125.04u 750n 125.05u 0
-+ 145u 0 145.01u 1u 145.04u 1u 145.05u 0)
++ 205u 0 205.01u 25n 205.04u 25n 205.05u 0
++ 405u 0 405.01u 50n 405.04u 50n 405.05u 0
++ 605u 0 605.01u 125n 605.04u 125n 605.05u 0
++ 805u 0 805.01u 250n 805.04u 250n 805.05u 0
++ 1005u 0 1005.01u 500n 1005.04u 500n 1005.05u 0
++ 1205u 0 1205.01u 750n 1205.04u 750n 1205.05u 0
++ 1405u 0 1405.01u 1u 1405.04u 1u 1405.05u 0)
 
 .control
 set num_threads=1
 save v(vddb) v(out) v(cadc) v(samp) v(xdut.i1)
-tran 5n 160u 0 20n
+tran 5n 1425u 0 50n
 let vh = vecmax(v(vddb))/2
 let k = 0
 let qq = vector(8)
@@ -36,7 +46,7 @@ let qq[5] = 20
 let qq[6] = 30
 let qq[7] = 40
 while k lt 8
-  let tk = 5u + k*20u
+  let tk = 5u + k*200u
   let tb = tk - 0.2u
   let te = tk + 19.5u
   let ts1 = 0
@@ -55,8 +65,8 @@ while k lt 8
   end
   let k = k + 1
 end
-meas tran i1b find v(xdut.i1) at=144.8u
-meas tran i1max max v(xdut.i1) from=145u to=150u
+meas tran i1b find v(xdut.i1) at=1404.8u
+meas tran i1max max v(xdut.i1) from=1405u to=1410u
 let i1rise = (i1max - i1b)*1e3
 echo "int1_rise_40fc_mv = $&i1rise"
 echo "int1_top_40fc_v = $&i1max"

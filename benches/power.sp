@@ -8,6 +8,7 @@
 .param dvth = 0.010
 .include $ROOT/benches/lib/rasqfe_chain.spice
 .include $ROOT/benches/lib/rasqfe_logic.spice
+vclkgate clkgate 0 1
 iq cath in 0
 
 .control
