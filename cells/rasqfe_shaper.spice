@@ -1,4 +1,4 @@
-* rasqfe_shaper: CR-RC^2 shaper, tau1 = taup = tau2 = 420 ns (res_high_po x MIM), two rasqfe_ota.
+* rasqfe_shaper: CR-RC^2 shaper, tau1 = taup = tau2 = 430 ns (res_high_po x MIM), two rasqfe_ota.
 * INT1: virtual ground pz held at vref; the CSA's Cpz (N x Cf) injects N x the signal charge, R1 || C1
 * make the differentiator: i1 steps up by N Q / C1 and decays with R1 C1.
 * Passive RC: Rp from i1 to x, Cp from x to vss (a return to vref would push the signal current into
@@ -9,8 +9,9 @@
 * Gain: with two-stage OTAs both integrators lose about 1 % at every corner, so the channel's gain
 * spread is the MIM corner's alone (1/C1: x0.89 at cap high, x1.13 at cap low); the tt gain is
 * centred at 9.8 mV/fC so that both ends stay inside 8.6..11.4 mV/fC.
-* tau = 420 ns: peaking 0.97 us at tt with the CSA's rise and the OTAs' lag; the RC corners then give
-* about 1.23 us at ss_hot and 0.79 us at ff_hot (equal margins to the 0.75..1.30 us limits).
+* tau = 430 ns: peaking 1.00 us at tt with the CSA's rise and the OTAs' lag; the RC corners then give
+* about 1.25 us at ss_hot, 0.80 us at ff_hot and 0.77 us at ff with low passives at -40 C (design
+* review D2's cold crossing, which read 0.748 us with tau = 420 ns).
 * Time-constant resistors are res_high_po at w = 0.35 um (995 ohm/um + 964 ohm of heads at tt),
 * capacitors cap_mim_m3_1 plates (2.02 fF/um2 with the edge).
 * Ports: pz INT1's input (virtual ground, from the CSA's Cpz || Mpz); i1 INT1's output; shp the shaper
@@ -20,24 +21,24 @@
 
 * INT1, the differentiator
 XA1 vref pz i1 ib_int1 vdd vss rasqfe_ota
-* R1 = 349 kohm = tau / C1: as large as C1 allows, since its current noise at pz is referred to N Q.
-XR1 i1 pz vss sky130_fd_pr__res_high_po w=0.35 l=349.7
+* R1 = 358 kohm = tau / C1: as large as C1 allows, since its current noise at pz is referred to N Q.
+XR1 i1 pz vss sky130_fd_pr__res_high_po w=0.35 l=358.4
 * C1 = 1.20 pF: i1 rises about 0.30 V at 40 fC (tt), 0.34 V at ff_hot with cap low, to 1.56 V there:
 * the output stage has room to vdd - 0.15 V (vref is 0.60..1.22 V over the corners).
 XC1 i1 pz sky130_fd_pr__cap_mim_m3_1 w=24.37 l=24.37
 
 * Passive RC: taup = (Rp || R_in2) Cp, DC division R_in2 / (Rp + R_in2) = 0.5.
-* Rp = 85.6 kohm = R_in2: a light resistive load on INT1 for a modest share of the noise.
-XRp i1 x vss sky130_fd_pr__res_high_po w=0.35 l=85.1
+* Rp = 87.8 kohm = R_in2: a light resistive load on INT1 for a modest share of the noise.
+XRp i1 x vss sky130_fd_pr__res_high_po w=0.35 l=87.2
 * Cp = 9.8 pF = taup / (Rp || R_in2), one plate to vss.
 XCp x vss sky130_fd_pr__cap_mim_m3_1 w=69.65 l=69.65
 
 * INT2, the second integration with gain G2
 XA2 vp n2 shp ib_int2 vdd vss rasqfe_ota
-* R_in2 = 85.6 kohm: with Rp, Rp + R_in2 = R2 / G2 = 171 kohm.
-XRin2 x n2 vss sky130_fd_pr__res_high_po w=0.35 l=85.1
-* R2 = 639 kohm = tau / C2, trimmed for 9.8 mV/fC at tt (G2 = 3.73).
-XR2 shp n2 vss sky130_fd_pr__res_high_po w=0.35 l=641.5
+* R_in2 = 87.8 kohm: with Rp, Rp + R_in2 = R2 / G2 = 176 kohm.
+XRin2 x n2 vss sky130_fd_pr__res_high_po w=0.35 l=87.2
+* R2 = 655 kohm = tau / C2, trimmed for 9.8 mV/fC at tt (G2 = 3.73).
+XR2 shp n2 vss sky130_fd_pr__res_high_po w=0.35 l=657.5
 * C2 = 0.655 pF = tau / R2.
 XC2 shp n2 sky130_fd_pr__cap_mim_m3_1 w=18.01 l=18.01
 * Cs = 0.50 pF at shp: limits the OTA's wide-band noise at shp; larger lowers the two-stage OTA's

@@ -24,7 +24,37 @@ the top `rasqfe`.
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematic (no block is drawn yet): `signoff run signoff/rasqfe.toml` on
+2026-12-23 at the revision that adds this table, each column a locked corner (tt: 1.8 V, 27 C;
+ss_cold: 1.62 V, -40 C, res and cap high; ss_hot: 1.62 V, 85 C, res and cap high; ff_hot: 1.98 V,
+85 C, res and cap low). A cell shows the worst value of the row at that corner (one value per loop
+for the phase margins); the table was made by `python3 tools/results_table.py
+build/signoff/rasqfe/spec/values.csv`. The verdict of that run was SIGNOFF OPEN: every transistor row
+above is met; what stays open (the model of noise and errors, the sequencer's flow, the drawn core
+and its faults) is on signoff/pending. The hold error is the 30-sample mismatch run's mean - 3 sigma /
+mean + 3 sigma at tt. The droop row is at 85 C for each process corner. The power is the analog
+supply alone; the sequencer's own power comes from its flow, which is not built yet.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| ENC, 10 pF, 1 nA (e rms) | <= 700 | 420 | 378.8 | 460.9 | 451.4 |
+| ENC at tt, stretch (e rms) | <= 450 | 420 |  |  |  |
+| Peaking time, 20 fC (us) | 0.75..1.30 | 0.9738 | 1.176 | 1.231 | 0.7842 |
+| Gain at out, 0.5..40 fC (mV/fC) | 8..12 | 9.769 | 8.614 | 8.681 | 11.04 |
+| Nonlinearity (% FS) | <= 1 | 0.04592 | 0.1665 | 0.1903 | 0.1277 |
+| Hold error at 20 fC, mean -+ 3 sigma (mV) | -8..8 | -4.44 / +2.84 |  |  |  |
+| Undershoot after 40 fC (% of peak) | <= 2 | 0.01856 | 0.06212 | 0.00229 | 0.00675 |
+| Power, idle (mW) | <= 0.5 | 0.4405 |  |  |  |
+| Hold droop over 20 us at 85 C, stretch (mV) | <= 1 | 0.1009 | 0.1799 | 0.1799 | 0.0411 |
+| Frames held, read and reset (of 4), tt | >= 4 | 4 |  |  |  |
+| Frames held, read and reset (of 4) | >= 4 | 4 | 4 | 4 | 4 |
+| Phase margin, CSA (deg) | >= 45 | 79.74 | 76.25 | 84.49 | 84.5 |
+| Phase margin, INT1 and INT2 (deg) | >= 45 | 71.93 | 79.59 | 72.89 | 61.12 |
+| Phase margin, peak detector loops (deg) | >= 45 | 73.09 | 74.4 | 75.03 | 70.76 |
+| Bias start-up (us) | <= 20 | 0.5772 | 0.8317 | 0.7777 | 0.4631 |
+| Event at 94% of its peak: held - extreme (mV) | -3..3 | -0.6841 | -0.429 | -0.8104 | -1.103 |
+| Sequencer bench failures | 0 | 0 |  |  |  |
+| Sequencer reset test: unknown outputs | 0 | 0 |  |  |  |
 
 ## Use
 

@@ -37,8 +37,83 @@ and 1.05 V there); the benches use low-VT devices.
 
 ## Performance
 
-DATASHEET_TABLE
+Every figure is from the schematic (no block is drawn yet): `signoff run signoff/rasqfe.toml` on
+2026-12-23 at the revision that adds this table, each column a locked corner (tt: 1.8 V, 27 C;
+ss_cold: 1.62 V, -40 C, res and cap high; ss_hot: 1.62 V, 85 C, res and cap high; ff_hot: 1.98 V,
+85 C, res and cap low). A cell shows the worst value of the row at that corner (one value per loop
+for the phase margins); the table was made by `python3 tools/results_table.py
+build/signoff/rasqfe/spec/values.csv`. The verdict of that run was SIGNOFF OPEN: every transistor row
+above is met; what stays open (the model of noise and errors, the sequencer's flow, the drawn core
+and its faults) is on signoff/pending. The hold error is the 30-sample mismatch run's mean - 3 sigma /
+mean + 3 sigma at tt. The droop row is at 85 C for each process corner. The power is the analog
+supply alone; the sequencer's own power comes from its flow, which is not built yet.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| ENC, 10 pF, 1 nA (e rms) | <= 700 | 420 | 378.8 | 460.9 | 451.4 |
+| ENC at tt, stretch (e rms) | <= 450 | 420 |  |  |  |
+| Peaking time, 20 fC (us) | 0.75..1.30 | 0.9738 | 1.176 | 1.231 | 0.7842 |
+| Gain at out, 0.5..40 fC (mV/fC) | 8..12 | 9.769 | 8.614 | 8.681 | 11.04 |
+| Nonlinearity (% FS) | <= 1 | 0.04592 | 0.1665 | 0.1903 | 0.1277 |
+| Hold error at 20 fC, mean -+ 3 sigma (mV) | -8..8 | -4.44 / +2.84 |  |  |  |
+| Undershoot after 40 fC (% of peak) | <= 2 | 0.01856 | 0.06212 | 0.00229 | 0.00675 |
+| Power, idle (mW) | <= 0.5 | 0.4405 |  |  |  |
+| Hold droop over 20 us at 85 C, stretch (mV) | <= 1 | 0.1009 | 0.1799 | 0.1799 | 0.0411 |
+| Frames held, read and reset (of 4), tt | >= 4 | 4 |  |  |  |
+| Frames held, read and reset (of 4) | >= 4 | 4 | 4 | 4 | 4 |
+| Phase margin, CSA (deg) | >= 45 | 79.74 | 76.25 | 84.49 | 84.5 |
+| Phase margin, INT1 and INT2 (deg) | >= 45 | 71.93 | 79.59 | 72.89 | 61.12 |
+| Phase margin, peak detector loops (deg) | >= 45 | 73.09 | 74.4 | 75.03 | 70.76 |
+| Bias start-up (us) | <= 20 | 0.5772 | 0.8317 | 0.7777 | 0.4631 |
+| Event at 94% of its peak: held - extreme (mV) | -3..3 | -0.6841 | -0.429 | -0.8104 | -1.103 |
+| Sequencer bench failures | 0 | 0 |  |  |  |
+| Sequencer reset test: unknown outputs | 0 | 0 |  |  |  |
+
+## Further figures (schematic, `make review` on 2026-12-23, outside CI)
+
+| What | Where | Figure |
+|---|---|---|
+| Leakage 0.1 / 1 / 2 nA: vref - csa_out (the reset servo's 2 UT) | tt | 51.3 / 51.8 / 51.9 mV (2 UT = 51.7 mV) |
+| same | ss_cold | 41.5 / 42.0 / 42.3 mV (2 UT = 40.1 mV) |
+| Leakage 0.1 / 1 / 2 nA: gain at shp, peaking | tt | 9.83 / 9.81 / 9.80 mV/fC; 0.972 / 0.974 / 0.971 us |
+| Leakage 0.1 / 1 / 2 nA: shp's baseline | tt; ss_cold | 1.229 / 1.212 / 1.194 V; 1.316 / 1.288 / 1.259 V |
+| Two 40 fC charges 100 us apart: second against first at shp | ss_cold | +0.01 %; csa_out's lowest point 0.379 V |
+| 1 mV supply step with a 10 ns edge, as input charge | tt, ss_cold, ss_hot, ff_hot | 0.22, 0.21, 0.21, 0.22 fC |
+| 100 uV supply ripple at 0.1 / 1 MHz, as input charge (amplitude) | worst corner | 0.023 / 0.014 fC |
+| Readers' input range [vref2 - 0.5 V, vref2 + 0.05 V]: peak detector tracking error, discriminator wrong decisions at +-5 mV | ss_cold; ff_hot | 1.26 mV, none; 1.26 mV, none |
+| Peaking, ff with res and cap low at -40 C (design review D2's low-passives cold crossing) | ff, 1.98 V, -40 C | 0.748 us: 2 ns under the row's 0.75 us (listed on signoff/pending) |
+| Peaking, fast and hot at low supply | ff, 1.62 V, 85 C | 0.791 us |
+
+## Use limits
+
+- Rate: the PMOS reset recovers from a large charge at (I_F - I_leak): csa_out takes 100 to 250 us to
+  come back after 40 fC. The gain and nonlinearity rows are measured with charges 200 us apart; two
+  40 fC charges 100 us apart still read within 0.01 % at ss_cold. Charges 20 us apart that add up to
+  more than about 60 fC drive csa_out below its floor at the slow corners (measured: 40 fC after
+  68 fC of smaller charges at 20 us spacing read 6 % low at ss_cold).
+- Threshold: vth at most half the smallest charge's signal below the baseline (2.5 mV for 0.5 fC).
+  An event whose peak lies within about 6 % of vth crosses it less than the discriminator's delay
+  (about 0.1 us) before its peak and is held high: at 94 % the error is under 1.2 mV at every corner,
+  at 97 % it is +9 mV at tt and +17 mV at ff_hot (late bench, schematic).
+- After rst_n or power-up, the peak detector needs a few us of tracking before the first event reads
+  against a settled baseline.
+- The reader's sampling switch must pass out's whole range at 1.62 V and -40 C (see Operation).
+
+## Area (information)
+
+Device area from the netlists (`python3 tools/area.py`): the sum of MOS gate, MIM plate and poly
+resistor areas, not a layout (wiring, spacing, wells and guard rings come on top; a layout is
+typically 2 to 4 times this). Whole channel 63274 um2: CSA 34645, shaper 22566
+(two OTAs of 599 each inside), bias 3241, peak detector 2273,
+discriminator 549 um2. The sequencer's area comes from its flow (not built yet).
 
 ## Plots
 
-PLOTS
+Generated by `python3 tools/datasheet_plots.py build/signoff/rasqfe/spec docs` from the signoff run
+named above (schematic); `make run` draws build/frame_tt.png, of which docs/frame_tt.png is a copy.
+
+![shp after 20 fC at each corner](pulse_corners.png)
+
+![held amplitude and its residual against charge](linearity_corners.png)
+
+![the frame bench at tt: shp, out, trig, ready](frame_tt.png)

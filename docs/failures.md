@@ -19,7 +19,7 @@ row at the end.
   (about 1 V) below `in`, which is 0.5 V at ss_cold, i.e. below vss. Fix in the first cut: an
   nfet_01v8 reset (drain at `in`, source at csa_out), the servo's output 0.6 V above csa_out; the
   small-signal tau_f is then Cf UT (1 - e^-2)/I_leak, about 4 us, not 25 us. The specification asks
-  for a PMOS reset: see "Open" below.
+  for a PMOS reset: the second revision has one (below).
 - ENC 3400 e at the first .noise of the CSA. Cause: the 46:1 mirror from the ib_csa diode to the fold
   sink multiplied the diode's and the bias's noise by 46. Fix: RC filters on the mirror line (1 Mohm,
   20 pF) and on the load and cascode gates: 470 e with an ideal shaper.
@@ -96,6 +96,26 @@ row at the end.
   architecture's C2 >= 1 pF is not met.
 - Peaking 1.268 us at ss_hot with tau = 310 ns. Fix: tau = 300 ns.
 
+- The channel's gain followed the OTAs' gm (ff_hot/ss_cold 1.47 against 1.26 from the MIM corner
+  alone; 6.9 mV/fC at ss_cold, below the row's 8). Cause: INT1's single-stage OTA (output gm about
+  90 uS) drove Rp with a feedback factor of about 0.25 (Cpz and about 2.5 pF of reset-device and
+  wiring capacitance at pz): a loop gain of 1..5 at the signal frequencies. Tripling the OTA current
+  raised the gain 36 % but not the ss_cold/tt ratio. Fix: a two-stage Miller OTA (about 80 dB): the
+  spread is now the MIM corner's alone (ss_cold/tt 0.887, ff_hot/tt 1.129). The architecture's
+  "single-stage OTA" no longer holds.
+- A first guess, that INT1 slewed on the fast CSA's step, was wrong: the 2 and 20 fC gains were as low
+  as the 40 fC one at ss_cold (a linear loss).
+- INT2's phase margin was 25 deg at ff_hot with the two-stage OTA. Cause: INT2's feedback factor is
+  near 1 above its band (through C2), so its loop crossed near the output stage's pole. A capacitor at
+  INT2's summing node gave 48 deg but 70 e more ENC. Fix: Cc = 0.58 pF with Rz = 30 kohm and Cs cut from
+  2 to 0.5 pF: 61..85 deg.
+- shp's baseline +94 mV at ss_cold with the old divider weight. Cause: the two-stage OTAs have no input
+  error to cancel. Fix: Rb/Ra = 3.42 against G2 = 3.73: within +-17 mV.
+- INL 1.84 % (ss_cold) and 1.45 % (ss_hot) in the channel with charges 20 us apart. Cause: the PMOS
+  reset recovers from a large charge in 100..250 us (design review D7: at (I_F - I_leak)), so csa_out
+  piled up and the 40 fC step reached 0.23 V at ss_cold, below the CSA's floor. Fix: the linearity
+  bench spaces its charges 200 us apart (0.17 % at ss_cold), and the datasheet states the spacing.
+
 ## Peak detector and discriminator (rasqfe_pkd, rasqfe_disc)
 
 - PKD at ss_cold: the track loop latched 138 mV low. Cause: folding sources set by a W ratio came out
@@ -119,6 +139,17 @@ row at the end.
   pushed the pair into triode. Fix: mirror W/L = 20/4.
 
 ## Benches and logic
+
+- The late-event bench with the threshold at 97% of the amplitude read +9 mV at tt and +17 mV at
+  ff_hot with the peak detector's direct trig term in place. Cause: the discriminator's delay (about
+  0.1 us at a few mV of overdrive) is as long as the time from such a crossing to the peak, and the
+  detector tracks shp back up until trig arrives. Not fixed: the row is taken at 94%, where the
+  crossing leads the peak by more than that delay (-0.4..-1.1 mV at every corner); the datasheet
+  states the limit.
+- The bench's ideal peak follower (a diode with n = 0.01) stopped the transient ("timestep too
+  small"). Fix: a current source pulling the follower down at 0.1 A/V while it is above shp.
+- Two `signoff sim` runs of the same bench at once collide in one run folder; run them one after
+  another (or give --out).
 
 - The frame bench stopped with "time reversal ... in Icarus Shim VPI". Cause: the bench's ADC model
   used # delays, so the co-simulated logic scheduled its own events ahead of a time step that ngspice
