@@ -17,6 +17,7 @@ ROWS = {
     "enc": ("ENC, 10 pF, 1 nA (e rms)", "<= 700", "max"),
     "enc_typ": ("ENC at tt, stretch (e rms)", "<= 450", "max"),
     "peaking": ("Peaking time, 20 fC (us)", "0.75..1.30", (0.75, 1.30)),
+    "peaking_cold": ("Peaking time, 20 fC, ff with low passives at -40 C (us)", "0.75..1.30", (0.75, 1.30)),
     "gain": ("Gain at out, 0.5..40 fC (mV/fC)", "8..12", (8.0, 12.0)),
     "inl": ("Nonlinearity (% FS)", "<= 1", "max"),
     "hold_error": ("Hold error at 20 fC, mean -+ 3 sigma (mV)", "-8..8", (-8.0, 8.0)),

@@ -50,26 +50,30 @@ supply alone; the sequencer's own power comes from its flow, which is not built 
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| ENC, 10 pF, 1 nA (e rms) | <= 700 | 420 | 378.8 | 460.9 | 451.4 |
-| ENC at tt, stretch (e rms) | <= 450 | 420 |  |  |  |
-| Peaking time, 20 fC (us) | 0.75..1.30 | 0.9738 | 1.176 | 1.231 | 0.7842 |
-| Gain at out, 0.5..40 fC (mV/fC) | 8..12 | 9.769 | 8.614 | 8.681 | 11.04 |
-| Nonlinearity (% FS) | <= 1 | 0.04592 | 0.1665 | 0.1903 | 0.1277 |
-| Hold error at 20 fC, mean -+ 3 sigma (mV) | -8..8 | -4.44 / +2.84 |  |  |  |
-| Undershoot after 40 fC (% of peak) | <= 2 | 0.01856 | 0.06212 | 0.00229 | 0.00675 |
+| ENC, 10 pF, 1 nA (e rms) | <= 700 | 418.6 | 377.9 | 459.6 | 449.6 |
+| ENC at tt, stretch (e rms) | <= 450 | 418.6 |  |  |  |
+| Peaking time, 20 fC (us) | 0.75..1.30 | 0.997 | 1.2 | 1.251 | 0.8061 |
+| Peaking time, 20 fC, ff with low passives at -40 C (us) | 0.75..1.30 |  |  |  | 0.7656 |
+| Gain at out, 0.5..40 fC (mV/fC) | 8..12 | 9.772 | 8.617 | 8.692 | 11.05 |
+| Nonlinearity (% FS) | <= 1 | 0.04527 | 0.1365 | 0.1779 | 0.1685 |
+| Hold error at 20 fC, mean -+ 3 sigma (mV) | -8..8 | -4.43 / +2.81 |  |  |  |
+| Undershoot after 40 fC (% of peak) | <= 2 | 0.01907 | 0.06354 | 0.002289 | 0.00675 |
 | Power, idle (mW) | <= 0.5 | 0.4405 |  |  |  |
-| Hold droop over 20 us at 85 C, stretch (mV) | <= 1 | 0.1009 | 0.1799 | 0.1799 | 0.0411 |
+| Hold droop over 20 us at 85 C, stretch (mV) | <= 1 | 0.1089 | 0.1874 | 0.1874 | 0.0437 |
 | Frames held, read and reset (of 4), tt | >= 4 | 4 |  |  |  |
 | Frames held, read and reset (of 4) | >= 4 | 4 | 4 | 4 | 4 |
-| Phase margin, CSA (deg) | >= 45 | 79.74 | 76.25 | 84.49 | 84.5 |
-| Phase margin, INT1 and INT2 (deg) | >= 45 | 71.93 | 79.59 | 72.89 | 61.12 |
-| Phase margin, peak detector loops (deg) | >= 45 | 73.09 | 74.4 | 75.03 | 70.76 |
+| Phase margin, CSA (deg) | >= 45 | 79.75 | 76.25 | 84.49 | 84.51 |
+| Phase margin, INT1 and INT2 (deg) | >= 45 | 71.58 | 79.28 | 72.59 | 60.74 |
+| Phase margin, peak detector loops (deg) | >= 45 | 73.1 | 74.4 | 75.03 | 70.76 |
 | Bias start-up (us) | <= 20 | 0.5772 | 0.8317 | 0.7777 | 0.4631 |
-| Event at 94% of its peak: held - extreme (mV) | -3..3 | -0.6841 | -0.429 | -0.8104 | -1.103 |
+| Event at 94% of its peak: held - extreme (mV) | -3..3 | -0.712 | -0.469 | -0.8435 | -1.153 |
 | Sequencer bench failures | 0 | 0 |  |  |  |
 | Sequencer reset test: unknown outputs | 0 | 0 |  |  |  |
 
 ## Further figures (schematic, `make review` on 2026-12-23, outside CI)
+
+Run one revision before the shaper's tau moved from 420 to 430 ns; the peaking figures below are
+from that revision (2.5 % shorter than now), the others do not depend on tau.
 
 | What | Where | Figure |
 |---|---|---|
@@ -81,7 +85,7 @@ supply alone; the sequencer's own power comes from its flow, which is not built 
 | 1 mV supply step with a 10 ns edge, as input charge | tt, ss_cold, ss_hot, ff_hot | 0.22, 0.21, 0.21, 0.22 fC |
 | 100 uV supply ripple at 0.1 / 1 MHz, as input charge (amplitude) | worst corner | 0.023 / 0.014 fC |
 | Readers' input range [vref2 - 0.5 V, vref2 + 0.05 V]: peak detector tracking error, discriminator wrong decisions at +-5 mV | ss_cold; ff_hot | 1.26 mV, none; 1.26 mV, none |
-| Peaking, ff with res and cap low at -40 C (design review D2's low-passives cold crossing) | ff, 1.98 V, -40 C | 0.748 us: 2 ns under the row's 0.75 us (listed on signoff/pending) |
+| Peaking, ff with res and cap low at -40 C (design review D2's low-passives cold crossing) | ff, 1.98 V, -40 C | 0.748 us with tau = 420 ns, under the row's 0.75 us; 0.766 us with tau = 430 ns, now the project's row peaking_cold in CI |
 | Peaking, fast and hot at low supply | ff, 1.62 V, 85 C | 0.791 us |
 
 ## Use limits
