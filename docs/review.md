@@ -15,7 +15,7 @@ pile-up and range figures do not depend on tau.
 |---|---|---|---|
 | D1 reset current below the leakage | pulse bench at leakage 0.1, 1 and 2 nA, tt and ss_cold: CSA DC point, peaking, gain | closed: vref - csa_out 51.3 / 51.8 / 51.9 mV at 0.1 / 1 / 2 nA (tt; 2 UT = 51.7 mV), 41.5 / 42.0 / 42.3 mV (ss_cold; 40.1 mV); gain 9.83 / 9.81 / 9.80 mV/fC and peaking 0.971..0.974 us at tt; the baseline of shp moves 35 mV (tt) and 57 mV (ss_cold) over that leakage range | `make review`, 2026-12-23 |
 | D2 peaking spread of the RC | rows peaking at the four corners and peaking_cold (ff, res and cap low, -40 C) | met in CI at the four corners: 0.806 (ff_hot) .. 1.251 us (ss_hot). Outside CI first, ff with res and cap low at -40 C read 0.748 us with tau = 420 ns, under the 0.75 us limit; tau is now 430 ns and that crossing is the project's row peaking_cold in CI: 0.766 us | CI; `make review`, 2026-12-23 |
-| D3 Mpz on a virtual ground | rows inl at the four corners; tail at 2 fC as well as 40 fC | met: nonlinearity 0.05..0.18 % FS at the four corners (charges 200 us apart); undershoot 0.002..0.06 % after 40 fC. The tail bench at 2 fC is not run yet | CI |
+| D3 Mpz on a virtual ground | rows inl at the four corners; tail at 2 fC as well as 40 fC | met: nonlinearity 0.05..0.18 % FS at the four corners (charges 200 us apart); undershoot 0.002..0.06 % after 40 fC; the tail bench also prints the undershoot after 2 fC as information (0.09 % at tt, `signoff sim signoff/rasqfe.toml tail --corner tt`) | CI |
 | D4 readers' input range | rows gain, inl, function at ss_cold; readers bench at ss_cold and ff_hot | met: gain, nonlinearity and frames at ss_cold in CI; readers bench: peak detector tracking error at most 1.26 mV and no wrong discriminator decision over [vref2 - 0.5, vref2 + 0.05] V at ss_cold and ff_hot | CI; `make review`, 2026-12-23 |
 | D5 INT1's room at ff_hot | row inl at ff_hot, INT1's rise at 40 fC printed by the linearity bench | met: INL 0.17 % at ff_hot; INT1 rises about 0.34 V at 40 fC at its largest (vref is 0.60..1.22 V with the input at the sizing point, so i1 tops out at 1.56 V at ff_hot); the first review's 0.25 V rule was drawn for vref = 1.5 V | CI |
 | D6 gain centred on the lossless formula | row gain at the four corners | met: 9.77 (tt), 8.62 (ss_cold), 8.69 (ss_hot), 11.05 (ff_hot) mV/fC; the spread is the MIM corner's alone after the two-stage OTAs | CI |
