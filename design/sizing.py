@@ -38,7 +38,7 @@ T_K = 300.15               # tt, 27 C
 C_DET = 10e-12             # detector (specification)
 C_F = 180e-15              # feedback capacitor (architecture, D7)
 C_WIRE = 0.3e-12           # input wire, pad and Mf/Cf bottom plates, estimate
-TAU = 0.30e-6              # CR-RC^2 time constant of the shaper as built (centres the peaking near 0.97 us)
+TAU = 0.43e-6              # CR-RC^2 time constant of the shaper as built (centres the peaking near 1.0 us)
 I_LEAK = 1e-9              # detector leakage (specification)
 I_RESET = 1.3e-9           # reset device, 2q(I_F + I_R) at Vsd = 2 UT (D1)
 A0 = 5500.0                # the CSA's loaded open-loop gain at 1 kHz, measured at tt (5582) on its block bench

@@ -9,24 +9,24 @@ by that script. Method: architecture, "The technique".
 | quantity | value |
 |---|---|
 | L | 0.35 um |
-| W | 784 um |
-| drain current | 111.8 uA |
-| current density ID/W | 0.143 uA/um |
-| gm/ID (inversion level) | 17.3 1/V (moderate inversion) |
-| gm | 1.94 mS |
-| Cgg | 1.089 pF |
-| C_tot at the input | 11.57 pF |
-| finite-gain factor at A0 = 5500 | 1.012 |
+| W | 620 um |
+| drain current | 81.0 uA |
+| current density ID/W | 0.131 uA/um |
+| gm/ID (inversion level) | 17.6 1/V (moderate inversion) |
+| gm | 1.43 mS |
+| Cgg | 0.852 pF |
+| C_tot at the input | 11.33 pF |
+| finite-gain factor at A0 = 5500 | 1.011 |
 
-## ENC parts at the point (tt, 10 pF, CR-RC^2, tau = 0.30 us), against the budget
+## ENC parts at the point (tt, 10 pF, CR-RC^2, tau = 0.43 us), against the budget
 
 | part | this point, e rms | budget (architecture, "Budgets"), e rms |
 |---|---|---|
-| series white, input device and folding sink | 264 | 210 |
-| flicker, input device | 91 | 100 |
-| parallel: leakage 1 nA and reset 1.3 nA | 105 | 90 and 100 (135 together) |
+| series white, input device and folding sink | 250 | 210 |
+| flicker, input device | 101 | 100 |
+| parallel: leakage 1 nA and reset 1.3 nA | 126 | 90 and 100 (135 together) |
 | shaper, R1, INT2, OTAs (budgeted, not computed here) | 131 | 132 |
-| finite-gain factor | x1.012 | x1.1 |
+| finite-gain factor | x1.011 | x1.1 |
 | total | 329 | 330 |
 
 The objective: for each L and W, the least current whose total meets the budget total;
@@ -36,23 +36,23 @@ device costs less area and input capacitance). Least current against W:
 
 | L um | W um | least current uA | total e |
 |---|---|---|---|
-| 0.35 | 141 | 400.0 | 330 |
-| 0.35 | 225 | 173.5 | 330 |
-| 0.35 | 359 | 133.3 | 330 |
-| 0.35 | 574 | 115.1 | 330 |
-| 0.35 | 916 | 108.5 | 330 |
-| 0.35 | 1464 | 118.5 | 330 |
-| 0.5 | 165 | 394.2 | 330 |
-| 0.5 | 263 | 178.6 | 329 |
-| 0.5 | 420 | 137.2 | 330 |
-| 0.5 | 671 | 122.0 | 330 |
-| 0.5 | 1071 | 120.3 | 330 |
-| 0.5 | 1711 | 135.2 | 329 |
-| 1.0 | 307 | 371.7 | 330 |
-| 1.0 | 491 | 250.3 | 330 |
-| 1.0 | 784 | 232.6 | 330 |
-| 1.0 | 1252 | 277.3 | 329 |
-| 1.0 | 2000 | 371.7 | 330 |
+| 0.35 | 130 | 254.0 | 330 |
+| 0.35 | 208 | 122.0 | 330 |
+| 0.35 | 332 | 93.7 | 329 |
+| 0.35 | 531 | 85.9 | 329 |
+| 0.35 | 848 | 79.8 | 329 |
+| 0.35 | 1354 | 81.0 | 330 |
+| 0.5 | 141 | 294.0 | 330 |
+| 0.5 | 225 | 127.5 | 329 |
+| 0.5 | 359 | 96.5 | 329 |
+| 0.5 | 574 | 91.0 | 329 |
+| 0.5 | 916 | 83.4 | 329 |
+| 0.5 | 1464 | 96.5 | 330 |
+| 1.0 | 225 | 281.4 | 330 |
+| 1.0 | 359 | 168.5 | 329 |
+| 1.0 | 574 | 143.4 | 330 |
+| 1.0 | 916 | 149.8 | 329 |
+| 1.0 | 1464 | 181.3 | 330 |
 
 ## Device data (per um of width)
 

@@ -144,7 +144,7 @@ row at the end.
   ff_hot with the peak detector's direct trig term in place. Cause: the discriminator's delay (about
   0.1 us at a few mV of overdrive) is as long as the time from such a crossing to the peak, and the
   detector tracks shp back up until trig arrives. Not fixed: the row is taken at 94%, where the
-  crossing leads the peak by more than that delay (-0.4..-1.1 mV at every corner); the datasheet
+  crossing comes before the peak by more than that delay (-0.4..-1.1 mV at every corner); the datasheet
   states the limit.
 - The bench's ideal peak follower (a diode with n = 0.01) stopped the transient ("timestep too
   small"). Fix: a current source pulling the follower down at 0.1 A/V while it is above shp.

@@ -24,7 +24,7 @@ pile-up and range figures do not depend on tau.
 | D9 the peak detector caught the previous tail | frame bench (2, 40, 2, 20 fC), rows function_tt and function | met: 4 frames at every corner, a 2 fC read within 20 % after 40 fC | CI |
 | D10 sequencer edges and exits | logic bench (row logic_bench), startup bench | closed: vref - csa_out 51.3 / 51.8 / 51.9 mV at 0.1 / 1 / 2 nA (tt; 2 UT = 51.7 mV), 41.5 / 42.0 / 42.3 mV (ss_cold; 40.1 mV); gain 9.83 / 9.81 / 9.80 mV/fC and peaking 0.971..0.974 us at tt; the baseline of shp moves 35 mV (tt) and 57 mV (ss_cold) over that leakage range0 | CI (startup); the logic bench is not built yet |
 | D11 the peak detector's loop had no operating point | loop_pkd bench: 20 nA and 2 uA into the hold node, the output buffer with 4 pF | closed: vref - csa_out 51.3 / 51.8 / 51.9 mV at 0.1 / 1 / 2 nA (tt; 2 UT = 51.7 mV), 41.5 / 42.0 / 42.3 mV (ss_cold; 40.1 mV); gain 9.83 / 9.81 / 9.80 mV/fC and peaking 0.971..0.974 us at tt; the baseline of shp moves 35 mV (tt) and 57 mV (ss_cold) over that leakage range1 | CI |
-| D12 the ENC budget | design/sizing.md's record; the noise bench | closed: vref - csa_out 51.3 / 51.8 / 51.9 mV at 0.1 / 1 / 2 nA (tt; 2 UT = 51.7 mV), 41.5 / 42.0 / 42.3 mV (ss_cold; 40.1 mV); gain 9.83 / 9.81 / 9.80 mV/fC and peaking 0.971..0.974 us at tt; the baseline of shp moves 35 mV (tt) and 57 mV (ss_cold) over that leakage range2 | `make sizing`; CI |
+| D12 the ENC budget | the sizing record (`make sizing`); the noise bench | the sizing record chooses L = 0.35 um, W = 784 um, 111.8 uA (budget total 330 e at tt with the shaper's part as budgeted, tau 0.30 us); the channel measures 419 e at tt (whole-chain .noise, tau 0.43 us): the shaper's own part is about 260 e instead of the budgeted 132 e. Per-group contributions are not printed by the noise bench yet | `make sizing`; CI |
 
 ## Second review (R1..R6)
 
