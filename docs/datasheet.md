@@ -42,31 +42,31 @@ Every figure is from the schematic (no block is drawn yet): `signoff run signoff
 ss_cold: 1.62 V, -40 C, res and cap high; ss_hot: 1.62 V, 85 C, res and cap high; ff_hot: 1.98 V,
 85 C, res and cap low). A cell shows the worst value of the row at that corner (one value per loop
 for the phase margins); the table was made by `python3 tools/results_table.py
-build/signoff/rasqfe/spec/values.csv`. The verdict of that run was SIGNOFF OPEN: every transistor row
-above is met; what stays open (the model of noise and errors, the sequencer's flow, the drawn core
+build/signoff/rasqfe/spec/values.csv`. The verdict of that run was SIGNOFF OPEN: every binding transistor
+row above is met (the stretch ENC at tt, 451 e against 450 e, is missed by 1 e); what stays open (the model of noise and errors, the sequencer's flow, the drawn core
 and its faults) is on signoff/pending. The hold error is the 30-sample mismatch run's mean - 3 sigma /
 mean + 3 sigma at tt. The droop row is at 85 C for each process corner. The power is the analog
 supply alone; the sequencer's own power comes from its flow, which is not built yet.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| ENC, 10 pF, 1 nA (e rms) | <= 700 | 418.6 | 377.9 | 459.6 | 449.6 |
-| ENC at tt, stretch (e rms) | <= 450 | 418.6 |  |  |  |
-| Peaking time, 20 fC (us) | 0.75..1.30 | 0.997 | 1.2 | 1.251 | 0.8061 |
-| Peaking time, 20 fC, ff with low passives at -40 C (us) | 0.75..1.30 |  |  |  | 0.7656 |
-| Gain at out, 0.5..40 fC (mV/fC) | 8..12 | 9.772 | 8.617 | 8.692 | 11.05 |
-| Nonlinearity (% FS) | <= 1 | 0.04527 | 0.1365 | 0.1779 | 0.1685 |
-| Hold error at 20 fC, mean -+ 3 sigma (mV) | -8..8 | -4.43 / +2.81 |  |  |  |
-| Undershoot after 40 fC (% of peak) | <= 2 | 0.01907 | 0.06354 | 0.002289 | 0.00675 |
-| Power, idle (mW) | <= 0.5 | 0.4405 |  |  |  |
-| Hold droop over 20 us at 85 C, stretch (mV) | <= 1 | 0.1089 | 0.1874 | 0.1874 | 0.0437 |
+| ENC, 10 pF, 1 nA (e rms) | <= 700 | 451 | 404.5 | 488.4 | 485.6 |
+| ENC at tt, stretch (e rms) | <= 450 | 451 |  |  |  |
+| Peaking time, 20 fC (us) | 0.75..1.30 | 1.004 | 1.209 | 1.273 | 0.8121 |
+| Peaking time, 20 fC, ff with low passives at -40 C (us) | 0.75..1.30 |  |  |  | 0.7759 |
+| Gain at out, 0.5..40 fC (mV/fC) | 8..12 | 9.76 | 8.61 | 8.665 | 11.02 |
+| Nonlinearity (% FS) | <= 1 | 0.04039 | 0.1215 | 0.1068 | 0.1042 |
+| Hold error at 20 fC, mean -+ 3 sigma (mV) | -8..8 | -4.12 / +3.49 |  |  |  |
+| Undershoot after 40 fC (% of peak) | <= 2 | 0.01833 | 0.03509 | 0.004301 | 0.005179 |
+| Power, idle (mW) | <= 0.5 | 0.3793 |  |  |  |
+| Hold droop over 20 us at 85 C, stretch (mV) | <= 1 | 0.1106 | 0.1894 | 0.1894 | 0.0439 |
 | Frames held, read and reset (of 4), tt | >= 4 | 4 |  |  |  |
 | Frames held, read and reset (of 4) | >= 4 | 4 | 4 | 4 | 4 |
-| Phase margin, CSA (deg) | >= 45 | 79.75 | 76.25 | 84.49 | 84.51 |
-| Phase margin, INT1 and INT2 (deg) | >= 45 | 71.58 | 79.28 | 72.59 | 60.74 |
-| Phase margin, peak detector loops (deg) | >= 45 | 73.1 | 74.4 | 75.03 | 70.76 |
+| Phase margin, CSA (deg) | >= 45 | 84.18 | 81.09 | 89.84 | 88.94 |
+| Phase margin, INT1 and INT2 (deg) | >= 45 | 71.56 | 79.28 | 72.56 | 60.71 |
+| Phase margin, peak detector loops (deg) | >= 45 | 73.1 | 74.41 | 75.04 | 70.77 |
 | Bias start-up (us) | <= 20 | 0.5772 | 0.8317 | 0.7777 | 0.4631 |
-| Event at 94% of its peak: held - extreme (mV) | -3..3 | -0.712 | -0.469 | -0.8435 | -1.153 |
+| Event at 94% of its peak: held - extreme (mV) | -3..3 | -0.7073 | -0.464 | -0.8402 | -1.186 |
 | Sequencer bench failures | 0 | 0 |  |  |  |
 | Sequencer reset test: unknown outputs | 0 | 0 |  |  |  |
 
@@ -85,7 +85,7 @@ from that revision (2.5 % shorter than now), the others do not depend on tau.
 | 1 mV supply step with a 10 ns edge, as input charge | tt, ss_cold, ss_hot, ff_hot | 0.22, 0.21, 0.21, 0.22 fC |
 | 100 uV supply ripple at 0.1 / 1 MHz, as input charge (amplitude) | worst corner | 0.023 / 0.014 fC |
 | Readers' input range [vref2 - 0.5 V, vref2 + 0.05 V]: peak detector tracking error, discriminator wrong decisions at +-5 mV | ss_cold; ff_hot | 1.26 mV, none; 1.26 mV, none |
-| Peaking, ff with res and cap low at -40 C (design review D2's low-passives cold crossing) | ff, 1.98 V, -40 C | 0.748 us with tau = 420 ns, under the row's 0.75 us; 0.766 us with tau = 430 ns, now the project's row peaking_cold in CI |
+| Peaking, ff with res and cap low at -40 C (design review D2's low-passives cold crossing) | ff, 1.98 V, -40 C | 0.748 us with tau = 420 ns, under the row's 0.75 us; 0.776 us with tau = 430 ns (CSA at its last sizing point), now the project's row peaking_cold in CI |
 | Peaking, fast and hot at low supply | ff, 1.62 V, 85 C | 0.791 us |
 
 ## Use limits
@@ -107,7 +107,7 @@ from that revision (2.5 % shorter than now), the others do not depend on tau.
 
 Device area from the netlists (`python3 tools/area.py`): the sum of MOS gate, MIM plate and poly
 resistor areas, not a layout (wiring, spacing, wells and guard rings come on top; a layout is
-typically 2 to 4 times this). Whole channel 63274 um2: CSA 34645, shaper 22566
+typically 2 to 4 times this). Whole channel 62447 um2: CSA 33808, shaper 22576
 (two OTAs of 599 each inside), bias 3241, peak detector 2273,
 discriminator 549 um2. The sequencer's area comes from its flow (not built yet).
 

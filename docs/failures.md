@@ -68,6 +68,20 @@ row at the end.
 - Widening the fold sink from 363.4 to 374.8 um left its current unchanged. Cause: its current is set
   by the ratio of the degeneration resistors, not by its width.
 
+- The sizing record was made with tau = 0.30 us while the shaper went to 0.43 us, so the CSA sat at a
+  point (784 um, 112 uA) that the objective no longer chose. Cause: the record's tau was set by hand
+  to the shaper of the time and not remade when the shaper changed. Fix: the record remade at
+  0.43 us (620 um, 81 uA) and the CSA moved there: the fold sink's degeneration 5.5 -> 4.25 units
+  (4 units alone gave 77.4 uA), xms 318.75 um, the replica re-trimmed with it: 80.2 uA,
+  vref - in = -1.96 mV.
+- With that point the CSA's ENC rose 13 % at every corner (355 e at tt with an ideal shaper, against
+  313 e at 112 uA), and the channel's ENC at tt is 451 e: the stretch row (450 e) is missed by 1 e.
+  Cause: gm 1.32 mS instead of 1.84 mS, and the cell's gm/ID (16.5) below the record's 17.6; the
+  record's budget for the shaper (132 e) is half of what the shaper gives (about 260 e). Not fixed:
+  the binding ENC row (700 e) holds with 212 e of margin at the worst corner.
+- A0 at ss_hot with ib_csa at 1.3x fell to 1768 (below the budget's 2000) at the new point. Not
+  fixed; at nominal bias it is 2904.
+
 ## Shaper and its OTA (rasqfe_shaper, rasqfe_ota)
 
 - OTA with pfet_01v8 loads: the pair's drains sat below its sources (ff_hot, common mode 1.5 V).

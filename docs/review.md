@@ -14,17 +14,17 @@ pile-up and range figures do not depend on tau.
 | Finding | Run or test | Result | Command, date |
 |---|---|---|---|
 | D1 reset current below the leakage | pulse bench at leakage 0.1, 1 and 2 nA, tt and ss_cold: CSA DC point, peaking, gain | closed: vref - csa_out 51.3 / 51.8 / 51.9 mV at 0.1 / 1 / 2 nA (tt; 2 UT = 51.7 mV), 41.5 / 42.0 / 42.3 mV (ss_cold; 40.1 mV); gain 9.83 / 9.81 / 9.80 mV/fC and peaking 0.971..0.974 us at tt; the baseline of shp moves 35 mV (tt) and 57 mV (ss_cold) over that leakage range | `make review`, 2026-12-23 |
-| D2 peaking spread of the RC | rows peaking at the four corners and peaking_cold (ff, res and cap low, -40 C) | met in CI at the four corners: 0.806 (ff_hot) .. 1.251 us (ss_hot). Outside CI first, ff with res and cap low at -40 C read 0.748 us with tau = 420 ns, under the 0.75 us limit; tau is now 430 ns and that crossing is the project's row peaking_cold in CI: 0.766 us | CI; `make review`, 2026-12-23 |
-| D3 Mpz on a virtual ground | rows inl at the four corners; tail at 2 fC as well as 40 fC | met: nonlinearity 0.05..0.18 % FS at the four corners (charges 200 us apart); undershoot 0.002..0.06 % after 40 fC; the tail bench also prints the undershoot after 2 fC as information (0.09 % at tt, `signoff sim signoff/rasqfe.toml tail --corner tt`) | CI |
+| D2 peaking spread of the RC | rows peaking at the four corners and peaking_cold (ff, res and cap low, -40 C) | met in CI at the four corners: 0.812 (ff_hot) .. 1.273 us (ss_hot). Outside CI first, ff with res and cap low at -40 C read 0.748 us with tau = 420 ns, under the 0.75 us limit; tau is now 430 ns and that crossing is the project's row peaking_cold in CI: 0.776 us | CI; `make review`, 2026-12-23 |
+| D3 Mpz on a virtual ground | rows inl at the four corners; tail at 2 fC as well as 40 fC | met: nonlinearity 0.04..0.12 % FS at the four corners (charges 200 us apart); undershoot 0.004..0.04 % after 40 fC; the tail bench also prints the undershoot after 2 fC as information (0.09 % at tt, `signoff sim signoff/rasqfe.toml tail --corner tt`) | CI |
 | D4 readers' input range | rows gain, inl, function at ss_cold; readers bench at ss_cold and ff_hot | met: gain, nonlinearity and frames at ss_cold in CI; readers bench: peak detector tracking error at most 1.26 mV and no wrong discriminator decision over [vref2 - 0.5, vref2 + 0.05] V at ss_cold and ff_hot | CI; `make review`, 2026-12-23 |
-| D5 INT1's room at ff_hot | row inl at ff_hot, INT1's rise at 40 fC printed by the linearity bench | met: INL 0.17 % at ff_hot; INT1 rises about 0.34 V at 40 fC at its largest (vref is 0.60..1.22 V with the input at the sizing point, so i1 tops out at 1.56 V at ff_hot); the first review's 0.25 V rule was drawn for vref = 1.5 V | CI |
-| D6 gain centred on the lossless formula | row gain at the four corners | met: 9.77 (tt), 8.62 (ss_cold), 8.69 (ss_hot), 11.05 (ff_hot) mV/fC; the spread is the MIM corner's alone after the two-stage OTAs | CI |
+| D5 INT1's room at ff_hot | row inl at ff_hot, INT1's rise at 40 fC printed by the linearity bench | met: INL 0.10 % at ff_hot; INT1 rises about 0.34 V at 40 fC at its largest (vref is 0.60..1.22 V with the input at the sizing point, so i1 tops out at 1.56 V at ff_hot); the first review's 0.25 V rule was drawn for vref = 1.5 V | CI |
+| D6 gain centred on the lossless formula | row gain at the four corners | met: 9.76 (tt), 8.61 (ss_cold), 8.67 (ss_hot), 11.02 (ff_hot) mV/fC; the spread is the MIM corner's alone after the two-stage OTAs | CI |
 | D7 stacked charges | pileup bench: 40 fC twice, 100 us apart, ss_cold | closed: the second 40 fC reads +0.01 % against the first at ss_cold, csa_out lowest 0.379 V; the datasheet states the spacing (the reset recovers in 100..250 us) | `make review`, 2026-12-23 |
 | D8 supply step looks like charge | supply bench: 1 mV step, 100 uV ripple at 0.1 and 1 MHz, as equivalent charge | 1 mV step: 0.21..0.22 fC equivalent at the four corners; 100 uV ripple: at most 0.023 fC (0.1 MHz) and 0.014 fC (1 MHz) | `make review`, 2026-12-23 |
 | D9 the peak detector caught the previous tail | frame bench (2, 40, 2, 20 fC), rows function_tt and function | met: 4 frames at every corner, a 2 fC read within 20 % after 40 fC | CI |
 | D10 sequencer edges and exits | logic bench (row logic_bench), startup bench | closed: vref - csa_out 51.3 / 51.8 / 51.9 mV at 0.1 / 1 / 2 nA (tt; 2 UT = 51.7 mV), 41.5 / 42.0 / 42.3 mV (ss_cold; 40.1 mV); gain 9.83 / 9.81 / 9.80 mV/fC and peaking 0.971..0.974 us at tt; the baseline of shp moves 35 mV (tt) and 57 mV (ss_cold) over that leakage range0 | CI (startup); the logic bench is not built yet |
 | D11 the peak detector's loop had no operating point | loop_pkd bench: 20 nA and 2 uA into the hold node, the output buffer with 4 pF | closed: vref - csa_out 51.3 / 51.8 / 51.9 mV at 0.1 / 1 / 2 nA (tt; 2 UT = 51.7 mV), 41.5 / 42.0 / 42.3 mV (ss_cold; 40.1 mV); gain 9.83 / 9.81 / 9.80 mV/fC and peaking 0.971..0.974 us at tt; the baseline of shp moves 35 mV (tt) and 57 mV (ss_cold) over that leakage range1 | CI |
-| D12 the ENC budget | the sizing record (`make sizing`); the noise bench | the sizing record chooses L = 0.35 um, W = 784 um, 111.8 uA (budget total 330 e at tt with the shaper's part as budgeted, tau 0.30 us); the channel measures 419 e at tt (whole-chain .noise, tau 0.43 us): the shaper's own part is about 260 e instead of the budgeted 132 e. Per-group contributions are not printed by the noise bench yet | `make sizing`; CI |
+| D12 the ENC budget | the sizing record (`make sizing`); the noise bench | the sizing record chooses L = 0.35 um, W = 620 um, 81.0 uA (budget total 330 e at tt with the shaper's part as budgeted, tau 0.43 us, the shaper as built), and the CSA runs there (80.2 uA); the channel measures 451 e at tt and 405..488 e over the corners (whole-chain .noise): the shaper's own part is about 260 e instead of the budgeted 132 e, and the CSA's gm/ID in the cell is 16.5 against the record's 17.6. Per-group contributions are not printed by the noise bench yet | `make sizing`; CI |
 
 ## Second review (R1..R6)
 
@@ -35,8 +35,8 @@ entry says, in the project's words, what the case was and what the design now do
 |---|---|---|---|
 | R1 hysteresis keeps trig high | a few mV of hysteresis with vth 2.45 mV below the baseline leaves trig high at the baseline after an event, and the sequencer never re-arms | handled: the discriminator has 0.14..0.16 mV of hysteresis at every corner (designer's bench), and the sequencer re-arms only after trig and done have been low for 4 clocks; the linearity row runs 0.5, 1, 2 fC in a row with vth at half of 0.5 fC | discriminator block bench (designer's, outside the project's benches); linearity bench runs consecutive small charges with vth at half of 0.5 fC |
 | R2 timeout aborts without done | the timeout reset the peak detector and dropped ready; a late done then discarded the next event | fixed: the timeout only raises err as a warning; ready, hold and the held value stay until done, and err clears on done. The logic bench's "done never" case checks it against the reference model | rtl/rasqfe_seq.sv; the logic bench that will show it is not built yet |
-| R3 late release reads low | the synchronised release comes up to 0.3 us after the crossing, after the peak of an event just above threshold | fixed for events crossing at 94 % of their peak or lower: the peak detector enters peak mode on trig through its own gates (row late_event: -0.47..-1.15 mV at every corner; a planted fault that unwires it reads +17.6 mV at ff_hot). Still open closer to the peak: at 97 % the discriminator's delay lets it read +9 mV (tt) and +17 mV (ff_hot); stated in the datasheet | rasqfe_pkd's trig input; no bench of an event just above threshold yet |
-| R4 INT2 can't swing low at ff_hot | a five-transistor OTA's output stays above its pair's sources (about 1.0 V) | fixed: the OTAs are two-stage (first a current-mirror OTA, then two-stage Miller after the channel showed the single stage's loop gain too low); shp reaches 0.44 V below its baseline at ff_hot with 0.17 % nonlinearity | rows gain and inl at ff_hot |
+| R3 late release reads low | the synchronised release comes up to 0.3 us after the crossing, after the peak of an event just above threshold | fixed for events crossing at 94 % of their peak or lower: the peak detector enters peak mode on trig through its own gates (row late_event: -0.46..-1.19 mV at every corner; a planted fault that unwires it reads +17.6 mV at ff_hot). Still open closer to the peak: at 97 % the discriminator's delay lets it read +9 mV (tt) and +17 mV (ff_hot); stated in the datasheet | rasqfe_pkd's trig input; no bench of an event just above threshold yet |
+| R4 INT2 can't swing low at ff_hot | a five-transistor OTA's output stays above its pair's sources (about 1.0 V) | fixed: the OTAs are two-stage (first a current-mirror OTA, then two-stage Miller after the channel showed the single stage's loop gain too low); shp reaches 0.44 V below its baseline at ff_hot with 0.10 % nonlinearity | rows gain and inl at ff_hot |
 | R5 the vref replica carries the shaper's signal current | Cp returned to vref pushed about 6 uA into the replica, which is INT1's + input | fixed: Cp returns to vss; the CSA's header states vref's output resistance (4.4..5.7 kohm) and its load (0.3..0.8 uA from the divider) | rows gain, inl, undershoot |
 | R6 no check of the drawn core | the plan had no configuration of kind analog, no DRC, LVS or extracted-netlist rows | not built yet: the drawn core and its configuration of kind analog are on signoff/pending | signoff/pending |
 
@@ -54,4 +54,4 @@ could not hold. Each point names its evidence in docs/failures.md.
 | Shaper | tau 0.45 us, C1 2.4 pF, C2 >= 1 pF, Cp to vref | tau 0.43 us, C1 1.2 pF, C2 0.655 pF, Cp to vss | noise (more gain in INT1), the two-stage OTA's stability, the second review's R5 |
 | Peak detector | ports shp out hold pd_rst ib_pkd | adds `trig`: peak mode starts on trig itself | the second review's R3 |
 | Sequencer | a timeout aborts the frame and resets the peak detector | the timeout only raises err; the frame waits for done | the second review's R2 |
-| Currents | CSA <= 140 uA, OTAs <= 12 uA each, 0.41 mW | CSA 172 uA, OTAs about 20 uA each, 0.44 mW at tt | speed and loop gain; the power row (0.5 mW) still holds |
+| Currents | CSA <= 140 uA, OTAs <= 12 uA each, 0.41 mW | CSA 138 uA, OTAs about 20 uA each, 0.38 mW at tt | speed and loop gain; the power row (0.5 mW) still holds |
