@@ -70,23 +70,21 @@ supply alone; the sequencer's own power comes from its flow, which is not built 
 | Sequencer bench failures | 0 | 0 |  |  |  |
 | Sequencer reset test: unknown outputs | 0 | 0 |  |  |  |
 
-## Further figures (schematic, `make review` on 2026-12-23, outside CI)
-
-Run one revision before the shaper's tau moved from 420 to 430 ns; the peaking figures below are
-from that revision (2.5 % shorter than now), the others do not depend on tau.
+## Further figures (schematic, `make review` on 2026-12-23, outside CI, this revision)
 
 | What | Where | Figure |
 |---|---|---|
 | Leakage 0.1 / 1 / 2 nA: vref - csa_out (the reset servo's 2 UT) | tt | 51.3 / 51.8 / 51.9 mV (2 UT = 51.7 mV) |
-| same | ss_cold | 41.5 / 42.0 / 42.3 mV (2 UT = 40.1 mV) |
-| Leakage 0.1 / 1 / 2 nA: gain at shp, peaking | tt | 9.83 / 9.81 / 9.80 mV/fC; 0.972 / 0.974 / 0.971 us |
-| Leakage 0.1 / 1 / 2 nA: shp's baseline | tt; ss_cold | 1.229 / 1.212 / 1.194 V; 1.316 / 1.288 / 1.259 V |
-| Two 40 fC charges 100 us apart: second against first at shp | ss_cold | +0.01 %; csa_out's lowest point 0.379 V |
-| 1 mV supply step with a 10 ns edge, as input charge | tt, ss_cold, ss_hot, ff_hot | 0.22, 0.21, 0.21, 0.22 fC |
-| 100 uV supply ripple at 0.1 / 1 MHz, as input charge (amplitude) | worst corner | 0.023 / 0.014 fC |
+| same | ss_cold | 41.4 / 42.0 / 42.2 mV (2 UT = 40.1 mV) |
+| Leakage 0.1 / 1 / 2 nA: gain at shp, peaking | tt | 9.82 / 9.80 / 9.79 mV/fC; 1.002 / 1.004 / 1.005 us |
+| same | ss_cold | 8.73 / 8.70 / 8.67 mV/fC; 1.207 / 1.209 / 1.208 us |
+| Leakage 0.1 / 1 / 2 nA: shp's baseline | tt; ss_cold | 1.228 / 1.211 / 1.193 V; 1.315 / 1.285 / 1.253 V |
+| Two 40 fC charges 100 us apart: second against first at shp | ss_cold | -0.03 %; csa_out's lowest point 0.386 V |
+| 1 mV supply step with a 10 ns edge, as input charge | tt, ss_cold, ss_hot, ff_hot | 0.21, 0.21, 0.20, 0.21 fC |
+| 100 uV supply ripple at 0.1 / 1 MHz, as input charge (amplitude) | worst corner | 0.023 / 0.012 fC |
 | Readers' input range [vref2 - 0.5 V, vref2 + 0.05 V]: peak detector tracking error, discriminator wrong decisions at +-5 mV | ss_cold; ff_hot | 1.26 mV, none; 1.26 mV, none |
-| Peaking, ff with res and cap low at -40 C (design review D2's low-passives cold crossing) | ff, 1.98 V, -40 C | 0.748 us with tau = 420 ns, under the row's 0.75 us; 0.776 us with tau = 430 ns (CSA at its last sizing point), now the project's row peaking_cold in CI |
-| Peaking, fast and hot at low supply | ff, 1.62 V, 85 C | 0.791 us |
+| Peaking, ff with res and cap low at -40 C (design review D2's low-passives cold crossing; now the row peaking_cold) | ff, 1.98 V, -40 C | 0.776 us |
+| Peaking; frames | ff, 1.62 V, 85 C (fast and hot at low supply) | 0.819 us; 4 of 4 |
 
 ## Use limits
 

@@ -5,25 +5,24 @@ review of the plan and the specification (R1..R6): for each, the run or test tha
 its result, and the command that made it. Every figure is from the schematic (no block is drawn
 yet). "CI" means the row is judged by `signoff run signoff/rasqfe.toml` on every landing; "review"
 means `make review`, run by hand outside CI, whose lines are in build/review.txt. Runs not done
-are marked so. The `make review` run of 2026-12-23 was made one revision before the shaper's tau
-moved from 420 to 430 ns (a 2.5 % longer peaking: 0.974 to 0.997 us at tt); its gain, servo, supply,
-pile-up and range figures do not depend on tau.
+are marked so. The figures below are from the `make review` run and the `signoff run` of this
+revision (2026-12-23).
 
 ## First review (D1..D12)
 
 | Finding | Run or test | Result | Command, date |
 |---|---|---|---|
-| D1 reset current below the leakage | pulse bench at leakage 0.1, 1 and 2 nA, tt and ss_cold: CSA DC point, peaking, gain | closed: vref - csa_out 51.3 / 51.8 / 51.9 mV at 0.1 / 1 / 2 nA (tt; 2 UT = 51.7 mV), 41.5 / 42.0 / 42.3 mV (ss_cold; 40.1 mV); gain 9.83 / 9.81 / 9.80 mV/fC and peaking 0.971..0.974 us at tt; the baseline of shp moves 35 mV (tt) and 57 mV (ss_cold) over that leakage range | `make review`, 2026-12-23 |
+| D1 reset current below the leakage | pulse bench at leakage 0.1, 1 and 2 nA, tt and ss_cold: CSA DC point, peaking, gain | closed: vref - csa_out 51.3 / 51.8 / 51.9 mV at 0.1 / 1 / 2 nA (tt; 2 UT = 51.7 mV), 41.4 / 42.0 / 42.2 mV (ss_cold; 40.1 mV); gain 9.82 / 9.80 / 9.79 mV/fC and peaking 1.002..1.005 us at tt, 8.73..8.67 mV/fC and 1.207..1.209 us at ss_cold; the baseline of shp moves 35 mV (tt) and 62 mV (ss_cold) over that leakage range | `make review`, 2026-12-23 |
 | D2 peaking spread of the RC | rows peaking at the four corners and peaking_cold (ff, res and cap low, -40 C) | met in CI at the four corners: 0.812 (ff_hot) .. 1.273 us (ss_hot). Outside CI first, ff with res and cap low at -40 C read 0.748 us with tau = 420 ns, under the 0.75 us limit; tau is now 430 ns and that crossing is the project's row peaking_cold in CI: 0.776 us | CI; `make review`, 2026-12-23 |
 | D3 Mpz on a virtual ground | rows inl at the four corners; tail at 2 fC as well as 40 fC | met: nonlinearity 0.04..0.12 % FS at the four corners (charges 200 us apart); undershoot 0.004..0.04 % after 40 fC; the tail bench also prints the undershoot after 2 fC as information (0.09 % at tt, `signoff sim signoff/rasqfe.toml tail --corner tt`) | CI |
 | D4 readers' input range | rows gain, inl, function at ss_cold; readers bench at ss_cold and ff_hot | met: gain, nonlinearity and frames at ss_cold in CI; readers bench: peak detector tracking error at most 1.26 mV and no wrong discriminator decision over [vref2 - 0.5, vref2 + 0.05] V at ss_cold and ff_hot | CI; `make review`, 2026-12-23 |
 | D5 INT1's room at ff_hot | row inl at ff_hot, INT1's rise at 40 fC printed by the linearity bench | met: INL 0.10 % at ff_hot; INT1 rises about 0.34 V at 40 fC at its largest (vref is 0.60..1.22 V with the input at the sizing point, so i1 tops out at 1.56 V at ff_hot); the first review's 0.25 V rule was drawn for vref = 1.5 V | CI |
 | D6 gain centred on the lossless formula | row gain at the four corners | met: 9.76 (tt), 8.61 (ss_cold), 8.67 (ss_hot), 11.02 (ff_hot) mV/fC; the spread is the MIM corner's alone after the two-stage OTAs | CI |
-| D7 stacked charges | pileup bench: 40 fC twice, 100 us apart, ss_cold | closed: the second 40 fC reads +0.01 % against the first at ss_cold, csa_out lowest 0.379 V; the datasheet states the spacing (the reset recovers in 100..250 us) | `make review`, 2026-12-23 |
-| D8 supply step looks like charge | supply bench: 1 mV step, 100 uV ripple at 0.1 and 1 MHz, as equivalent charge | 1 mV step: 0.21..0.22 fC equivalent at the four corners; 100 uV ripple: at most 0.023 fC (0.1 MHz) and 0.014 fC (1 MHz) | `make review`, 2026-12-23 |
+| D7 stacked charges | pileup bench: 40 fC twice, 100 us apart, ss_cold | closed: the second 40 fC reads -0.03 % against the first at ss_cold, csa_out lowest 0.386 V; the datasheet states the spacing (the reset recovers in 100..250 us) | `make review`, 2026-12-23 |
+| D8 supply step looks like charge | supply bench: 1 mV step, 100 uV ripple at 0.1 and 1 MHz, as equivalent charge | 1 mV step: 0.20..0.21 fC equivalent at the four corners; 100 uV ripple: at most 0.023 fC (0.1 MHz) and 0.012 fC (1 MHz) | `make review`, 2026-12-23 |
 | D9 the peak detector caught the previous tail | frame bench (2, 40, 2, 20 fC), rows function_tt and function | met: 4 frames at every corner, a 2 fC read within 20 % after 40 fC | CI |
-| D10 sequencer edges and exits | logic bench (row logic_bench), startup bench | closed: vref - csa_out 51.3 / 51.8 / 51.9 mV at 0.1 / 1 / 2 nA (tt; 2 UT = 51.7 mV), 41.5 / 42.0 / 42.3 mV (ss_cold; 40.1 mV); gain 9.83 / 9.81 / 9.80 mV/fC and peaking 0.971..0.974 us at tt; the baseline of shp moves 35 mV (tt) and 57 mV (ss_cold) over that leakage range0 | CI (startup); the logic bench is not built yet |
-| D11 the peak detector's loop had no operating point | loop_pkd bench: 20 nA and 2 uA into the hold node, the output buffer with 4 pF | closed: vref - csa_out 51.3 / 51.8 / 51.9 mV at 0.1 / 1 / 2 nA (tt; 2 UT = 51.7 mV), 41.5 / 42.0 / 42.3 mV (ss_cold; 40.1 mV); gain 9.83 / 9.81 / 9.80 mV/fC and peaking 0.971..0.974 us at tt; the baseline of shp moves 35 mV (tt) and 57 mV (ss_cold) over that leakage range1 | CI |
+| D10 sequencer edges and exits | logic bench (row logic_bench), startup bench | closed: vref - csa_out 51.3 / 51.8 / 51.9 mV at 0.1 / 1 / 2 nA (tt; 2 UT = 51.7 mV), 41.4 / 42.0 / 42.2 mV (ss_cold; 40.1 mV); gain 9.82 / 9.80 / 9.79 mV/fC and peaking 1.002..1.005 us at tt, 8.73..8.67 mV/fC and 1.207..1.209 us at ss_cold; the baseline of shp moves 35 mV (tt) and 62 mV (ss_cold) over that leakage range0 | CI (startup); the logic bench is not built yet |
+| D11 the peak detector's loop had no operating point | loop_pkd bench: 20 nA and 2 uA into the hold node, the output buffer with 4 pF | closed: vref - csa_out 51.3 / 51.8 / 51.9 mV at 0.1 / 1 / 2 nA (tt; 2 UT = 51.7 mV), 41.4 / 42.0 / 42.2 mV (ss_cold; 40.1 mV); gain 9.82 / 9.80 / 9.79 mV/fC and peaking 1.002..1.005 us at tt, 8.73..8.67 mV/fC and 1.207..1.209 us at ss_cold; the baseline of shp moves 35 mV (tt) and 62 mV (ss_cold) over that leakage range1 | CI |
 | D12 the ENC budget | the sizing record (`make sizing`); the noise bench | the sizing record chooses L = 0.35 um, W = 620 um, 81.0 uA (budget total 330 e at tt with the shaper's part as budgeted, tau 0.43 us, the shaper as built), and the CSA runs there (80.2 uA); the channel measures 451 e at tt and 405..488 e over the corners (whole-chain .noise): the shaper's own part is about 260 e instead of the budgeted 132 e, and the CSA's gm/ID in the cell is 16.5 against the record's 17.6. Per-group contributions are not printed by the noise bench yet | `make sizing`; CI |
 
 ## Second review (R1..R6)
