@@ -5,8 +5,8 @@
 set -euo pipefail
 root="$(cd "$(dirname "$0")/../.." && pwd)"
 work="${SIGNOFF_DIR:-$(mktemp -d)}"
-iverilog -g2012 -Wall -o "$work/seq_tb.vvp" "$root/rtl/rasqfe_seq.sv" "$root/benches/logic/seq_tb.sv"
-iverilog -g2012 -Wall -o "$work/seq_reset_tb.vvp" "$root/rtl/rasqfe_seq.sv" "$root/benches/logic/seq_reset_tb.sv"
+iverilog -g2012 -Wall -I "$root/benches/logic" -o "$work/seq_tb.vvp" "$root/rtl/rasqfe_seq.sv" "$root/benches/logic/seq_tb.sv"
+iverilog -g2012 -Wall -I "$root/benches/logic" -o "$work/seq_reset_tb.vvp" "$root/rtl/rasqfe_seq.sv" "$root/benches/logic/seq_reset_tb.sv"
 timeout 300 vvp -n "$work/seq_tb.vvp" +seed=1 > "$work/seq_tb.log"
 timeout 300 vvp -n "$work/seq_reset_tb.vvp" > "$work/seq_reset_tb.log"
 f=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$work/seq_tb.log")

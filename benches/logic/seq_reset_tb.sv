@@ -18,24 +18,20 @@ module seq_reset_tb;
             if (err !== 1'b0 && err !== 1'b1) unknown++;
         end
     end
-    // wait n clocks, then a little more, so that inputs change away from the clock edge
-    task automatic clocks(int n);
-        repeat (n) @(posedge clk);
-        #13;
-    endtask
+    `include "wait_clocks.svh"
     initial begin
         #1 rst_n = 0;
-        clocks(4); trig = 0; done = 0;
-        clocks(2); rst_n = 1;
-        clocks(6); trig = 1;
-        clocks(40); trig = 0; done = 1;
-        clocks(10); done = 0;
-        clocks(20); trig = 1;
+        wait_cycles(4); trig = 0; done = 0;
+        wait_cycles(2); rst_n = 1;
+        wait_cycles(6); trig = 1;
+        wait_cycles(40); trig = 0; done = 1;
+        wait_cycles(10); done = 0;
+        wait_cycles(20); trig = 1;
         // reset again in the middle of a frame, inputs unknown while it is held
-        clocks(10); rst_n = 0; trig = 1'bx; done = 1'bx;
-        clocks(4); trig = 0; done = 0;
-        clocks(2); rst_n = 1;
-        clocks(20);
+        wait_cycles(10); rst_n = 0; trig = 1'bx; done = 1'bx;
+        wait_cycles(4); trig = 0; done = 0;
+        wait_cycles(2); rst_n = 1;
+        wait_cycles(20);
         $display("edges = %0d", edges);
         $display("unknown_outputs = %0d", unknown);
         $finish;

@@ -78,10 +78,7 @@ module seq_tb;
     end
 
     // ---------------------------------------------------------------- stimulus
-    task automatic wait_cycles(int n);
-        repeat (n) @(posedge clk);
-        #13;
-    endtask
+    `include "wait_clocks.svh"
 
     task automatic event_with_adc(int done_delay);
         trig = 1; wait_cycles(8); trig = 0;

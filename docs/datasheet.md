@@ -33,7 +33,8 @@ a designer rather than from the project's benches, it says so.
 
 The reader's sampling switch must pass the whole range of `out` ([vref2 - 0.5 V, vref2 + 0.05 V])
 at 1.62 V and -40 C: a pfet_01v8/nfet_01v8 transmission gate does not (it is off between about 0.9
-and 1.05 V there); the benches use low-VT devices.
+and 1.05 V there: the peak detector's block bench, schematic, ss_cold, where the ADC read 62 mV low at
+20 fC); the project's benches use low-VT devices.
 
 ## Performance
 
@@ -92,8 +93,11 @@ supply alone; the sequencer's own power comes from its flow, which is not built 
   come back after 40 fC. The gain and nonlinearity rows are measured with charges 200 us apart; two
   40 fC charges 100 us apart still read within 0.01 % at ss_cold. Charges 20 us apart that add up to
   more than about 60 fC drive csa_out below its floor at the slow corners (measured: 40 fC after
-  68 fC of smaller charges at 20 us spacing read 6 % low at ss_cold).
+  68 fC of smaller charges at 20 us spacing read 6 % low at ss_cold: the linearity bench with charges
+  20 us apart, schematic, one shaper revision before this one).
 - Threshold: vth at most half the smallest charge's signal below the baseline (2.5 mV for 0.5 fC).
+  The discriminator's hysteresis is 0.14..0.16 mV and its offset -0.6..-0.9 mV at the four corners
+  (its designer's block bench, schematic; not one of the project's benches).
   An event whose peak lies within about 6 % of vth crosses it less than the discriminator's delay
   (about 0.1 us) before its peak and is held high: at 94 % the error is under 1.2 mV at every corner,
   at 97 % it is +9 mV at tt and +17 mV at ff_hot (late bench, schematic).

@@ -65,6 +65,13 @@ row at the end.
   below the replica's. Fix: the fold sink scaled to 125 uA (R_s 5.5 units) and the replica re-trimmed
   together (the replica's sink shares the bias line's resistor, so its trim moves the input current):
   vref - in = -1.4..-2.2 mV.
+- The pfet cascode was in triode in the first follower trial (VSD 0.045 V). Cause: its gate bias came
+  from a W/L = 0.3 diode, about 0.85 V more VSG than the cascode's own, so its gate sat near 0.3 V.
+  Fix: the bias diode drawn as the cascode, at the same current density.
+- The CSA's block loop-gain deck read -6 dB at 1 kHz. Cause: with the probe at the input device's gate
+  the probe's orientation was the output's (driving and driven sides swapped). Fix: the probe from the
+  gate to `in`, Tv = -v(in)/v(gate). The project's loop bench takes x and y from the moved terminal and
+  has a test on a loop of known gain for this.
 - Widening the fold sink from 363.4 to 374.8 um left its current unchanged. Cause: its current is set
   by the ratio of the degeneration resistors, not by its width.
 
