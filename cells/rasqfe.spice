@@ -7,7 +7,8 @@
 * capacitance. They are estimates until the channel is drawn.
 .subckt rasqfe in vth out trig hold pd_rst vdd vss
 xbias vdd vss ib_csa ib_int1 ib_int2 ib_pkd ib_disc v2ut vref2 rasqfe_bias
-xcsa in csa_out pz vref v2ut ib_csa vdd vss rasqfe_csa
+xcsa in csa_out pz vgf nbf vbpf vcp vcnf vdd vss rasqfe_csa
+xcsab csa_out vref v2ut ib_csa vgf nbf vbpf vcp vcnf vdd vss rasqfe_csa_bias
 xshp pz i1 shp vref vref2 ib_int1 ib_int2 vdd vss rasqfe_shaper
 xpkd shp out hold pd_rst trig ib_pkd vdd vss rasqfe_pkd
 xdisc shp vth trig ib_disc vdd vss rasqfe_disc
@@ -27,4 +28,9 @@ cw_ib4 ib_pkd vss 40f
 cw_ib5 ib_disc vss 40f
 cw_v2ut v2ut vss 30f
 cw_vref2 vref2 vss 40f
+cw_vgf vgf vss 20f     $ the CSA's bias block to the drawn core: reset gate and bias lines, 100 um each
+cw_nbf nbf vss 20f
+cw_vbpf vbpf vss 20f
+cw_vcp vcp vss 20f
+cw_vcnf vcnf vss 20f
 .ends rasqfe

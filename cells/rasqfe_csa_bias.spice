@@ -1,0 +1,143 @@
+* rasqfe_csa_bias: bias lines, vref replica, 2 UT target and reset servo of the charge amplifier
+* rasqfe_csa (leaf block, schematic; the drawn core is rasqfe_csa alone). SKY130 1.8 V devices.
+*
+* Ports
+*   csa_out  the CSA's output, sensed by the servo
+*   vref     replica of the DC level of in; vref - in = -1.8..-2.4 mV with no load over the corners
+*            (output resistance 4.8..6.3 kohm); 4 pF MIM decoupling inside
+*   v2ut     2 UT reference: a PTAT current I_2ut (0.60 uA at tt) SOURCED by rasqfe_bias, equal to
+*            half the bias core current V_Rb/R_b. It ends in an nfet diode here; a 3:2 copy sinks
+*            through R2 (3 units of res_high_po w = 0.35 l = 20, the same units as the bias's R_b) hung
+*            from vref, so node x = vref - (3/4) V_Rb = vref - 2.05 UT. The servo forces csa_out = x.
+*   ib_csa   2 uA (tt) sourced by rasqfe_bias; ends in the nfet diode xnd
+*   vgf      the reset gate (Mf and the 12 Mpz in rasqfe_csa), driven by the servo
+*   nbf      filtered nfet mirror line: the CSA's fold sink xms (its degeneration R_s sits with it in
+*            rasqfe_csa and matches R_d here: equal drops) and follower sink xsfs
+*   vbpf     filtered pfet load line; vcp the pfet cascode gate; vcnf the filtered nfet cascode gate
+*   vdd vss  supply
+*
+* Slow servo: a one-stage nA OTA integrating on the reset gates drives vgf (down to turn the reset
+* on) so that csa_out = x, i.e. VSD(Mf) = 2 UT (1.01..1.14 x 2 UT over corners and 0.1..2 nA).
+* Noise: bias lines RC-filtered (1 Mohm/20 pF, 0.5 Mohm/10 pF, 0.5 Mohm/5 pF).
+* Supply current at tt: 24 uA (bias branches 7, replica 14, servo < 0.1, and the incoming ib_csa and
+* v2ut, 2.9 uA, counted in rasqfe_bias).
+
+.subckt rasqfe_csa_bias csa_out vref v2ut ib_csa vgf nbf vbpf vcp vcnf vdd vss
+
+* ======== bias ========
+* xnd: termination of ib_csa; same L as the fold sink; every device on nbf except xms has its source
+*      on snd (R_d = one 3.7 kohm unit carrying 20 uA), xms on sms (R_s = 4.25 of the same units: four
+*      in parallel with one of four times the length, carrying 93 uA): about equal drops, so the ratio
+*      holds with the degeneration
+xnd ib_csa ib_csa snd vss sky130_fd_pr__nfet_01v8 w=6.9 l=8 ad=2 as=2 pd=14.4 ps=14.4
+* filter of the nfet mirror line: 1 Mohm (10 x 107 um) and 20 pF, corner 8 kHz
+xrn1 ib_csa n1 vss sky130_fd_pr__res_high_po w=0.35 l=107
+xrn2 n1 n2 vss sky130_fd_pr__res_high_po w=0.35 l=107
+xrn3 n2 n3 vss sky130_fd_pr__res_high_po w=0.35 l=107
+xrn4 n3 n4 vss sky130_fd_pr__res_high_po w=0.35 l=107
+xrn5 n4 n5 vss sky130_fd_pr__res_high_po w=0.35 l=107
+xrn6 n5 n6 vss sky130_fd_pr__res_high_po w=0.35 l=107
+xrn7 n6 n7 vss sky130_fd_pr__res_high_po w=0.35 l=107
+xrn8 n7 n8 vss sky130_fd_pr__res_high_po w=0.35 l=107
+xrn9 n8 n9 vss sky130_fd_pr__res_high_po w=0.35 l=107
+xrn10 n9 nbf vss sky130_fd_pr__res_high_po w=0.35 l=107
+xcnb nbf vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* xn1/xpd: pfet load bias vbp (2.26 uA into 8 load fingers of 2/4, 0.28 uA a finger); sources at
+*      vdd: no load degeneration, since hz needs the room under vdd (about 0.32 V at ss_hot) for
+*      xpl and xpc; the load then adds about 3 % to the output noise at tt
+xn1 vbp nbf snd vss sky130_fd_pr__nfet_01v8 w=6.9 l=8 ad=2 as=2 pd=14.4 ps=14.4
+xpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=8 ad=2.32 as=2.32 pd=24 ps=24
+* filter of vbp: 0.5 Mohm and 10 pF to vdd
+xrbp1 vbp bp1 vss sky130_fd_pr__res_high_po w=0.35 l=107
+xrbp2 bp1 bp2 vss sky130_fd_pr__res_high_po w=0.35 l=107
+xrbp3 bp2 bp3 vss sky130_fd_pr__res_high_po w=0.35 l=107
+xrbp4 bp3 bp4 vss sky130_fd_pr__res_high_po w=0.35 l=107
+xrbp5 bp4 vbpf vss sky130_fd_pr__res_high_po w=0.35 l=107
+xcbp vbpf vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* xn2/xcpd: pfet cascode gate vcp = vdd - R_cp I - VSG(xcpd); xcpd is xpc at the same current density
+*      (24/1 at 2.26 uA against 144/1 at 13 uA), so xpl's VSD = R_cp I = 0.18 V at tt (VDSAT 0.12),
+*      0.15 V ss_cold, 0.23 V ss_hot; the rest of the room under hz goes to xpc (0.10 V at ss_hot)
+xn2 vcp nbf snd vss sky130_fd_pr__nfet_01v8 w=6.9 l=8 ad=2 as=2 pd=14.4 ps=14.4
+xcpd vcp vcp scp vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=6 ad=3.5 as=3.5 pd=26 ps=26
+* xp3/xcnd/R_f: nfet cascode gate vcn = VGS(xcnd) + 2.26 uA x R_f; R_f = 9 units of 19.5 kohm
+*      plus one 38 um unit, so f sits at 0.38 V (ss_cold), 0.51 V (tt), 0.59 V (ss_hot), 0.62 V
+*      (ff_hot): xms saturated; xmc's drain is hz (0.88 V or more even after two 40 fC charges)
+xp3 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=8 ad=2.32 as=2.32 pd=24 ps=24
+xcnd vcn vcn sr vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=2.9 pd=24 ps=24
+xrf1 sr f1 vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrf2 f1 f2 vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrf3 f2 f3 vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrf4 f3 f4 vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrf5 f4 f5 vss sky130_fd_pr__res_high_po w=0.35 l=38
+xrf6 f5 f6 vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrf7 f6 f7 vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrf8 f7 f8 vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrf9 f8 f9 vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrf10 f9 vss vss sky130_fd_pr__res_high_po w=0.35 l=20
+* filter of vcn: 0.5 Mohm and 5 pF
+xrcn1 vcn cn1 vss sky130_fd_pr__res_high_po w=0.35 l=107
+xrcn2 cn1 cn2 vss sky130_fd_pr__res_high_po w=0.35 l=107
+xrcn3 cn2 cn3 vss sky130_fd_pr__res_high_po w=0.35 l=107
+xrcn4 cn3 cn4 vss sky130_fd_pr__res_high_po w=0.35 l=107
+xrcn5 cn4 vcnf vss sky130_fd_pr__res_high_po w=0.35 l=107
+xccn vcnf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* ======== vref: the input stage at about 1/8.7 scale in unity gain ========
+* xri: 7 fingers of 12.5 um at 11.7 uA (current density within 4 % of xin's, the rest trimmed by
+*      xrs2; the same VSD through the same fold level)
+xri fr vref vdd vdd sky130_fd_pr__pfet_01v8 w=87.5 l=0.35 nf=7 ad=12.7 as=12.7 pd=89.5 ps=89.5
+* xrs: 2 fingers of the fold sink's L; xrs2 (1.4 um) trims the sink so that
+*      vref - in = -1.8..-2.4 mV with no load and +0.4..+3.3 mV with 0.5..0.8 uA sourced into vref
+xrs fr nbf snd vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=2 ad=5.8 as=5.8 pd=84 ps=84
+xrs2 fr nbf snd vss sky130_fd_pr__nfet_01v8 w=1.4 l=8 ad=0.41 as=0.41 pd=3.38 ps=3.38
+xrc vref vcnf fr vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=2.9 pd=24 ps=24
+* xrpl: 10 load fingers at xpl's density (2.8 uA) so that the cascode branch survives 0.5 uA of
+*      external load; xrpc at xpc's density
+xrpl rpl vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 nf=10 ad=2.9 as=2.9 pd=28 ps=28
+xrpc vref vcp rpl vdd sky130_fd_pr__pfet_01v8 w=28 l=1 nf=7 ad=4.1 as=4.1 pd=30 ps=30
+* 4 pF decoupling of vref (noise); the replica loop stays single-pole (crossover about 8 MHz)
+xcr vref vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+
+* ======== 2 UT target x = vref - I_2ut R2 ========
+* xvd1,2: termination of I_2ut (2 units 2/4); xvs1..3: 3 units sink 1.5 I_2ut = 0.85 uA (tt) from x
+xvd1 v2ut v2ut vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xvd2 v2ut v2ut vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xvs1 x v2ut vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xvs2 x v2ut vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xvs3 x v2ut vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* R2: 3 units w = 0.35 l = 20, the bias's R_b units (the match that makes I_2ut R2 = (3/4) V_Rb)
+xr21 vref r21 vss sky130_fd_pr__res_high_po w=0.35 l=20
+xr22 r21 r22 vss sky130_fd_pr__res_high_po w=0.35 l=20
+xr23 r22 x vss sky130_fd_pr__res_high_po w=0.35 l=20
+
+* ======== slow servo on vgf ========
+* nA reference: xnx (0.42/15 on nbf, source on snd) about 60 nA into xpn (16/1); the tail is a
+* stack of four 0.42/15 copies: 0.26 nA (tt), 0.72 nA (ss_cold), 0.29 nA (ff_hot)
+xnx nr1 nbf snd vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xpn nr1 nr1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=17.2 ps=17.2
+xst1 st1 nr1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xst2 st2 nr1 st1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xst3 st3 nr1 st2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xst4 st nr1 st3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* one-stage OTA: pfet pair 4/8 (wells on their source; input common mode 0.54..1.16 V), nfet
+* mirror 2/8; output vgf, integrating on the gate capacitance of Mf/Mpz (4 pF) and xcg.
+* Sign: csa_out low (VSD too large) -> vgf down -> more reset current.
+* Servo crossover about 0.1..0.3 kHz, below the reset's own pole (g_ds/Cf: 0.5 kHz at 0.1 nA,
+* 5 kHz at 1 nA); a tail of a fraction of a nA also limits the windup after a 40 fC charge
+* (vgf moves 4 mV at tt); a faster two-stage servo oscillated with the pfet reset
+xsa oa csa_out st st sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xsb vgf x st st sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xsl1 oa oa vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xsl2 vgf oa vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* xcg: 9.8 pF MIM on vgf, the servo's integrating capacitor with the reset gates
+xcg vgf vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
+* ---- degeneration and level resistors (res_high_po w = 0.35: 4 um units 3.7 kohm, 22 um units
+*      20 kohm); R_cp = 4 units in series ----
+xrd snd vss vss sky130_fd_pr__res_high_po w=0.35 l=4
+xrcp1 vdd rcp1 vss sky130_fd_pr__res_high_po w=0.35 l=22
+xrcp2 rcp1 rcp2 vss sky130_fd_pr__res_high_po w=0.35 l=22
+xrcp3 rcp2 rcp3 vss sky130_fd_pr__res_high_po w=0.35 l=22
+xrcp4 rcp3 scp vss sky130_fd_pr__res_high_po w=0.35 l=22
+
+.ends rasqfe_csa_bias
