@@ -12,7 +12,8 @@
 .param dvth = 0.010
 .include $ROOT/benches/lib/rasqfe_chain.spice
 .include $ROOT/benches/lib/rasqfe_logic.spice
-vclkgate clkgate 0 1
+* the clock runs throughout
+vclk clksrc 0 pulse(0 {vdd} 0 2n 2n 48n 100n)
 * charges: trapezoids with 10 ns edges and a 30 ns top, area I x 40 ns
 iq cath in pwl(0 0 5u 0 5.01u 50n 5.04u 50n 5.05u 0
 + 25u 0 25.01u 1u 25.04u 1u 25.05u 0

@@ -6,7 +6,8 @@
 .param dvth = 0.010
 .include $ROOT/benches/lib/rasqfe_chain.spice
 .include $ROOT/benches/lib/rasqfe_logic.spice
-vclkgate clkgate 0 1
+* the clock runs throughout
+vclk clksrc 0 pulse(0 {vdd} 0 2n 2n 48n 100n)
 * 20 fC: 0.5 uA trapezoid, 10 ns edges, 30 ns top, at 5 us
 iq cath in pwl(0 0 5u 0 5.01u 0.5u 5.04u 0.5u 5.05u 0)
 

@@ -15,7 +15,8 @@ vddb vddb 0 {vdd}
 xdut in vth out trig hold pd_rst vdd 0 rasqfe
 xdet in cath vddb rasqfe_det
 .include $ROOT/benches/lib/rasqfe_logic.spice
-vclkgate clkgate 0 1
+* the clock runs throughout
+vclk clksrc 0 pulse(0 {vdd} 0 2n 2n 48n 100n)
 iq cath in pwl(0 0 5u 0 5.01u 0.75u 5.04u 0.75u 5.05u 0 25u 0 25.01u 0.75u 25.04u 0.75u 25.05u 0)
 * bench threshold: the baseline sampled over the first 2 us; shp's lowest point over the first
 * event caught by an ideal bench peak follower (reset until 4 us); after 20 us the threshold sits at

@@ -1,7 +1,7 @@
 * linearity: gain and nonlinearity at the held output (rows gain, inl). Charges of 0.5, 1, 2, 5,
 * 10, 20, 30 and 40 fC, 200 us apart (the CSA's reset takes 100..250 us to recover from a large
 * charge: design review D7; the datasheet states the spacing), each held and read by the bench ADC
-* through the sequencer; the clock runs from 4 us before each charge to 15 us after it;
+* through the sequencer; the clock runs from 3.9 us before each charge to 15 us after it, with no edges between;
 * the amplitude is the tracked baseline at `out` just before the charge less the value the ADC
 * read in that charge's window. A charge that the channel did not read in its window (no trigger)
 * prints as missed. benches/linfit.py fits the line (post script). Threshold: half of 0.5 fC below
@@ -12,14 +12,16 @@
 .param dvth = 0.0025
 .include $ROOT/benches/lib/rasqfe_chain.spice
 .include $ROOT/benches/lib/rasqfe_logic.spice
-vclkgate clkgate 0 pwl(0 1 20.075u 1 20.076u 0
-+ 201.075u 0 201.076u 1 220.075u 1 220.076u 0
-+ 401.075u 0 401.076u 1 420.075u 1 420.076u 0
-+ 601.075u 0 601.076u 1 620.075u 1 620.076u 0
-+ 801.075u 0 801.076u 1 820.075u 1 820.076u 0
-+ 1001.075u 0 1001.076u 1 1020.075u 1 1020.076u 0
-+ 1201.075u 0 1201.076u 1 1220.075u 1 1220.076u 0
-+ 1401.075u 0 1401.076u 1 1420.075u 1 1420.076u 0)
+* the clock: 10 MHz windows from about 4 us before each charge to 15 us after it, one PULSE source
+* with a pulse count a window, in series (their sum); no edges between windows
+vclk0 clksrc c1 pulse(0 {vdd} 0 2n 2n 48n 100n 201)
+vclk1 c1 c2 pulse(0 {vdd} 201.1u 2n 2n 48n 100n 190)
+vclk2 c2 c3 pulse(0 {vdd} 401.1u 2n 2n 48n 100n 190)
+vclk3 c3 c4 pulse(0 {vdd} 601.1u 2n 2n 48n 100n 190)
+vclk4 c4 c5 pulse(0 {vdd} 801.1u 2n 2n 48n 100n 190)
+vclk5 c5 c6 pulse(0 {vdd} 1001.1u 2n 2n 48n 100n 190)
+vclk6 c6 c7 pulse(0 {vdd} 1201.1u 2n 2n 48n 100n 190)
+vclk7 c7 0 pulse(0 {vdd} 1401.1u 2n 2n 48n 100n 190)
 * charges: trapezoids with 10 ns edges and a 30 ns top, area I x 40 ns
 iq cath in pwl(0 0 5u 0 5.01u 12.5n 5.04u 12.5n 5.05u 0
 + 205u 0 205.01u 25n 205.04u 25n 205.05u 0

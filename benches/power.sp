@@ -8,7 +8,8 @@
 .param dvth = 0.010
 .include $ROOT/benches/lib/rasqfe_chain.spice
 .include $ROOT/benches/lib/rasqfe_logic.spice
-vclkgate clkgate 0 1
+* the clock runs throughout
+vclk clksrc 0 pulse(0 {vdd} 0 2n 2n 48n 100n)
 iq cath in 0
 
 .control

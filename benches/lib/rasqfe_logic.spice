@@ -1,12 +1,10 @@
-* The logic around the channel (included by the decks that run the sequencer): a 10 MHz clock
-* with 2 ns edges through 50 ohm, gated by the deck's node `clkgate` (1: running; a deck whose
-* charges lie far apart stops it between them, where nothing happens but the CSA's recovery),
-* rst_n released at 1 us through 1 kohm, the sequencer and the
+* The logic around the channel (included by the decks that run the sequencer): the deck's 10 MHz
+* clock `clksrc` (2 ns edges, through 50 ohm here; a deck whose charges lie far apart runs it only in
+* windows around them, as a chain of PULSE sources with a pulse count each, so that a stopped clock
+* has no edges and no time-step breakpoints), rst_n released at 1 us through 1 kohm, the sequencer and the
 * bench's ADC model in one Icarus engine through d_cosim, their outputs through bridges with 2 ns
 * edges and 1 kohm into the channel's pins, and the ADC's sampling network on `out`. The peak
 * detector starts in reset (pd_rst high at the operating point).
-vclk clkraw 0 pulse(0 {vdd} 0 2n 2n 48n 100n)
-bclk clksrc 0 v = v(clkraw) * v(clkgate)
 rclk clksrc clk 50
 cclk clk 0 20f
 vrst rstsrc 0 pwl(0 0 1u 0 1.002u {vdd})
