@@ -5,7 +5,7 @@ BUILD := build
 # every configuration in signoff/ (the included limits files are not configurations)
 CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 
-.PHONY: all deps logic run test sizing pytest signoff pending review clean
+.PHONY: all deps logic run test sizing pytest signoff pending review crossings clean
 
 all: logic
 
@@ -56,6 +56,16 @@ review: deps logic
 	signoff sim signoff/rasqfe.toml pulse --corner ff_hot --at vdd=1.62 | head -1 | tee -a $(REVIEW)
 	signoff sim signoff/rasqfe.toml frame --corner ff_hot --at vdd=1.62 | head -1 | tee -a $(REVIEW)
 	@echo "review runs: $(REVIEW)"
+
+# the crossings of the specification's ranges (review/crossings.toml), outside CI: each block's
+# shortest bench once at each crossing, benches in parallel, corners in turn; lines in build/crossings.txt
+XCORNERS := x_ss_cold_hv x_ff_hot_lv x_ss_lowrc_cold x_ss_lowrc_hot x_ff_highrc_cold x_ff_highrc_hot
+XBENCHES := startup loop_csa pulse tail noise loop_shaper loop_pkd late frame
+crossings: deps logic
+	@mkdir -p $(BUILD)/crossings
+	@printf '%s\n' $(XBENCHES) | xargs -P 4 -I{} sh -c 'for c in $(XCORNERS); do \
+	  signoff sim review/crossings.toml {} --corner $$c > $(BUILD)/crossings/{}.$$c.txt 2>&1; done'
+	@cat $(BUILD)/crossings/*.txt | grep -E '^[a-z_0-9]+ x_|^row ' | tee $(BUILD)/crossings.txt
 
 clean:
 	rm -rf $(BUILD)
