@@ -5,7 +5,7 @@ BUILD := build
 # every configuration in signoff/ (the included limits files are not configurations)
 CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 
-.PHONY: all deps logic run test sizing pytest signoff pending review clean
+.PHONY: all deps logic gds run test sizing pytest signoff pending review clean
 
 all: logic
 
@@ -20,8 +20,16 @@ $(BUILD)/rasqfe_cosim.vvp: rtl/rasqfe_seq.sv benches/lib/rasqfe_adc.v benches/li
 	@mkdir -p $(BUILD)
 	iverilog -g2012 -Wall -o $@ $^
 
+# the drawn core's layout, from its klayout.db script (GDS is never committed)
+PYTHON_EXE ?= python3
+gds: $(BUILD)/gds/rasqfe_csa.gds
+
+$(BUILD)/gds/rasqfe_csa.gds: layout/rasqfe_csa.py
+	@mkdir -p $(BUILD)/gds
+	$(PYTHON_EXE) layout/rasqfe_csa.py $@
+
 # the whole channel at tt: the frame bench's charges, a table of held amplitudes, one PNG
-run: deps logic
+run: deps logic gds
 	signoff sim signoff/rasqfe.toml frame --corner tt
 	$(PYTHON) tools/frame_plot.py $(BUILD)/signoff/rasqfe.sim.frame/spec/frame/tt $(BUILD)/frame_tt.png
 
@@ -33,19 +41,19 @@ pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # signoff run on each configuration; FAIL (exit 1) or ERROR (exit 2) stops here
-signoff: deps logic
+signoff: deps logic gds
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit $$?; done
 
 pending:
 	@echo "== signoff/pending (what is not met or not built yet)"; cat signoff/pending
 
-test: deps logic pytest
+test: deps logic gds pytest
 	@st=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || st=$$?; done; \
 	  echo "== signoff/pending (what is not met or not built yet)"; cat signoff/pending; exit $$st
 
 # the design review's runs outside CI (docs/review.md records what they printed)
 REVIEW := $(BUILD)/review.txt
-review: deps logic
+review: deps logic gds
 	@mkdir -p $(BUILD); : > $(REVIEW)
 	@for c in tt ss_cold; do for i in 0.1n 1n 2n; do \
 	  signoff sim signoff/rasqfe.toml pulse --corner $$c --at ileak=$$i | head -1 | tee -a $(REVIEW); done; done
