@@ -359,6 +359,13 @@ def build():
     x_pz = x_d + 1.5
     x_tab = x_pz + 1.2
     x_cap = x_tab + 1.5                          # CAPM's left edge
+    # each row's straps and the trunks or buses that they land on: the same straps in every
+    # row; only these vias differ
+    vias = {
+        "dummy": {"g": [x_d], "d": [x_d], "s": [x_d, x_tab]},       # shorted to csa_out
+        "mpz": {"g": [x_g], "d": [x_d], "s": [x_pz, x_tab]},
+        "mf": {"g": [x_g], "d": [x_d], "s": [x_tab]},              # in: on to the input device
+    }
     for r in range(nrow):
         ry = ym0 + r * row_pitch
         role = "dummy" if r in (0, nrow - 1) else ("mf" if r == centre else "mpz")
@@ -366,16 +373,11 @@ def build():
         row = p["rows"][0]
         gy0, gy1 = row["g"]
         via1(row["gx"][0], gy0, row["gx"][1], gy1)
-        if role == "dummy":
-            strap(row["g"], row["gx"][0], x_d + 0.4, [x_d])
-            strap(row["d"], row["xl"] - 0.1, x_d + 0.4, [x_d])
-            s_vias = [x_d, x_tab]
-        else:
-            strap(row["g"], row["gx"][0], x_g + 0.4, [x_g])
-            strap(row["d"], row["xl"] - 0.1, x_d + 0.4, [x_d])
-            s_vias = [x_pz, x_tab] if role == "mpz" else [x_tab]
+        v = vias[role]
+        strap(row["g"], row["gx"][0], max(v["g"]) + 0.4, v["g"])
+        strap(row["d"], row["xl"] - 0.1, max(v["d"]) + 0.4, v["d"])
         s_x0 = row["xl"] - 0.1 if role != "mf" else yin[2]
-        strap(row["s"], s_x0, x_tab + 0.5, s_vias)
+        strap(row["s"], s_x0, x_tab + 0.5, v["s"])
         # the MIM unit: CAPM 9.34 square, its bottom plate's tab to the source strap
         capy = ry + 0.63
         plate = mim(x_cap, capy, 9.34)
@@ -383,9 +385,10 @@ def build():
     ylo = ym0 + 0.63 + 0.3
     yhi = ym0 + (nrow - 1) * row_pitch + 0.63 + 9.34 - 0.3
     box("met4", x_cap + 0.3, ylo, x_cap + 9.34 - 0.3, csa_top + 1.0)
-    # buses: vgf and pz over the active rows; csa_out's met3 bus to the top
-    r1 = ym0 + 1 * row_pitch + 1.5
-    r13 = ym0 + (nrow - 2) * row_pitch + 1.5 + 7.0
+    # buses: vgf and pz past every row, dummies too (each active row sees them on both sides);
+    # csa_out's met3 bus up to the top
+    r1 = ym0 + 1.5
+    r13 = ym0 + (nrow - 1) * row_pitch + 1.5 + 7.0
     box("met3", x_g - 0.3, r1, x_g + 0.3, r13)
     box("met3", x_pz - 0.3, r1, x_pz + 0.3, r13)
     box("met3", x_d - 0.3, ym0 + 1.5, x_d + 0.3, csa_top + 1.0)
