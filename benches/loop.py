@@ -50,10 +50,16 @@ def loop(name, subckt, path, instance, terminal, what, extra=(), top=(), hold=0)
             "params": {"hold_on": hold}}
 
 
+# A loop whose device is chosen by its connectivity, not by its name: on an extracted core the
+# devices are renumbered and each finger is a device of its own. ("model", terminal, net): every
+# device of that model with that terminal on that net moves.
+CSA_INPUT = ("sky130_fd_pr__pfet_01v8", 1, "in")
+
+
 LOOPS = {
     "csa": [
-        loop("csa", "rasqfe_csa", "xdut.xcsa", "xin", 1,
-             "the input device's gate: the CSA through Cf || Mf"),
+        loop("csa", "rasqfe_csa", "xdut.xcsa", CSA_INPUT, 1,
+             "the input device's gate (every pfet_01v8 gated by in): the CSA through Cf || Mf"),
     ],
     "shaper": [
         loop("int1", "rasqfe_shaper", "xdut.xshp", "xa1", 1, "INT1's - input: its OTA through R1 || C1"),
@@ -93,12 +99,8 @@ def join_continuations(text):
     return out
 
 
-def insert_probe(text, subckt, instance, terminal, extra=()):
-    """The netlist with `instance`'s terminal moved to a new net and Tian's probe put in between.
-
-    Returns (new text, x net, y net). Raises LoopError when the subckt or instance is not found
-    exactly once."""
-    lines = join_continuations(text)
+def subckt_span(lines, subckt):
+    """(first, last) line index of subckt's definition (.subckt, .ends) in joined lines."""
     start = end = None
     for k, line in enumerate(lines):
         words = line.split()
@@ -112,25 +114,74 @@ def insert_probe(text, subckt, instance, terminal, extra=()):
             end = k
     if start is None or end is None:
         raise LoopError(f"subckt {subckt} not found")
-    hits = [k for k in range(start + 1, end)
-            if lines[k].split() and lines[k].split()[0].lower() == instance.lower()]
-    if len(hits) != 1:
-        raise LoopError(f"instance {instance} found {len(hits)} times in {subckt}")
-    k = hits[0]
-    words = lines[k].split()
+    return start, end
+
+
+def device_nets(words):
+    """(nets, model) of an instance line's words: for an X line the last word before the
+    parameters is its model or subckt; other elements have no model here (None)."""
     nets = []
     for w in words[1:]:
         if "=" in w:
             break
         nets.append(w)
-    if terminal >= len(nets) - (0 if words[0].lower()[0] != "x" else 1):
-        raise LoopError(f"{instance} has no terminal {terminal}")
-    x_net = words[1 + terminal]
+    if words[0].lower()[0] == "x" and nets:
+        return nets[:-1], nets[-1]
+    return nets, None
+
+
+def select_devices(text, subckt, model, terminal, net):
+    """Names of the devices in subckt of `model` whose terminal (0 = first node) is on `net`.
+    Raises LoopError when the subckt is missing or no device is found."""
+    lines = join_continuations(text)
+    start, end = subckt_span(lines, subckt)
+    found = []
+    for k in range(start + 1, end):
+        words = lines[k].split()
+        if not words or words[0][0] in "*.$":
+            continue
+        nets, mdl = device_nets(words)
+        if mdl is not None and mdl.lower() == model.lower() and len(nets) > terminal \
+                and nets[terminal].lower() == net.lower():
+            found.append(words[0])
+    if not found:
+        raise LoopError(f"no {model} with terminal {terminal} on {net} in {subckt}")
+    return found
+
+
+def insert_probe(text, subckt, instance, terminal, extra=()):
+    """The netlist with `instance`'s terminal moved to a new net and Tian's probe put in between.
+    `instance` is a name, or a list of names that share the net at that terminal (the fingers of
+    one device on an extracted netlist): each of them moves to the same new net.
+
+    Returns (new text, x net, y net). Raises LoopError when the subckt or an instance is not
+    found exactly once, or when the instances' terminals are on different nets."""
+    lines = join_continuations(text)
+    start, end = subckt_span(lines, subckt)
+    names = [instance] if isinstance(instance, str) else list(instance)
+    if not names:
+        raise LoopError("no instance to move")
+    x_net = None
+    for name in names:
+        hits = [k for k in range(start + 1, end)
+                if lines[k].split() and lines[k].split()[0].lower() == name.lower()]
+        if len(hits) != 1:
+            raise LoopError(f"instance {name} found {len(hits)} times in {subckt}")
+        k = hits[0]
+        words = lines[k].split()
+        nets, _model = device_nets(words)
+        if terminal >= len(nets):
+            raise LoopError(f"{name} has no terminal {terminal}")
+        if x_net is None:
+            x_net = words[1 + terminal]
+        elif words[1 + terminal].lower() != x_net.lower():
+            raise LoopError(f"{name}'s terminal {terminal} is not on {x_net}")
+        words[1 + terminal] = f"{x_net}__tian"
+        lines[k] = " ".join(words)
     y_net = f"{x_net}__tian"
-    words[1 + terminal] = y_net
-    lines[k] = " ".join(words)
+    what = names[0] if len(names) == 1 else f"{len(names)} devices ({names[0]} ...)"
     probe = [
-        f"* Tian probe (inserted by benches/loop.py): {instance} terminal {terminal} moved to {y_net}",
+        f"* Tian probe (inserted by benches/loop.py): {what} terminal {terminal} moved to {y_net}",
         f"vtian {y_net} {x_net} dc 0 ac {{tian_v}}",
         f"itian 0 {x_net} dc 0 ac {{tian_i}}",
     ] + list(extra)
@@ -239,6 +290,106 @@ def read_run(path):
     return d[:, 0], c(0), c(1), c(2)
 
 
+# The channel's leaf blocks (signoff/rasqfe.toml). A configuration of kind analog supplies only its
+# own cell (the drawn core, extracted): the others are taken from their schematics in cells/.
+LEAVES = ["rasqfe_bias", "rasqfe_csa", "rasqfe_csa_bias", "rasqfe_ota", "rasqfe_pkd", "rasqfe_disc"]
+
+
+def defined(text, subckt):
+    return re.search(rf"^\s*\.subckt\s+{re.escape(subckt)}\s", text, re.I | re.M) is not None
+
+
+def with_leaves(text, folder=None):
+    """The netlist with each leaf block that it does not define appended from cells/NAME.spice."""
+    folder = folder or os.path.join(ROOT, "cells")
+    parts = [text]
+    for name in LEAVES:
+        if not defined(text, name):
+            parts.append(read(os.path.join(folder, f"{name}.spice")))
+    return "\n".join(parts)
+
+
+def coupling_ff(text, subckt, a, b):
+    """The capacitance (fF) of the plain capacitor elements (C lines: the extracted wiring)
+    between nets a and b inside subckt; None when the subckt has no C element at all (a
+    schematic). Raises LoopError on a value it cannot read."""
+    lines = join_continuations(text)
+    start, end = subckt_span(lines, subckt)
+    total, seen = 0.0, False
+    pair = {a.lower(), b.lower()}
+    for k in range(start + 1, end):
+        words = lines[k].split()
+        if not words or words[0][0] not in "cC" or len(words) < 4:
+            continue
+        seen = True
+        if {words[1].lower(), words[2].lower()} == pair:
+            total += spice_number(words[3]) * 1e15
+    return total if seen else None
+
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(word):
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?[a-zA-Z]*", word)
+    if not m:
+        raise LoopError(f"not a number: {word}")
+    return float(m.group(1)) * SUFFIX.get((m.group(2) or "").lower(), 1.0)
+
+
+def step_deck(header, texts, out):
+    """The whole channel with 20 fC into in at 2 us (0.5 uA, 10 ns edges, 30 ns top), as the pulse
+    bench gives it; a short transient that reads csa_out before and at its lowest."""
+    lib = os.path.join(ROOT, "benches", "lib")
+    return (f"* csa step: 20 fC at the core's input (written by benches/loop.py)\n"
+            f".include {header}\n"
+            ".param hold_on=0\n"
+            + "\n".join(texts) + "\n"
+            f".include {lib}/rasqfe_bench.spice\n"
+            ".param dvth = 0.010\n"
+            f".include {lib}/rasqfe_chain.spice\n"
+            "vholdsrc holdsrc 0 0\n"
+            "rhold holdsrc hold 1k\n"
+            "vpdrsrc pdrsrc 0 {vdd}\n"
+            "rpdrst pdrsrc pd_rst 1k\n"
+            "iq cath in pwl(0 0 2u 0 2.01u 0.5u 2.04u 0.5u 2.05u 0)\n"
+            ".control\n"
+            "set num_threads=1\n"
+            "save v(xdut.csa_out)\n"
+            "tran 2n 2.6u 0 10n\n"
+            "meas tran cb find v(xdut.csa_out) at=1.95u\n"
+            "meas tran cmin min v(xdut.csa_out) from=2u to=2.6u\n"
+            "let step = (cb - cmin)/20*1e3\n"
+            f"echo \"csa_step_mv_fc = $&step\" > {out}\n"
+            ".endc\n.end\n")
+
+
+def run_step(folder, header, sources):
+    out = "csa_step.txt"
+    if os.path.exists(os.path.join(folder, out)):
+        os.remove(os.path.join(folder, out))
+    deck = os.path.join(folder, "csa_step.sp")
+    with open(deck, "w") as fh:
+        fh.write(step_deck(header, [sources["cells"], sources["shaper"], sources["top"]], out))
+    proc = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
+                          timeout=1200)
+    with open(os.path.join(folder, "csa_step.log"), "w") as fh:
+        fh.write(proc.stdout + proc.stderr)
+    if proc.returncode != 0 or re.search(r"^\s*error", proc.stdout + proc.stderr, re.I | re.M):
+        raise LoopError(f"ngspice failed on {deck} (see csa_step.log)")
+    try:
+        text = read(os.path.join(folder, out))
+    except OSError as exc:
+        raise LoopError(f"no step result: {exc}")
+    m = re.search(r"csa_step_mv_fc = (\S+)", text)
+    if not m:
+        raise LoopError("step result garbled")
+    value = float(m.group(1))
+    if not math.isfinite(value) or value <= 0:
+        raise LoopError(f"step of {value} mV/fC: csa_out did not fall")
+    return value
+
+
 def run_group(group):
     folder = os.environ.get("SIGNOFF_DIR")
     header = os.environ.get("SIGNOFF_HEADER")
@@ -246,7 +397,7 @@ def run_group(group):
     if not (folder and header and netlist):
         raise LoopError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     sources = {
-        "cells": read(netlist),
+        "cells": with_leaves(read(netlist)),
         "shaper": read(os.path.join(ROOT, "cells", "rasqfe_shaper.spice")),
         "top": read(os.path.join(ROOT, "cells", "rasqfe.spice")),
     }
@@ -258,7 +409,10 @@ def run_group(group):
         for key in ("cells", "shaper", "top"):
             text = sources[key]
             if re.search(rf"^\s*\.subckt\s+{re.escape(lp['subckt'])}\s", text, re.I | re.M):
-                text, lp["x"], lp["y"] = insert_probe(text, lp["subckt"], lp["instance"],
+                instance = lp["instance"]
+                if isinstance(instance, tuple):
+                    instance = select_devices(text, lp["subckt"], *instance)
+                text, lp["x"], lp["y"] = insert_probe(text, lp["subckt"], instance,
                                                       lp["terminal"], lp["extra"])
                 placed = True
             texts.append(text)
@@ -284,7 +438,17 @@ def run_group(group):
             raise LoopError("the two injections ran at different frequencies")
         pm, fc = phase_margin(f1, tian(vx1, vy1, iy1, vx2, vy2, iy2))
         results.append((lp["name"], pm, fc))
-    return results
+    info = []
+    if group == "csa":
+        # information: the core's step at csa_out and, on an extracted core, the wiring's
+        # capacitance from in to csa_out (beside Cf's MIM)
+        info.append(("csa_step_mv_fc", f"{run_step(folder, header, sources):.4g}"))
+        cw = coupling_ff(sources["cells"], "rasqfe_csa", "in", "csa_out")
+        if cw is None:
+            sys.stderr.write("loop: rasqfe_csa is a schematic here: no wiring capacitance to read\n")
+        else:
+            info.append(("csa_in_out_wiring_ff", f"{cw:.4g}"))
+    return results, info
 
 
 def main(argv):
@@ -292,10 +456,12 @@ def main(argv):
         sys.stderr.write(f"usage: loop.py {{{','.join(LOOPS)}}}\n")
         return 2
     try:
-        results = run_group(argv[1])
+        results, info = run_group(argv[1])
     except (LoopError, OSError, subprocess.SubprocessError) as exc:
         sys.stderr.write(f"loop: {exc}\n")
         return 1
+    for name, value in info:
+        print(f"{name} = {value}")
     for name, pm, fc in results:
         print(f"{name}_pm_deg = {pm:.2f}")
         print(f"{name}_ugf_hz = {fc:.4g}")

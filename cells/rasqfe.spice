@@ -4,7 +4,8 @@
 * vdd, vss. The sequencer (rtl/rasqfe_seq.sv) sits outside this netlist.
 * Nets between blocks carry estimated wire loads (cw_*): about 0.1 fF/um of metal 2..3 over the
 * substrate for the run each net makes in a floorplan with the blocks in a row, plus via and pin
-* capacitance. They are estimates until the channel is drawn.
+* capacitance. They are estimates until the channel is drawn. The drawn core rasqfe_csa carries its
+* own extracted wiring (csa_out's run to the pole-zero pair is inside it).
 .subckt rasqfe in vth out trig hold pd_rst vdd vss
 xbias vdd vss ib_csa ib_int1 ib_int2 ib_pkd ib_disc v2ut vref2 rasqfe_bias
 xcsa in csa_out pz vgf nbf vbpf vcp vcnf vdd vss rasqfe_csa
@@ -14,7 +15,6 @@ xpkd shp out hold pd_rst trig ib_pkd vdd vss rasqfe_pkd
 xdisc shp vth trig ib_disc vdd vss rasqfe_disc
 * estimated wire loads
 cw_in in vss 50f       $ input pad-to-CSA run, 300 um and a pad's share (the detector adds 10 pF)
-cw_csa csa_out vss 20f $ CSA to the pole-zero pair, inside the drawn core, 150 um
 cw_pz pz vss 30f       $ pole-zero node to INT1, 250 um
 cw_vref vref vss 40f   $ vref to INT1 and the INT2 divider, 350 um
 cw_i1 i1 vss 20f       $ INT1 to the passive RC, 150 um
