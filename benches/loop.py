@@ -11,6 +11,14 @@ terminal of ONE device from the loop's net to a new net, and puts Tian's probe b
 tian_i. Nothing else changes. The whole channel is simulated at its operating point with the
 detector and static controls, as the other benches of the chain ($SIGNOFF_HEADER gives the corner).
 
+On the drawn core's own configuration (kind analog) $SIGNOFF_NETLIST holds only the extracted core:
+the other leaf blocks are then read from their schematics in cells/. On an extracted netlist the
+devices are renumbered and each finger is a device: the CSA's loop therefore moves the gate of every
+pfet_01v8 in rasqfe_csa whose gate is on `in` (the input device's fingers), chosen by connectivity.
+The csa group also prints, as information, the core's step at csa_out (csa_step_mv_fc: 20 fC into
+in, a 2.6 us transient of the whole channel) and, on an extracted core, the wiring capacitance from
+in to csa_out beside Cf's MIM (csa_in_out_wiring_ff, the sum of the extracted C elements).
+
 Tian's method (M. Tian, V. Visvanathan, J. Hantgan, K. Kundert, "Striving for small-signal
 stability", IEEE Circuits and Devices Magazine, 2001; the general form of R. D. Middlebrook's double
 injection): with x the net that drives the break (the loop's output side) and y the moved terminal,
@@ -322,8 +330,9 @@ def coupling_ff(text, subckt, a, b):
         if not words or words[0][0] not in "cC" or len(words) < 4:
             continue
         seen = True
+        value = spice_number(words[3]) * 1e15          # every value read: a garbled one fails
         if {words[1].lower(), words[2].lower()} == pair:
-            total += spice_number(words[3]) * 1e15
+            total += value
     return total if seen else None
 
 

@@ -110,3 +110,61 @@ def test_a_garbled_result_file_fails(tmp_path):
         loop.read_run(str(p))
     with pytest.raises(loop.LoopError):
         loop.read_run(str(tmp_path / "none.txt"))
+
+
+CASE = os.path.join(HERE, "cases", "loop_extracted.spice")
+
+
+def test_input_devices_chosen_by_connectivity_on_an_extracted_core():
+    text = open(CASE).read()
+    # every pfet_01v8 gated by in, fingers and a continued line too; not the lvt reset device
+    # (source on in), not a pfet_01v8 with in on its drain, nothing from another subckt
+    names = loop.select_devices(text, "rasqfe_csa", *loop.CSA_INPUT)
+    assert names == ["X0", "X1", "X5"]
+    new, x, y = loop.insert_probe(text, "rasqfe_csa", names, 1)
+    assert (x, y) == ("in", "in__tian")
+    assert "X0 vdd in__tian f vdd sky130_fd_pr__pfet_01v8" in new
+    assert "X1 f in__tian vdd vdd sky130_fd_pr__pfet_01v8" in new
+    assert "X5 vdd in__tian f vdd sky130_fd_pr__pfet_01v8" in new
+    assert "X2 csa_out vgf in in sky130_fd_pr__pfet_01v8_lvt" in new
+    assert "X4 in f vdd vdd sky130_fd_pr__pfet_01v8" in new
+    assert "X6 csa_out in sky130_fd_pr__cap_mim_m3_1" in new
+    assert "X9 vdd in f vdd" in new
+    assert new.count("vtian in__tian in dc 0") == 1
+
+
+def test_connectivity_choice_fails_when_nothing_matches():
+    text = open(CASE).read()
+    with pytest.raises(loop.LoopError):
+        loop.select_devices(text, "rasqfe_csa", "sky130_fd_pr__pfet_01v8", 1, "nothere")
+    with pytest.raises(loop.LoopError):
+        loop.select_devices(text, "rasqfe_missing", *loop.CSA_INPUT)
+    with pytest.raises(loop.LoopError):
+        loop.insert_probe(text, "rasqfe_csa", [], 1)
+    with pytest.raises(loop.LoopError):         # gates on two different nets
+        loop.insert_probe(text, "rasqfe_csa", ["X0", "X3"], 1)
+
+
+def test_wiring_capacitance_between_two_nets():
+    text = open(CASE).read()
+    assert loop.coupling_ff(text, "rasqfe_csa", "in", "csa_out") == pytest.approx(13.0)
+    assert loop.coupling_ff(text, "rasqfe_csa", "csa_out", "in") == pytest.approx(13.0)
+    assert loop.coupling_ff(text, "rasqfe_csa", "pz", "csa_out") == pytest.approx(160.0)
+    assert loop.coupling_ff(text, "rasqfe_csa", "in", "pz") == 0.0
+    # a schematic (no C element) gives None, not a zero
+    assert loop.coupling_ff(text, "other", "in", "f") is None
+    with pytest.raises(loop.LoopError):
+        loop.coupling_ff(text.replace("1.6e-13", "garbled"), "rasqfe_csa", "in", "csa_out")
+
+
+def test_missing_leaves_come_from_the_cells_folder(tmp_path):
+    for name in loop.LEAVES:
+        (tmp_path / f"{name}.spice").write_text(f".subckt {name} a\n.ends {name}\n")
+    core = open(CASE).read()
+    text = loop.with_leaves(core, str(tmp_path))
+    for name in loop.LEAVES:
+        assert loop.defined(text, name)
+    assert text.count(".subckt rasqfe_csa ") == 1          # the extracted core is kept, not doubled
+    (tmp_path / "rasqfe_pkd.spice").unlink()
+    with pytest.raises(OSError):
+        loop.with_leaves(core, str(tmp_path))
