@@ -9,12 +9,14 @@ Floor plan, left to right:
     device's n-well for a pfet, p-tap to vss for an nfet), every terminal brought out on a
     horizontal met2 strap to the right;
   - the channel: one vertical met3 trunk a net; a strap ends on its net's trunk with a via2;
-  - the matched pair: 13 pfet_01v8_lvt units (Mf at the centre, 12 Mpz) in one column and 13 MIM
-    units (Cf at the centre, 12 Cpz) in the column beside it, one unit of each in a row, a dummy
-    row at each end. Every row is wired alike: the MOS unit's source strap runs under the vgf,
-    csa_out and pz buses to the MIM's bottom plate; the MIM top plates share one met4 column
-    (csa_out). Only the vias differ: the Mf row's strap has none on the pz bus and runs on to
-    the input device's gate (the net `in`, kept apart from csa_out's wiring).
+  - the matched pair: 13 pfet_01v8_lvt units (Mf at the centre, 6 Mpz on each side) in one
+    column and 13 MIM units (Cf at the centre, 6 Cpz on each side) in the column beside it, one
+    unit of each in a row, and a dummy row (pfet and MIM, every terminal on csa_out) at each end.
+    Every row is wired alike: the MOS unit's source strap runs under the csa_out, vgf and pz
+    buses (in that order, so that pz's bus has vgf's beside it, not csa_out's) to the MIM's
+    bottom plate; the MIM top plates share one narrow met4 column (csa_out). Only the vias
+    differ: the Mf row's strap has none on the pz bus and runs on to the input device's gate (the
+    net `in`, kept apart from csa_out's wiring).
 Units are um; every coordinate is snapped to the 5 nm grid.
 """
 import sys
@@ -191,6 +193,7 @@ def gate_strap(row, x1, via_at=()):
 
 
 TRUNK_W = 0.6
+TOP_STRIP = 1.0           # width of the met4 column over the matched MIM units' top plates
 
 
 # ----------------------------------------------------------------------------- poly resistors
@@ -229,12 +232,17 @@ def ptap_ring(x0, y0, x1, y1, ring_w=0.34):
 
 
 # ----------------------------------------------------------------------------- MIM capacitors
-def mim(x0, y0, side):
+def mim(x0, y0, side, strip=None):
     """cap_mim_m3_1 of side x side (CAPM) with its lower left at (x0, y0): met3 bottom plate 0.2
-    around it, via3 array on the top plate. Returns the met3 plate (x0, y0, x1, y1)."""
+    around it, via3 array on the top plate (over all of it, or only in a central column `strip`
+    wide). Returns the met3 plate (x0, y0, x1, y1)."""
     box("capm", x0, y0, x0 + side, y0 + side)
     box("met3", x0 - 0.2, y0 - 0.2, x0 + side + 0.2, y0 + side + 0.2)
-    via3(x0 + 0.3, y0 + 0.3, x0 + side - 0.3, y0 + side - 0.3)
+    if strip is None:
+        via3(x0 + 0.3, y0 + 0.3, x0 + side - 0.3, y0 + side - 0.3)
+    else:
+        xc = x0 + side / 2
+        via3(xc - strip / 2, y0 + 0.3, xc + strip / 2, y0 + side - 0.3)
     return (x0 - 0.2, y0 - 0.2, x0 + side + 0.2, y0 + side + 0.2)
 
 
@@ -354,9 +362,9 @@ def build():
     y_in = (yin[0] + yin[1]) / 2
     ym0 = y_in - probe - centre * row_pitch
     unit_w = 0.68 + 0.8 + 8 * 4 + 9 * SD
-    x_g = xm0 + unit_w + 1.5
-    x_d = x_g + 1.5
-    x_pz = x_d + 1.5
+    x_d = xm0 + unit_w + 1.5
+    x_g = x_d + 1.5
+    x_pz = x_g + 1.5
     x_tab = x_pz + 1.2
     x_cap = x_tab + 1.5                          # CAPM's left edge
     # each row's straps and the trunks or buses that they land on: the same straps in every
@@ -380,11 +388,14 @@ def build():
         strap(row["s"], s_x0, x_tab + 0.5, v["s"])
         # the MIM unit: CAPM 9.34 square, its bottom plate's tab to the source strap
         capy = ry + 0.63
-        plate = mim(x_cap, capy, 9.34)
+        plate = mim(x_cap, capy, 9.34, strip=TOP_STRIP)
         box("met3", x_tab - TRUNK_W / 2, row["s"][0] - 0.1, plate[0], row["s"][1] + 0.1)
     ylo = ym0 + 0.63 + 0.3
     yhi = ym0 + (nrow - 1) * row_pitch + 0.63 + 9.34 - 0.3
-    box("met4", x_cap + 0.3, ylo, x_cap + 9.34 - 0.3, csa_top + 1.0)
+    # the top plates' met4 column: a narrow strip down the units' centres. Magic's extraction
+    # counts met4 over a MIM's bottom plate as wiring capacitance even where CAPM lies between
+    # them, so a full-width column added about 13 fF a unit (in to csa_out, pz to csa_out)
+    box("met4", x_cap + 4.67 - TOP_STRIP / 2, ylo, x_cap + 4.67 + TOP_STRIP / 2, csa_top + 1.0)
     # buses: vgf and pz past every row, dummies too (each active row sees them on both sides);
     # csa_out's met3 bus up to the top
     r1 = ym0 + 1.5
@@ -395,7 +406,7 @@ def build():
     label("vgf", "met3_label", x_g, (r1 + r13) / 2)
     label("pz", "met3_label", x_pz, (r1 + r13) / 2)
     # csa_out: the channel's trunk, the met3 bus and the MIM column joined by met4 at the top
-    box("met4", tx["csa_out"] - 0.3, csa_top, x_cap + 9.34 - 0.3, csa_top + 1.0)
+    box("met4", tx["csa_out"] - 0.3, csa_top, x_cap + 4.67 + TOP_STRIP / 2, csa_top + 1.0)
     via3(tx["csa_out"] - 0.3, csa_top, tx["csa_out"] + 0.3, csa_top + 1.0)
     via3(x_d - 0.3, csa_top, x_d + 0.3, csa_top + 1.0)
     label("csa_out", "met4_label", x_cap + 4.67, csa_top + 0.5)
