@@ -184,3 +184,27 @@ row at the end.
 - The output buffer's loop measured with the track loop closed read a loop gain below 1 everywhere
   (the track loop holds out). Fix: the buffer's loop is measured in HOLD, as when the ADC samples,
   with a 1 Gohm bench resistor giving the floating hold node its operating point.
+
+## Drawn core layout (rasqfe_csa)
+
+- The first GDS had 16 kinds of DRC error. Causes and fixes: res_high_po's RPM drawn 0.2 um around
+  the poly (rpm.1a wants 1.27 um: now 1.27 um wide, resistors 2.2 um apart); li and met1 ending at the
+  last contact on the source/drain stripes (li.5, met1.5 want 0.08 and 0.06 um on one pair of sides:
+  li now runs 0.03 um past the diffusion and the mcons stop 0.08 um short of its ends); cut sizes
+  rounded corner by corner to 0.165 or 0.175 um (cuts are now placed by their corner and drawn at
+  their exact size); met3 trunks ending flush with their last via2 (met3 encloses it by 0.065 um:
+  trunks run 0.3 um past their straps).
+- Magic's latch-up rule LU.2 (n-diffusion within 15 um of a p-tap) failed on the fold sink xms, whose
+  three rows of 21.25 um fingers sat in one tap ring. Fix: each row in its own ring.
+- The first extraction had no res_high_po at all and left the compensation MIM's plates floating.
+  Causes: no PSDM over the resistors (Magic's xhrpoly needs it), and the xcc plates' met3 tab and
+  met4 island had no via2 down to their straps. Fix: PSDM over the resistor block, via2 on both.
+- LVS found Cf's plates the other way round from the Cpz units. Cause: the schematic had Cf as
+  `xcf in csa_out` (top plate on in), the layout puts all 13 top plates on csa_out. Fix: the
+  schematic writes `xcf csa_out in`, as the kit's LVS wants a MIM's top plate first.
+- Extraction put 12.5 fF of wiring from in to csa_out beside Cf's 180 fF (and 161 fF from pz to
+  csa_out): the core's step at tt fell from 5.00 mV/fC (schematic) to 4.59 mV/fC. Cause: the top
+  plates' met4 column was drawn over the whole of each MIM, and Magic counts met4 over the bottom
+  plate's met3 as wiring even where CAPM lies between them. Fix: a 1 um met4 column down the units'
+  centres: 6.3 fF (in) and 80 fF (pz, 6.6 fF a unit), step 4.73 mV/fC at tt. With csa_out's met3 bus
+  beside pz's, pz had 7.3 fF a unit against in's 6.3 fF; the buses now run csa_out, vgf, pz.
