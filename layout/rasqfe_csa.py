@@ -253,7 +253,8 @@ TRUNK_PITCH = 1.4
 
 
 def build():
-    straps = []           # (net, (y0, y1), x0, kind) for the channel: each ends on its net's trunk
+    straps = []           # (net, (y0, y1), x0) for the channel: each ends on its net's trunk
+    right = []            # the blocks' right edges
     y = 0.0
     # --- the fold sink's degeneration R_s (xrs_1..5) and the follower sink's xrsf, one p-tap ring
     ring_w = 0.34
@@ -268,6 +269,7 @@ def build():
     rtop = ybot + 2 + 16 + 2 + 0.6
     rright = xs["xrs_5"] + 0.9 + ring_w
     ptap_ring(rx0, y, rright, rtop + ring_w)
+    right.append(rright + 0.125)
     box("psdm", rx0, y, rright, rtop + ring_w)            # res_high_po is p+ poly
     for name, (b, t) in ends.items():
         via1(b[0], ybot + 0.2, b[2], ybot + 0.8, 0.055)
@@ -301,6 +303,7 @@ def build():
             via1(0.5, yb0, p["xr"] - 0.5, yb1, 0.085, 0.055)
             straps.append((bnet, (yb0 - 0.2, yb1), 0.5))
         y = p["top"] + GAP
+        right.append(p["xr"] + 0.18)
         return p
 
     # name: kind, w, l, fingers a row, rows, source, drain, gate, body
@@ -320,6 +323,7 @@ def build():
     box("met4", cx + 15.8, cy + 12.0, cx + 18.8, cy + 13.0)
     box("met3", cx + 17.6, cy + 12.0, cx + 18.8, cy + 13.0)
     via3(cx + 17.6, cy + 12.0, cx + 18.8, cy + 13.0)
+    right.append(cx + 18.8)
     via2(cx + 17.6, cy + 12.2, cx + 18.8, cy + 12.8)
     straps.append(("hz", (cy + 12.2, cy + 12.8), cx + 17.6))
     y = plate[3] + GAP
@@ -328,15 +332,12 @@ def build():
     ytop = y
 
     # --- the channel
-    xright = max(x1 for x1 in [56.0])
-    xch = xright + 1.5
+    xch = max(right) + 1.5                       # the first trunk, 1.2 um clear of every block
     tx = {net: xch + k * TRUNK_PITCH for k, net in enumerate(TRUNKS)}
     span = {}
     for net, (y0, y1), x0 in straps:
         if net == "in":
             continue
-        if net == "f" and False:
-            pass
         xt = tx[net]
         strap((y0, y1), x0, xt + TRUNK_W / 2 + 0.1, [xt])
         lo, hi = span.get(net, (1e9, -1e9))
@@ -391,7 +392,6 @@ def build():
         plate = mim(x_cap, capy, 9.34, strip=TOP_STRIP)
         box("met3", x_tab - TRUNK_W / 2, row["s"][0] - 0.1, plate[0], row["s"][1] + 0.1)
     ylo = ym0 + 0.63 + 0.3
-    yhi = ym0 + (nrow - 1) * row_pitch + 0.63 + 9.34 - 0.3
     # the top plates' met4 column: a narrow strip down the units' centres. Magic's extraction
     # counts met4 over a MIM's bottom plate as wiring capacitance even where CAPM lies between
     # them, so a full-width column added about 13 fF a unit (in to csa_out, pz to csa_out)
