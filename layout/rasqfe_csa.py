@@ -315,12 +315,14 @@ def build():
     device("p", 2, 4, 8, 6, "vdd", "pl", "vbpf", "vdd", tie=True)              # xpl
     # xcc: 0.52 pF MIM, top plate hz (met4), bottom plate vdd (met3)
     cx, cy = 1.0, y + 0.2
-    plate = mim(cx, cy, 16)
-    box("met4", cx + 0.2, cy + 0.2, cx + 15.8, cy + 15.8)
+    # its top plate reached by a narrow met4 column, as for the matched units (a full met4 plate
+    # put 25 fF of extracted wiring from hz to vdd on top of the 0.52 pF)
+    plate = mim(cx, cy, 16, strip=TOP_STRIP)
+    box("met4", cx + 8 - TOP_STRIP / 2, cy + 0.2, cx + 8 + TOP_STRIP / 2, cy + 15.8)
     box("met3", plate[2], cy + 1.5, plate[2] + 1.6, cy + 2.3)
     via2(plate[2] + 0.6, cy + 1.5, plate[2] + 1.6, cy + 2.3)
     straps.append(("vdd", (cy + 1.5, cy + 2.3), plate[2] + 0.6))
-    box("met4", cx + 15.8, cy + 12.0, cx + 18.8, cy + 13.0)
+    box("met4", cx + 8 - TOP_STRIP / 2, cy + 12.0, cx + 18.8, cy + 13.0)
     box("met3", cx + 17.6, cy + 12.0, cx + 18.8, cy + 13.0)
     via3(cx + 17.6, cy + 12.0, cx + 18.8, cy + 13.0)
     right.append(cx + 18.8)
