@@ -194,6 +194,7 @@ def gate_strap(row, x1, via_at=()):
 
 TRUNK_W = 0.6
 TOP_STRIP = 1.0           # width of the met4 column over the matched MIM units' top plates
+XCC_SIDE = 14.6           # the compensation MIM xcc (cells/rasqfe_csa.spice: w = l = 14.6)
 
 
 # ----------------------------------------------------------------------------- poly resistors
@@ -313,21 +314,25 @@ def build():
     pin = device("p", 12.4, 0.35, 50, 1, "vdd", "f", "in", "vdd", tie=True)    # xin
     device("p", 4, 1, 18, 2, "pl", "hz", "vcp", "vdd")                         # xpc
     device("p", 2, 4, 8, 6, "vdd", "pl", "vbpf", "vdd", tie=True)              # xpl
-    # xcc: 0.52 pF MIM, top plate hz (met4), bottom plate vdd (met3)
+    # xcc: the compensation MIM, top plate hz (met4), bottom plate vdd (met3); its side is the
+    # schematic's. Its top plate is reached by a narrow met4 column, as for the matched units (a
+    # full met4 plate put 25 fF of extracted wiring from hz to vdd on top of the MIM)
+    side = XCC_SIDE
     cx, cy = 1.0, y + 0.2
-    # its top plate reached by a narrow met4 column, as for the matched units (a full met4 plate
-    # put 25 fF of extracted wiring from hz to vdd on top of the 0.52 pF)
-    plate = mim(cx, cy, 16, strip=TOP_STRIP)
-    box("met4", cx + 8 - TOP_STRIP / 2, cy + 0.2, cx + 8 + TOP_STRIP / 2, cy + 15.8)
+    plate = mim(cx, cy, side, strip=TOP_STRIP)
+    xm = cx + side / 2
+    box("met4", xm - TOP_STRIP / 2, cy + 0.2, xm + TOP_STRIP / 2, cy + side - 0.2)
     box("met3", plate[2], cy + 1.5, plate[2] + 1.6, cy + 2.3)
     via2(plate[2] + 0.6, cy + 1.5, plate[2] + 1.6, cy + 2.3)
     straps.append(("vdd", (cy + 1.5, cy + 2.3), plate[2] + 0.6))
-    box("met4", cx + 8 - TOP_STRIP / 2, cy + 12.0, cx + 18.8, cy + 13.0)
-    box("met3", cx + 17.6, cy + 12.0, cx + 18.8, cy + 13.0)
-    via3(cx + 17.6, cy + 12.0, cx + 18.8, cy + 13.0)
-    right.append(cx + 18.8)
-    via2(cx + 17.6, cy + 12.2, cx + 18.8, cy + 12.8)
-    straps.append(("hz", (cy + 12.2, cy + 12.8), cx + 17.6))
+    yh = cy + side - 4.0                         # the hz tab, clear of the vdd tab
+    xi = plate[2] + 1.4                          # the met3 island for the hz via stack
+    box("met4", xm - TOP_STRIP / 2, yh, xi + 1.2, yh + 1.0)
+    box("met3", xi, yh, xi + 1.2, yh + 1.0)
+    via3(xi, yh, xi + 1.2, yh + 1.0)
+    right.append(xi + 1.2)
+    via2(xi, yh + 0.2, xi + 1.2, yh + 0.8)
+    straps.append(("hz", (yh + 0.2, yh + 0.8), xi))
     y = plate[3] + GAP
     device("n", 8, 8, 4, 2, "ssf", "csa_out", "nbf", "vss")                    # xsfs
     device("n", 5, 0.15, 32, 1, "csa_out", "vdd", "hz", "vss", lvt=True)       # xsf

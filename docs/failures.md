@@ -208,3 +208,11 @@ row at the end.
   plate's met3 as wiring even where CAPM lies between them. Fix: a 1 um met4 column down the units'
   centres: 6.3 fF (in) and 80 fF (pz, 6.6 fF a unit), step 4.73 mV/fC at tt. With csa_out's met3 bus
   beside pz's, pz had 7.3 fF a unit against in's 6.3 fF; the buses now run csa_out, vgf, pz.
+- On the extracted core shp's peaking at ss_hot rose from 1.273 us (schematic) to 1.279 us, leaving
+  1.6 % of margin to the 1.30 us limit instead of 2.1 %, and the CSA's loop crossed over at 2.79 MHz
+  against the schematic's 2.97 MHz. Cause: about 110 fF of wiring on the gain node hz beside xcc's
+  0.52 pF (25 fF of it Magic's count of met4 over the compensation MIM's bottom plate). The 0.73 pF
+  of wells and plates that the layout puts on pz moved the peaking by 1 ns only (the schematic with
+  that load added to pz). Fix: a narrow met4 column on xcc (hz 91 fF) and xcc 14.6 um square
+  (0.43 pF), so that xcc and hz's wiring add up to about the schematic's 0.52 pF: 1.274 us at ss_hot,
+  0.778 us at ff_hot with low passives at -40 C (3.8 % above 0.75 us), loop 79..90 deg.
