@@ -67,12 +67,15 @@ XMo   hn x vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.
 * HOLD: x to vss
 XMsh  x hld vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* ---------------- track currents, about 0.5 uA each from MP0's mirror, switched by trk_b (active low)
+* ---------------- track currents, 1 uA each (MP0's unit, 1:1), switched by trk_b (active low)
 * I_b into x and I_up into the hold node are equal, so at balance the pair is balanced; their size
-* sets the track error (their and Md/Mo's mismatch over gm1) against the upward slew, I_up/Ch
-XMPb  sb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* sets the track error (their and Md/Mo's mismatch over gm1) against the upward slew, I_up/Ch:
+* 1 uA into 3 pF is 0.3 V/us at tt, so out is back from a full-scale 0.45 V within 2 us at the
+* slowest corner and the sequencer's reset (RESET_CYCLES) covers it (design review E3; at 0.5 uA
+* the return took 1.9 us at tt)
+XMPb  sb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSb  x trk_b sb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPu  su pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPu  su pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * small switch onto the hold node: little charge injection; pfet_01v8 (high Vt) for low off-leakage
 XMSu  hn trk_b su vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

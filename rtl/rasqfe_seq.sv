@@ -1,25 +1,28 @@
-// rasqfe_seq: the channel's sequencer (architecture, "Sequencer").
+// rasqfe_seq: the channel's sequencer (architecture, "Sequencer" and its revisions).
 //
-// ARMED     pd_rst = 1: the peak detector tracks shp. On the synchronised rise of trig the detector
-//           is released into peak mode (pd_rst = 0) and a counter starts.
+// RESET     pd_rst = 1: the peak detector tracks shp and climbs back from the last held value at
+//           its reset current. The channel re-arms (ARMED) only once trig and done have both been
+//           low for RESET_CYCLES clocks in a row: a trig restarts the count, since the detector
+//           leaves tracking on trig itself and needs the whole time again to come back. RESET_CYCLES
+//           covers out's return from full scale at the slowest corner (design review E3).
+// ARMED     pd_rst = 1 still. On the synchronised rise of trig the detector is released into peak
+//           mode (pd_rst = 0) and a counter starts.
 // PEAK      HOLD_CYCLES after the rise: hold = 1 (past the latest peak).
 // HOLD      next cycle: ready = 1, but only while the synchronised done is low.
 // READY     four-phase handshake with the ADC: on done's synchronised rise ready, hold go low and
-//           pd_rst goes high for RESET_CYCLES (RESET).
-// REARM     waits until trig and done have both been low for REARM_CYCLES in a row, then ARMED.
-//           A trig that stays high (a comparator stuck by hysteresis, a long pile-up) keeps the
-//           channel here instead of starting a frame on a level.
+//           pd_rst goes high (RESET). A trig that stays high (a comparator stuck by hysteresis, a
+//           long pile-up) keeps the channel in RESET instead of starting a frame on a level.
 // err       a ready that has waited TIMEOUT_CYCLES for done raises err as a warning. The frame is
 //           NOT aborted: ready, hold and the held value stay until done, so a slow ADC that samples
 //           late still reads its own event and its done is never taken for the next one. err
 //           clears when done arrives.
-// rst_n     asynchronous, active low: the reset state is the re-arm state (pd_rst = 1, ready = 0,
-//           hold = 0), so a trig high at release never starts a frame.
+// rst_n     asynchronous, active low: the reset state is RESET with its count at zero (pd_rst = 1,
+//           ready = 0, hold = 0), so a trig high at release never starts a frame, and the first
+//           frame comes RESET_CYCLES after release at the earliest.
 `timescale 1ns / 1ps
 module rasqfe_seq #(
     parameter int HOLD_CYCLES    = 16,
-    parameter int RESET_CYCLES   = 8,
-    parameter int REARM_CYCLES   = 4,
+    parameter int RESET_CYCLES   = 24,  // 2.4 us at 10 MHz: out's return from 0.45 V (E3)
     parameter int TIMEOUT_CYCLES = 4096
 ) (
     input  logic clk,
@@ -32,12 +35,11 @@ module rasqfe_seq #(
     output logic err
 );
     typedef enum logic [2:0] {
-        S_REARM = 3'd0,
+        S_RESET = 3'd0,
         S_ARMED = 3'd1,
         S_PEAK  = 3'd2,
         S_HOLD  = 3'd3,
-        S_READY = 3'd4,
-        S_RESET = 3'd5
+        S_READY = 3'd4
     } state_t;
 
     state_t state;
@@ -63,7 +65,7 @@ module rasqfe_seq #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state  <= S_REARM;
+            state  <= S_RESET;
             count  <= '0;
             hold   <= 1'b0;
             pd_rst <= 1'b1;
@@ -71,13 +73,13 @@ module rasqfe_seq #(
             err    <= 1'b0;
         end else begin
             case (state)
-                S_REARM: begin
+                S_RESET: begin
                     pd_rst <= 1'b1;
                     hold   <= 1'b0;
                     ready  <= 1'b0;
                     if (trig_s | done_s) begin
                         count <= '0;
-                    end else if (count == 13'(REARM_CYCLES - 1)) begin
+                    end else if (count == 13'(RESET_CYCLES - 1)) begin
                         count <= '0;
                         state <= S_ARMED;
                     end else begin
@@ -85,7 +87,7 @@ module rasqfe_seq #(
                     end
                 end
                 S_ARMED: begin
-                    // trig has been low for REARM_CYCLES before this state, so a high level is a rise
+                    // trig has been low for RESET_CYCLES before this state, so a high level is a rise
                     if (trig_s) begin
                         pd_rst <= 1'b0;
                         count  <= '0;
@@ -123,16 +125,8 @@ module rasqfe_seq #(
                         count <= count + 13'd1;
                     end
                 end
-                S_RESET: begin
-                    if (count == 13'(RESET_CYCLES - 1)) begin
-                        count <= '0;
-                        state <= S_REARM;
-                    end else begin
-                        count <= count + 13'd1;
-                    end
-                end
                 default: begin
-                    state <= S_REARM;
+                    state <= S_RESET;
                     count <= '0;
                 end
             endcase
