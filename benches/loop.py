@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Loop gain and phase margin of the channel's feedback loops, by Tian's method.
 
-    python3 benches/loop.py GROUP        GROUP: csa, shaper or pkd (one command bench each)
+    python3 benches/loop.py GROUP        GROUP: csa, shaper, pkd, servo or refs (one command bench each)
 
 The loops sit inside the blocks, so a probe can't be placed from a deck. For each loop this script
 takes the netlist that signoff supplies ($SIGNOFF_NETLIST: the leaf cells at this corner and
@@ -44,10 +44,19 @@ class LoopError(Exception):
 # Each loop: name, the subckt and the path of its instance in the bench (xdut is the channel),
 # the device whose terminal moves, that terminal's index (0 = first node), what it is, lines
 # added inside the subckt for the operating point, and parameters for the deck.
-def loop(name, subckt, path, instance, terminal, what, extra=(), top=(), hold=0):
+def loop(name, subckt, path, instance, terminal, what, extra=(), top=(), hold=0, fstart=10,
+         fstop=1e9):
     return {"name": name, "subckt": subckt, "path": path, "instance": instance,
             "terminal": terminal, "what": what, "extra": list(extra), "top": list(top),
-            "params": {"hold_on": hold}}
+            "params": {"hold_on": hold}, "fstart": fstart, "fstop": fstop}
+
+
+def servo(ileak, tag):
+    """The CSA's reset servo at a detector leakage (design review E9): the break at its OTA's
+    csa_out input; the loop runs through vgf, the reset devices' conductance and the CSA's Cf."""
+    return loop(f"servo_{tag}", "rasqfe_csa_bias", "xdut.xcsab", "xsa", 1,
+                f"the servo OTA's csa_out gate, leakage {ileak}A",
+                top=[f".param ileak = {ileak}"], fstart=1e-3, fstop=1e7)
 
 
 LOOPS = {
@@ -73,6 +82,16 @@ LOOPS = {
         loop("pkd_buffer_4pf", "rasqfe_pkd", "xdut.xpkd", "xmbb", 1,
              "the output buffer's feedback gate in HOLD, out loaded by 4 pF",
              extra=["rbtian hn shp 1g"], top=["cadc4p out 0 4p"], hold=1),
+    ],
+    # the reset servo at the leakages of design review D1 (E9)
+    "servo": [servo("0.1n", "100pa"), servo("1n", "1na"), servo("2n", "2na")],
+    # the references' own loops (E9): the vref replica (its input device in unity gain) and the
+    # vref2 flipped voltage follower (the break at the shunt device's gate, node x of the bias)
+    "refs": [
+        loop("vref_replica", "rasqfe_csa_bias", "xdut.xcsab", "xri", 1,
+             "the vref replica's input gate: the replica stage in unity gain", fstart=1, fstop=1e10),
+        loop("vref2_follower", "rasqfe_bias", "xdut.xbias", "xf2", 1,
+             "the vref2 follower's shunt gate", fstart=1, fstop=1e10),
     ],
 }
 
@@ -271,7 +290,7 @@ def run_group(group):
                 os.remove(os.path.join(folder, f))
         deck = os.path.join(folder, f"loop_{lp['name']}.sp")
         with open(deck, "w") as fh:
-            fh.write(chain_deck(header, texts, lp, out1, out2))
+            fh.write(chain_deck(header, texts, lp, out1, out2, lp["fstart"], lp["fstop"]))
         proc = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
                               timeout=1200)
         with open(os.path.join(folder, f"loop_{lp['name']}.log"), "w") as fh:
