@@ -184,3 +184,24 @@ row at the end.
 - The output buffer's loop measured with the track loop closed read a loop gain below 1 everywhere
   (the track loop holds out). Fix: the buffer's loop is measured in HOLD, as when the ADC samples,
   with a 1 Gohm bench resistor giving the floating hold node its operating point.
+
+## Re-arm, start-up and the references' loops (sequencer, peak detector's reset, servo)
+
+- The channel re-armed while the peak detector was still climbing back (design review E3). Cause:
+  ARMED came 1.2 us after pd_rst rose (RESET 8 + REARM 4 clocks), while `out` came back from a 40 fC
+  hold at I_up/Ch = 0.5 uA / 3 pF: 1.9 us at tt (frame bench waveforms). Fix: the track currents I_b
+  and I_up at 1 uA (MP0's unit, 1:1), so `out` comes back from 0.39 V in 1.1 us at tt, and the
+  sequencer re-arms only after trig and done have been low for RESET_CYCLES = 24 clocks in a row
+  (2.4 us), a trig restarting the count, since the detector leaves tracking on trig itself. Row rearm
+  (benches/rearm.py): 5 of 5 cases at the four corners; the 5 fC is not read at 5.5, 6 and 6.5 us and
+  read within 13 % at 7 and 8 us.
+- The logic bench hung after that change. Cause: its directed cases waited 20 clocks after a frame
+  (or after rst_n) before the next trig, shorter than the new reset, so the trig restarted the reset
+  and no ready came. Fix: the waits are counted from RESET_CYCLES.
+- A first re-arm deck ran its five cases in one .control loop (alterparam, reset, tran). Cause of its
+  failure: d_cosim's Icarus engine runs once in an ngspice process ("This VVP simulation has already
+  run and can not be reused"), and five cases in one transient would stack 225 fC on the CSA, whose
+  reset recovers at about 0.16 nA. Fix: one ngspice run a case, from a command bench.
+- The re-arm runner read ngspice's "Error: measure ts2 ... out of interval" (a 5 fC that was not
+  read, as intended) as a failed simulation. Fix: the measures that may find nothing are named, and
+  any other error line still fails the run.
