@@ -205,3 +205,22 @@ row at the end.
 - The re-arm runner read ngspice's "Error: measure ts2 ... out of interval" (a 5 fC that was not
   read, as intended) as a failed simulation. Fix: the measures that may find nothing are named, and
   any other error line still fails the run.
+- The channel did not start from a 1 us supply ramp with no operating point (design review E4;
+  transient of the channel at tt, 1 ms). Cause: after the ramp the reset gates sat near 0.37 V,
+  0.4 V below their level, so the reset was far too strong; the CSA, fed back through the reset's
+  conductance instead of Cf, oscillated at about 115 kHz (csa_out 0.67..1.2 V, `in` 0.85..0.98 V,
+  shp at its floor), and the servo, seeing csa_out near its target on average, moved vgf the wrong
+  way (its mean fell from 0.37 to 0.29 V over 1 ms). Tried: a start-up path in rasqfe_csa_bias: a
+  replica of Mf on vref into a 60 nA sink, and a comparator of csa_out against a tap of R2 two thirds
+  of the way to the target, each switching 15 nA into vgf; both are off in operation. Settle bench,
+  from the supply at 90 % to shp within 1 mV of its end value: 596 us (1 us ramp) and 319 us (1 ms
+  ramp) at tt; 3303 and 2536 us at ss_cold, where the gates start above their level (reset too weak,
+  csa_out at its floor) and only the servo brings them down, overshooting by 7 mV and settling at its
+  own rate (ss_hot 784 and 438 us, ff_hot 591 and 172 us). Not adopted: with it the CSA's loop bench
+  (row stability_csa) read a loop-gain phase of -154 deg at 10 Hz at tt and failed, also with a
+  stronger sink under the replica; the cause is not found yet. The channel as committed still does not
+  start from a supply ramp (open), and benches/settle.sp has no [[bench]] entry until it does: on an
+  oscillating channel its 9 ms transient would run for hours.
+- A first start-up path keyed on the comparator alone did not start the channel: the oscillating
+  csa_out crossed the tap both ways and the comparator, slow at 15 nA, saw it as on target. Fix: the
+  reset-strength sense above, which does not depend on csa_out.
