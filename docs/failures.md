@@ -216,3 +216,43 @@ row at the end.
   that load added to pz). Fix: a narrow met4 column on xcc (hz 91 fF) and xcc 14.6 um square
   (0.43 pF), so that xcc and hz's wiring add up to about the schematic's 0.52 pF: 1.274 us at ss_hot,
   0.778 us at ff_hot with low passives at -40 C (3.8 % above 0.75 us), loop 79..90 deg.
+
+## Re-arm, start-up and the references' loops (sequencer, peak detector's reset, servo)
+
+- The channel re-armed while the peak detector was still climbing back (design review E3). Cause:
+  ARMED came 1.2 us after pd_rst rose (RESET 8 + REARM 4 clocks), while `out` came back from a 40 fC
+  hold at I_up/Ch = 0.5 uA / 3 pF: 1.9 us at tt (frame bench waveforms). Fix: the track currents I_b
+  and I_up at 1 uA (MP0's unit, 1:1), so `out` comes back from 0.39 V in 1.1 us at tt, and the
+  sequencer re-arms only after trig and done have been low for RESET_CYCLES = 24 clocks in a row
+  (2.4 us), a trig restarting the count, since the detector leaves tracking on trig itself. Row rearm
+  (benches/rearm.py): 5 of 5 cases at the four corners; the 5 fC is not read at 5.5, 6 and 6.5 us and
+  read within 13 % at 7 and 8 us.
+- The logic bench hung after that change. Cause: its directed cases waited 20 clocks after a frame
+  (or after rst_n) before the next trig, shorter than the new reset, so the trig restarted the reset
+  and no ready came. Fix: the waits are counted from RESET_CYCLES.
+- A first re-arm deck ran its five cases in one .control loop (alterparam, reset, tran). Cause of its
+  failure: d_cosim's Icarus engine runs once in an ngspice process ("This VVP simulation has already
+  run and can not be reused"), and five cases in one transient would stack 225 fC on the CSA, whose
+  reset recovers at about 0.16 nA. Fix: one ngspice run a case, from a command bench.
+- The re-arm runner read ngspice's "Error: measure ts2 ... out of interval" (a 5 fC that was not
+  read, as intended) as a failed simulation. Fix: the measures that may find nothing are named, and
+  any other error line still fails the run.
+- The channel did not start from a 1 us supply ramp with no operating point (design review E4;
+  transient of the channel at tt, 1 ms). Cause: after the ramp the reset gates sat near 0.37 V,
+  0.4 V below their level, so the reset was far too strong; the CSA, fed back through the reset's
+  conductance instead of Cf, oscillated at about 115 kHz (csa_out 0.67..1.2 V, `in` 0.85..0.98 V,
+  shp at its floor), and the servo, seeing csa_out near its target on average, moved vgf the wrong
+  way (its mean fell from 0.37 to 0.29 V over 1 ms). Tried: a start-up path in rasqfe_csa_bias: a
+  replica of Mf on vref into a 60 nA sink, and a comparator of csa_out against a tap of R2 two thirds
+  of the way to the target, each switching 15 nA into vgf; both are off in operation. Settle bench,
+  from the supply at 90 % to shp within 1 mV of its end value: 596 us (1 us ramp) and 319 us (1 ms
+  ramp) at tt; 3303 and 2536 us at ss_cold, where the gates start above their level (reset too weak,
+  csa_out at its floor) and only the servo brings them down, overshooting by 7 mV and settling at its
+  own rate (ss_hot 784 and 438 us, ff_hot 591 and 172 us). Not adopted: with it the CSA's loop bench
+  (row stability_csa) read a loop-gain phase of -154 deg at 10 Hz at tt and failed, also with a
+  stronger sink under the replica; the cause is not found yet. The channel as committed still does not
+  start from a supply ramp (open), and benches/settle.sp has no [[bench]] entry until it does: on an
+  oscillating channel its 9 ms transient would run for hours.
+- A first start-up path keyed on the comparator alone did not start the channel: the oscillating
+  csa_out crossed the tap both ways and the comparator, slow at 15 nA, saw it as on target. Fix: the
+  reset-strength sense above, which does not depend on csa_out.
