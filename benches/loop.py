@@ -44,10 +44,10 @@ class LoopError(Exception):
 # Each loop: name, the subckt and the path of its instance in the bench (xdut is the channel),
 # the device whose terminal moves, that terminal's index (0 = first node), what it is, lines
 # added inside the subckt for the operating point, and parameters for the deck.
-def loop(name, subckt, path, instance, terminal, what, extra=(), top=(), hold=0):
+def loop(name, subckt, path, instance, terminal, what, extra=(), top=(), hold=0, fstart=10):
     return {"name": name, "subckt": subckt, "path": path, "instance": instance,
             "terminal": terminal, "what": what, "extra": list(extra), "top": list(top),
-            "params": {"hold_on": hold}}
+            "params": {"hold_on": hold}, "fstart": fstart}
 
 
 LOOPS = {
@@ -55,9 +55,18 @@ LOOPS = {
         loop("csa", "rasqfe_csa", "xdut.xcsa", "xin", 1,
              "the input device's gate: the CSA through Cf || Mf"),
     ],
+    # INT2 sits inside the baseline holder's loop. With INT2's loop broken the holder sees INT2's
+    # open-loop gain (about 40 times its closed-loop 1 + G2), so the holder's own crossover moves
+    # up to some 30 kHz and nulls INT2's return ratio below it: INT2's sweep starts at 200 kHz,
+    # where that has faded (the phase there matches a run with vp held by a large capacitor) and
+    # far below INT2's crossover. The holder's loop is an integrator
+    # from a sub-Hz pole: its sweep starts at 0.01 Hz.
     "shaper": [
         loop("int1", "rasqfe_shaper", "xdut.xshp", "xa1", 1, "INT1's - input: its OTA through R1 || C1"),
-        loop("int2", "rasqfe_shaper", "xdut.xshp", "xa2", 1, "INT2's - input: its OTA through R2 || C2"),
+        loop("int2", "rasqfe_shaper", "xdut.xshp", "xa2", 1, "INT2's - input: its OTA through R2 || C2",
+             fstart=2e5),
+        loop("holder", "rasqfe_shaper", "xdut.xshp", "xh2", 1,
+             "the baseline holder's shp input: its OTA on vp through INT2", fstart=0.01),
     ],
     # the peak detector's track loop, biased by a bench current into the hold node (design
     # review D11), and its output buffer's loop driving the ADC's 4 pF
@@ -271,7 +280,7 @@ def run_group(group):
                 os.remove(os.path.join(folder, f))
         deck = os.path.join(folder, f"loop_{lp['name']}.sp")
         with open(deck, "w") as fh:
-            fh.write(chain_deck(header, texts, lp, out1, out2))
+            fh.write(chain_deck(header, texts, lp, out1, out2, fstart=lp["fstart"]))
         proc = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
                               timeout=1200)
         with open(os.path.join(folder, f"loop_{lp['name']}.log"), "w") as fh:

@@ -1,48 +1,54 @@
-* rasqfe_ota: two-stage Miller OTA, nfet_01v8_lvt input pair, PMOS common-source output.
-* Why two stages: in the channel INT1 drives the passive RC (Rp, about 86 kohm) and sees the CSA's
-* Cpz and the reset devices' capacitance at its input (feedback factor about 0.25). A single-stage OTA
-* of 12 uA had a loop gain of only 2..6 at the signal frequencies there, so the channel's gain followed
-* the OTA's gm over the corners (ff/ss spread 1.47 against 1.26 from the MIM corner alone). Two stages
-* give a DC gain of about 80 dB whatever the resistive load; the loss at the signal frequencies is then
-* set by GBW = gm1/Cc and stays near 1 % at every corner.
-* Polarity: the mirror's diode is on the inn side, stage 1 is taken at d1 (falls when inp rises) and the
-* PMOS output stage inverts again, so o is non-inverting from inp, as in the shaper's integrators.
-* Swing: the output stage reaches about 0.15 V from either rail (INT1 rises up to 0.35 V above vref at
-* 40 fC; vref is 0.60 V at ss_cold and 1.22 V at ff_hot, vdd - 0.38 V there).
-* Current at tt with ib = 1 uA: 1 (reference) + 6 (tail) + 10 (output stage) = 17 uA
-* (the bias delivers about 1.13 uA at tt: 19 uA measured per OTA).
-* Ports: inp, inn inputs; o output; ib bias current (sourced into the port, 1 uA); vdd, vss.
-.subckt rasqfe_ota inp inn o ib vdd vss
+* rasqfe_ota: single-stage OTA (current-mirror, or symmetrical, OTA), nfet_01v8_lvt input pair.
+* One gain stage: the pair's drain currents are mirrored 1:1 to a single high-impedance node `o`
+* (a pfet copy sources the inp side's current, an nfet copy sinks the inn side's). The level above
+* compensates `o` with a capacitor and drives its resistive load through a source follower on `o`
+* (the shaper: an nfet follower for INT1, whose output rises above vref; a pfet follower for INT2,
+* whose output falls below vref2), biased from this block's lines: ib (the reference diode's gate,
+* for nfet sinks) and pb (for pfet sources).
+* Why this form: o's range is set by the output mirrors alone (about 0.12 V from either rail), not by
+* the inputs' common mode (vref = 0.59..1.23 V for INT1, 0.73..1.21 V for INT2's + input): a
+* five-transistor OTA's output cannot go below its pair's sources (about 0.95 V at ff_hot), which
+* INT2's follower needs. No resistive load hangs on `o`: A0 = gm1 (ro5 || ro8), about 60 dB, so the
+* integrators' loop gain no longer follows gm as a single stage loaded by the passive RC did.
+* Polarity: o rises when inp rises (non-inverting from inp).
+* Current at tt with ib = 1 uA (the bias delivers about 1.13 uA): 1 (reference) + 6 (pair) + 6 (two
+* output branches) + 0.5 (pfet bias line) = 13.5 uA; the follower in the level above adds its own.
+* Noise: the pair dominates (weak inversion, gm about 85 uS a side); every mirror device runs in
+* strong inversion at L = 4..8 um, so its current noise referred to the input is (gm_mirror/gm1)^2,
+* a few % each; the tail's noise is common mode.
+* Ports: inp, inn inputs; o the high-impedance output; pb the pfet bias line (a 4/4 lvt diode at
+* 0.5 uA); ib the bias current sourced into the block (1 uA), which ends in the reference diode here,
+* so ib is also the nfet bias line (0.5 uA a 2/2 unit); vdd, vss.
+.subckt rasqfe_ota inp inn o pb ib vdd vss
 
 * Reference: the 1 uA bias terminated in a diode of two 2/2 um units; moderate inversion so that
 * the tail keeps its current with about 0.1 V across it at ss_cold (INT1's pair sources at 0.10 V).
 XMb ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Tail: 12 units of the same device (ratio 12:2), 6 uA: slew gm1-side I/Cc = 10 V/us, twice what
-* INT1 needs on the 60 ns CSA edge at 40 fC (0.35 V).
+* Tail: 12 units of the same device (ratio 12:2), 6 uA
 XMt tail ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Input pair: lvt, 40/1 um each in 8 fingers, weak inversion at 3 uA (gm about 80 uS at tt) for the
-* most gm per uA (noise, GBW) and the lowest VGS (common mode down to 0.60 V at ss_cold);
-* 40 um2 of gate against flicker.
+* Input pair: lvt, 40/1 um each in 8 fingers, weak inversion at 3 uA (gm about 85 uS at tt) for the
+* most gm per uA (noise) and the lowest VGS (common mode down to 0.59 V at ss_cold); 40 um2 of gate
+* against flicker.
 XM1 d1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 XM2 d2 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
-* Mirror load, 6/2 um lvt units (a pfet_01v8 diode needs about 1.15 V): diode XP2 on the inn side,
-* XP1 the first stage's output. Separate instances (own mismatch draws).
-XP2 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XP1 d1 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* Output stage: 5 units of the mirror's device at 10 uA, the same current density as XP1 (d1 sits at
-* d2's level: no systematic offset); gm2 about 0.2 mS, well above gm1 for the second pole, and it
-* sources several times its idle current on the rising edge.
-XP3 o d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 m=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* Output sink: 20 units of the reference device, 10 uA: carries i1's return through Rp and C1 on the
-* falling side (at most about 4 uA at 40 fC).
-XN3 o ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pfet diodes on the pair's drains, lvt 4/4 um (strong inversion, gm about 17 uS: noise
+* (17/85)^2 = 4 % each referred to the input; VSG about 0.75 V, so the pair keeps 0.3 V or more of
+* VDS at ss_cold and at ff_hot). Separate instances (own mismatch draws).
+XP3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XP4 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 1:1 copies: XP5 sources the inp side's current into o; XP6 feeds the inn side's current to the
+* nfet mirror XN7/XN8, which sinks it from o.
+XP5 o d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XP6 m d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* nfet mirror, 2/8 um (strong inversion, gm about 15 uS: 3 % each referred to the input; VDSAT
+* about 0.15 V, o's lower limit)
+XN7 m m vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN8 o m vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Miller compensation: Cc = 0.58 pF (GBW = gm1/(2 pi Cc) about 20 MHz): phase margin 60 deg or more
-* in INT2 (feedback factor near 1 at high frequency through C2, 0.5 pF at shp) at every corner;
-* 0.3 pF left 25 deg at ff_hot. Rz = 30 kohm (about 6/gm2) puts the compensation zero in the left
-* half plane near 11 MHz, which adds phase to both loops.
-XRz d1 cz vss sky130_fd_pr__res_high_po w=0.35 l=29.2
-XCc cz o sky130_fd_pr__cap_mim_m3_1 w=17.0 l=17.0
+* pfet bias line pb: one reference unit (0.5 uA) into a 4/4 lvt diode (XP4's device); INT2's
+* follower source copies it
+XNp pb ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPp pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends rasqfe_ota

@@ -1,17 +1,23 @@
-* rasqfe_shaper: CR-RC^2 shaper, tau1 = taup = tau2 = 430 ns (res_high_po x MIM), two rasqfe_ota.
+* rasqfe_shaper: CR-RC^2 shaper, tau1 = taup = tau2 = 430 ns (res_high_po x MIM), two single-stage
+* rasqfe_ota integrators, each driving its resistive load through a source follower on the OTA's
+* high-impedance node, and a slow baseline holder that keeps shp's resting level at vref2.
 * INT1: virtual ground pz held at vref; the CSA's Cpz (N x Cf) injects N x the signal charge, R1 || C1
 * make the differentiator: i1 steps up by N Q / C1 and decays with R1 C1.
 * Passive RC: Rp from i1 to x, Cp from x to vss (a return to vref would push the signal current into
 * the CSA's vref replica, which is also INT1's + input).
-* INT2: R_in2 from x to its - input, R2 || C2 feedback to shp; its + input vp comes from a divider
-* between vref and vref2 (weights near G2 : 1, G2 = R2 / (Rp + R_in2) = 3.73 the DC gain from i1),
-* so that shp's DC baseline is vref2 at every corner; shp falls by about 9.8 mV/fC at tt.
-* Gain: with two-stage OTAs both integrators lose about 1 % at every corner, so the channel's gain
-* spread is the MIM corner's alone (1/C1: x0.89 at cap high, x1.13 at cap low); the tt gain is
-* centred at 9.8 mV/fC so that both ends stay inside 8.6..11.4 mV/fC.
-* tau = 430 ns: peaking 1.00 us at tt with the CSA's rise and the OTAs' lag; the RC corners then give
-* about 1.25 us at ss_hot, 0.80 us at ff_hot and 0.77 us at ff with low passives at -40 C (design
-* review D2's cold crossing, which read 0.748 us with tau = 420 ns).
+* INT2: R_in2 from x to its - input, R2 || C2 feedback to shp (G2 = R2 / (Rp + R_in2) = 3.73, the DC
+* gain from i1); its + input vp is the holder's output, so shp falls by about 9.8 mV/fC at tt.
+* Holder: a nA current-mirror OTA compares shp with vref2 and integrates the difference on vp, which
+* is tied by capacitors to vref (weight G2 / (1 + G2)) and vref2 (weight 1 / (1 + G2)): the
+* capacitive form of the old vref/vref2 divider. At power-up vp therefore starts where the divider
+* put it (shp = vref2 less the offsets), a supply step or vref's noise moves vp as the divider did
+* (cancelling in shp), and at DC the holder trims vp until shp = vref2 whatever the leakage
+* (12 Mpz copies pass 12 I_leak through R1: 4.3 mV at i1 and 16 mV at shp per nA), the OTAs' offsets
+* and the supply. vref carries no DC load (only gates and the capacitor).
+* Holder loop: T = (1 + G2) gm_h / (s C_h), crossover about 0.5 kHz (tau_h = C_h / ((1 + G2) gm_h),
+* about 0.3 ms at tt): blind to pulses (a 2 fC pulse has 1.6 us of area per unit of peak, so it
+* leaves an undershoot of 1.6 us / tau_h, about 0.5 %; a large pulse saturates the holder, whose
+* output current is at most its 1 nA tail).
 * Time-constant resistors are res_high_po at w = 0.35 um (995 ohm/um + 964 ohm of heads at tt),
 * capacitors cap_mim_m3_1 plates (2.02 fF/um2 with the edge).
 * Ports: pz INT1's input (virtual ground, from the CSA's Cpz || Mpz); i1 INT1's output; shp the shaper
@@ -19,38 +25,70 @@
 * currents sourced into the block; vdd, vss.
 .subckt rasqfe_shaper pz i1 shp vref vref2 ib_int1 ib_int2 vdd vss
 
-* INT1, the differentiator
-XA1 vref pz i1 ib_int1 vdd vss rasqfe_ota
+* ======== INT1, the differentiator ========
+XA1 vref pz h1 pb1 ib_int1 vdd vss rasqfe_ota
+* nfet_01v8_lvt follower: i1 = h1 - VGS; i1 rises up to vref + 0.35 V at 40 fC (1.58 V at ff_hot),
+* so h1 needs VGS of room under vdd: wide, short, weak inversion (VGS about 0.35..0.5 V)
+xf1 vdd h1 i1 i1 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=44.3 ps=44.3
+* follower sink: 6 reference units, 3 uA: carries i1's return through Rp on the falling side
+xfs1 i1 ib_int1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* compensation of h1: INT1's feedback factor is about 0.3 (C1 against Cpz and pz's wiring)
+xcc1 h1 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * R1 = 358 kohm = tau / C1: as large as C1 allows, since its current noise at pz is referred to N Q.
 XR1 i1 pz vss sky130_fd_pr__res_high_po w=0.35 l=358.4
-* C1 = 1.20 pF: i1 rises about 0.30 V at 40 fC (tt), 0.34 V at ff_hot with cap low, to 1.56 V there:
-* the output stage has room to vdd - 0.15 V (vref is 0.60..1.22 V over the corners).
+* C1 = 1.20 pF: i1 rises about 0.30 V at 40 fC (tt), 0.34 V at ff_hot with cap low.
 XC1 i1 pz sky130_fd_pr__cap_mim_m3_1 w=24.37 l=24.37
 
-* Passive RC: taup = (Rp || R_in2) Cp, DC division R_in2 / (Rp + R_in2) = 0.5.
-* Rp = 87.8 kohm = R_in2: a light resistive load on INT1 for a modest share of the noise.
+* ======== passive RC ========
+* taup = (Rp || R_in2) Cp, DC division R_in2 / (Rp + R_in2) = 0.5.
 XRp i1 x vss sky130_fd_pr__res_high_po w=0.35 l=87.2
 * Cp = 9.8 pF = taup / (Rp || R_in2), one plate to vss.
 XCp x vss sky130_fd_pr__cap_mim_m3_1 w=69.65 l=69.65
 
-* INT2, the second integration with gain G2
-XA2 vp n2 shp ib_int2 vdd vss rasqfe_ota
+* ======== INT2, the second integration with gain G2 ========
+XA2 vp n2 h2 pb2 ib_int2 vdd vss rasqfe_ota
+* pfet_01v8_lvt follower, n-well on its source: shp = h2 + VSG; shp sits at vref2 (1.15..1.28 V)
+* and falls to 0.7 V, where an nfet follower's gate would need more than vdd at ss_cold
+xf2 vss h2 shp shp sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=44.3 ps=44.3
+* follower source: 6 copies of the pb line's unit, 3 uA
+xfp2 shp pb2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* compensation of h2: INT2's feedback factor is about 0.7 above its band (C2 against n2's own)
+xcc2 h2 vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 * R_in2 = 87.8 kohm: with Rp, Rp + R_in2 = R2 / G2 = 176 kohm.
 XRin2 x n2 vss sky130_fd_pr__res_high_po w=0.35 l=87.2
-* R2 = 655 kohm = tau / C2, trimmed for 9.8 mV/fC at tt (G2 = 3.73).
-XR2 shp n2 vss sky130_fd_pr__res_high_po w=0.35 l=657.5
+* R2 = 655 kohm = tau / C2 (G2 = 3.73).
+XR2 shp n2 vss sky130_fd_pr__res_high_po w=0.35 l=690
 * C2 = 0.655 pF = tau / R2.
-XC2 shp n2 sky130_fd_pr__cap_mim_m3_1 w=18.01 l=18.01
-* Cs = 0.50 pF at shp: limits the OTA's wide-band noise at shp; larger lowers the two-stage OTA's
-* second pole in INT2 (2 pF with a 0.3 pF Cc left 25 deg at ff_hot).
-XCs shp vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XC2 shp n2 sky130_fd_pr__cap_mim_m3_1 w=17.58 l=17.58
 
-* vp divider between vref and vref2: Ra = 60 kohm to vref, Rb = 205 kohm to vref2 (3.42 : 1 against
-* G2 = 3.73; the rest of the weight cancels i1's DC offset N I_leak R1 and the OTAs' offsets):
-* shp's baseline within +17 / -17 mV of vref2 for vref from 0.60 to 1.22 V (measured).
-* 265 kohm in all: at most 2.5 uA from the references at ss_cold (vref - vref2 = -0.68 V).
-XRa vref vp vss sky130_fd_pr__res_high_po w=0.35 l=59.33
-XRb vp vref2 vss sky130_fd_pr__res_high_po w=0.35 l=205.0
-* Cvp = 30 pF: filters the divider's noise (corner 34 kHz with Ra || Rb), which INT2 multiplies by 1 + G2.
-XCvp vp vss sky130_fd_pr__cap_mim_m3_1 w=121.87 l=121.87
+* ======== baseline holder ========
+* nA reference from ib_int2: a 0.42/15 copy of the reference diode (about 15 nA) into a pfet diode,
+* whose 0.42/15 copy (about 0.5 nA) ends in an nfet diode; the tail is two such units, about 1 nA
+xhr1 hr1 ib_int2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xhr2 hr1 hr1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xhr3 hn hr1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xhr4 hn hn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xht1 ht hn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xht2 ht hn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pair: nfet_01v8 2/4 (inputs at vref2, 1.15..1.28 V); xh2 senses shp
+xh1 ha vref2 ht vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xh2 hb shp ht vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* current-mirror OTA: vp's range is the mirrors' (vp = 0.73 V at ss_cold is below the pair's
+* sources). shp up -> more current in hb -> xh8 sinks more from vp, xh5 sources less -> vp down.
+xh3 ha ha vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xh4 hb hb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xh5 vp ha vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xh6 hm hb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xh7 hm hm vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xh8 vp hm vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* C_h = 20 pF on vp, split as the divider's weights: G2 / (1 + G2) = 0.789 to vref, the rest to
+* vref2 through a 1 Mohm / 10 pF filter (16 kHz): vref2's noise reaches shp 1:1 through this
+* capacitor, and unfiltered it was the largest part of the bias block's share (153 e at tt)
+xcha vp vref sky130_fd_pr__cap_mim_m3_1 w=88.4 l=88.4
+xchb vp vr2f sky130_fd_pr__cap_mim_m3_1 w=45.6 l=45.6
+xrf1 vref2 rf1 vss sky130_fd_pr__res_high_po w=0.35 l=250
+xrf2 rf1 rf2 vss sky130_fd_pr__res_high_po w=0.35 l=250
+xrf3 rf2 rf3 vss sky130_fd_pr__res_high_po w=0.35 l=250
+xrf4 rf3 vr2f vss sky130_fd_pr__res_high_po w=0.35 l=250
+xcf vr2f vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 .ends rasqfe_shaper

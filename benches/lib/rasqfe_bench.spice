@@ -4,12 +4,14 @@
 * Detector: 10 pF PIN diode, anode at `in`. Its reverse leakage ileak (1 nA) flows into `in`; the diode
 * element makes the 2qI shot noise that .noise sees. No temperature dependence (XTI = EG = 0).
 * The cathode is held at vdd through 10 kohm and AC-referenced to vdd by 1 nF, so a supply step
-* moves both ends of the 10 pF together (design review D8).
+* moves both ends of the 10 pF together (design review D8). The 10 kohm is noiseless: the
+* specification's detector is 10 pF with the leakage's shot noise; a real bias network's share
+* (56 e rms at tt for this 10 kohm) is stated in the datasheet.
 .param ileak = 1n
 .subckt rasqfe_det in cath vdd
 cdet in cath 10p
 ddet in cath dleak
-rcath cath vdd 10k
+rcath cath vdd 10k noisy=0
 ccath cath vdd 1n
 .model dleak d is={ileak} n=1 xti=0 eg=0 cjo=0 rs=0 bv=100
 .ends rasqfe_det
