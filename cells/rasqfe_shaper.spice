@@ -35,13 +35,13 @@ xfs1 i1 ib_int1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=6 ad=0.58 as=0.58 pd=4
 * compensation of h1: INT1's feedback factor is about 0.3 (C1 against Cpz and pz's wiring)
 xcc1 h1 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * R1 = 358 kohm = tau / C1: as large as C1 allows, since its current noise at pz is referred to N Q.
-XR1 i1 pz vss sky130_fd_pr__res_high_po w=0.35 l=358.4
+XR1 i1 pz vss sky130_fd_pr__res_high_po w=0.35 l=349.4
 * C1 = 1.20 pF: i1 rises about 0.30 V at 40 fC (tt), 0.34 V at ff_hot with cap low.
 XC1 i1 pz sky130_fd_pr__cap_mim_m3_1 w=24.37 l=24.37
 
 * ======== passive RC ========
 * taup = (Rp || R_in2) Cp, DC division R_in2 / (Rp + R_in2) = 0.5.
-XRp i1 x vss sky130_fd_pr__res_high_po w=0.35 l=87.2
+XRp i1 x vss sky130_fd_pr__res_high_po w=0.35 l=85.0
 * Cp = 9.8 pF = taup / (Rp || R_in2), one plate to vss.
 XCp x vss sky130_fd_pr__cap_mim_m3_1 w=69.65 l=69.65
 
@@ -55,9 +55,9 @@ xfp2 shp pb2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=6 ad=1.16 as=1.16 pd=
 * compensation of h2: INT2's feedback factor is about 0.7 above its band (C2 against n2's own)
 xcc2 h2 vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 * R_in2 = 87.8 kohm: with Rp, Rp + R_in2 = R2 / G2 = 176 kohm.
-XRin2 x n2 vss sky130_fd_pr__res_high_po w=0.35 l=87.2
+XRin2 x n2 vss sky130_fd_pr__res_high_po w=0.35 l=85.0
 * R2 = 655 kohm = tau / C2 (G2 = 3.73).
-XR2 shp n2 vss sky130_fd_pr__res_high_po w=0.35 l=690
+XR2 shp n2 vss sky130_fd_pr__res_high_po w=0.35 l=672.7
 * C2 = 0.655 pF = tau / R2.
 XC2 shp n2 sky130_fd_pr__cap_mim_m3_1 w=17.58 l=17.58
 
