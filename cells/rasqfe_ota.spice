@@ -25,7 +25,15 @@
 * the tail keeps its current with about 0.1 V across it at ss_cold (INT1's pair sources at 0.10 V).
 XMb ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Tail: 12 units of the same device (ratio 12:2), 6 uA
-XMt tail ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMt tail tg vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=24 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* the tail's gate line filtered (1 Mohm, 4 pF: 40 kHz): the reference diode's noise, copied
+* eightfold into the tail, leaked to the output through the unequal mirror paths
+XRt1 ib tg1 vss sky130_fd_pr__res_high_po w=0.35 l=250
+XRt2 tg1 tg2 vss sky130_fd_pr__res_high_po w=0.35 l=250
+XRt3 tg2 tg3 vss sky130_fd_pr__res_high_po w=0.35 l=250
+XRt4 tg3 tg vss sky130_fd_pr__res_high_po w=0.35 l=250
+XCt tg vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 
 * Input pair: lvt, 40/1 um each in 8 fingers, weak inversion at 3 uA (gm about 85 uS at tt) for the
 * most gm per uA (noise) and the lowest VGS (common mode down to 0.59 V at ss_cold); 40 um2 of gate
@@ -36,16 +44,16 @@ XM2 d2 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=
 * pfet diodes on the pair's drains, lvt 4/4 um (strong inversion, gm about 17 uS: noise
 * (17/85)^2 = 4 % each referred to the input; VSG about 0.75 V, so the pair keeps 0.3 V or more of
 * VDS at ss_cold and at ff_hot). Separate instances (own mismatch draws).
-XP3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XP4 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XP3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XP4 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * 1:1 copies: XP5 sources the inp side's current into o; XP6 feeds the inn side's current to the
 * nfet mirror XN7/XN8, which sinks it from o.
-XP5 o d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XP6 m d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XP5 o d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XP6 m d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * nfet mirror, 2/8 um (strong inversion, gm about 15 uS: 3 % each referred to the input; VDSAT
 * about 0.15 V, o's lower limit)
-XN7 m m vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN8 o m vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN7 m m vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XN8 o m vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * pfet bias line pb: one reference unit (0.5 uA) into a 4/4 lvt diode (XP4's device); INT2's
 * follower source copies it

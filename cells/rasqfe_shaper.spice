@@ -31,19 +31,26 @@ XA1 vref pz h1 pb1 ib_int1 vdd vss rasqfe_ota
 * so h1 needs VGS of room under vdd: wide, short, weak inversion (VGS about 0.35..0.5 V)
 xf1 vdd h1 i1 i1 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=44.3 ps=44.3
 * follower sink: 6 reference units, 3 uA: carries i1's return through Rp on the falling side
-xfs1 i1 ib_int1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfs1 i1 nf1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the sink's gate line filtered (1 Mohm, 4 pF: 40 kHz), so that the reference's noise, copied
+* eightfold, does not reach i1
+xrn1a ib_int1 nf1a vss sky130_fd_pr__res_high_po w=0.35 l=250
+xrn1b nf1a nf1b vss sky130_fd_pr__res_high_po w=0.35 l=250
+xrn1c nf1b nf1c vss sky130_fd_pr__res_high_po w=0.35 l=250
+xrn1d nf1c nf1 vss sky130_fd_pr__res_high_po w=0.35 l=250
+xcn1 nf1 vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 * compensation of h1: INT1's feedback factor is about 0.3 (C1 against Cpz and pz's wiring)
-xcc1 h1 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcc1 h1 vss sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
 * R1 = 358 kohm = tau / C1: as large as C1 allows, since its current noise at pz is referred to N Q.
-XR1 i1 pz vss sky130_fd_pr__res_high_po w=0.35 l=349.4
+XR1 i1 pz vss sky130_fd_pr__res_high_po w=0.35 l=338.6
 * C1 = 1.20 pF: i1 rises about 0.30 V at 40 fC (tt), 0.34 V at ff_hot with cap low.
 XC1 i1 pz sky130_fd_pr__cap_mim_m3_1 w=24.37 l=24.37
 
 * ======== passive RC ========
 * taup = (Rp || R_in2) Cp, DC division R_in2 / (Rp + R_in2) = 0.5.
-XRp i1 x vss sky130_fd_pr__res_high_po w=0.35 l=85.0
+XRp i1 x vss sky130_fd_pr__res_high_po w=0.35 l=47.7
 * Cp = 9.8 pF = taup / (Rp || R_in2), one plate to vss.
-XCp x vss sky130_fd_pr__cap_mim_m3_1 w=69.65 l=69.65
+XCp x vss sky130_fd_pr__cap_mim_m3_1 w=76.67 l=76.67
 
 * ======== INT2, the second integration with gain G2 ========
 XA2 vp n2 h2 pb2 ib_int2 vdd vss rasqfe_ota
@@ -51,16 +58,24 @@ XA2 vp n2 h2 pb2 ib_int2 vdd vss rasqfe_ota
 * and falls to 0.7 V, where an nfet follower's gate would need more than vdd at ss_cold
 xf2 vss h2 shp shp sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=44.3 ps=44.3
 * follower source: 6 copies of the pb line's unit, 3 uA
-xfp2 shp pb2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfp2 shp pf2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* the source's gate line filtered the same way (1 Mohm, 4 pF to vdd): unfiltered, the pb line's
+* noise (the OTA's reference, its 0.5 uA copy and diode), copied tenfold into shp, gave 80 e at tt
+xrp2a pb2 pf2a vss sky130_fd_pr__res_high_po w=0.35 l=250
+xrp2b pf2a pf2b vss sky130_fd_pr__res_high_po w=0.35 l=250
+xrp2c pf2b pf2c vss sky130_fd_pr__res_high_po w=0.35 l=250
+xrp2d pf2c pf2 vss sky130_fd_pr__res_high_po w=0.35 l=250
+xcp2 pf2 vdd sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 * compensation of h2: INT2's feedback factor is about 0.7 above its band (C2 against n2's own)
-xcc2 h2 vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xcc2 h2 vss sky130_fd_pr__cap_mim_m3_1 w=34.5 l=34.5
 * R_in2 = 87.8 kohm: with Rp, Rp + R_in2 = R2 / G2 = 176 kohm.
-XRin2 x n2 vss sky130_fd_pr__res_high_po w=0.35 l=85.0
+XRin2 x n2 vss sky130_fd_pr__res_high_po w=0.35 l=115.9
 * R2 = 655 kohm = tau / C2 (G2 = 3.73).
-XR2 shp n2 vss sky130_fd_pr__res_high_po w=0.35 l=672.7
+XR2 shp n2 vss sky130_fd_pr__res_high_po w=0.35 l=665.1
 * C2 = 0.655 pF = tau / R2.
 XC2 shp n2 sky130_fd_pr__cap_mim_m3_1 w=17.58 l=17.58
 
+xcs shp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * ======== baseline holder ========
 * nA reference from ib_int2: a 0.42/15 copy of the reference diode (about 15 nA) into a pfet diode,
 * whose 0.42/15 copy (about 0.5 nA) ends in an nfet diode; the tail is two such units, about 1 nA
@@ -69,10 +84,16 @@ xhr2 hr1 hr1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.1
 xhr3 hn hr1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xhr4 hn hn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xht1 ht hn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xht2 ht hn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pair: nfet_01v8 2/4 (inputs at vref2, 1.15..1.28 V); xh2 senses shp
 xh1 ha vref2 ht vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xh2 hb shp ht vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xh2 hb shpf ht vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* shp reaches the holder through 1 Mohm and 2 pF (80 kHz): the holder's input device and its
+* high-impedance nodes do not couple their noise back into shp
+xrh1 shp rh1 vss sky130_fd_pr__res_high_po w=0.35 l=250
+xrh2 rh1 rh2 vss sky130_fd_pr__res_high_po w=0.35 l=250
+xrh3 rh2 rh3 vss sky130_fd_pr__res_high_po w=0.35 l=250
+xrh4 rh3 shpf vss sky130_fd_pr__res_high_po w=0.35 l=250
+xchf shpf vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 * current-mirror OTA: vp's range is the mirrors' (vp = 0.73 V at ss_cold is below the pair's
 * sources). shp up -> more current in hb -> xh8 sinks more from vp, xh5 sources less -> vp down.
 xh3 ha ha vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -84,8 +105,8 @@ xh8 vp hm vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.5
 * C_h = 20 pF on vp, split as the divider's weights: G2 / (1 + G2) = 0.789 to vref, the rest to
 * vref2 through a 1 Mohm / 10 pF filter (16 kHz): vref2's noise reaches shp 1:1 through this
 * capacitor, and unfiltered it was the largest part of the bias block's share (153 e at tt)
-xcha vp vref sky130_fd_pr__cap_mim_m3_1 w=88.4 l=88.4
-xchb vp vr2f sky130_fd_pr__cap_mim_m3_1 w=45.6 l=45.6
+xcha vp vref sky130_fd_pr__cap_mim_m3_1 w=125.3 l=125.3
+xchb vp vr2f sky130_fd_pr__cap_mim_m3_1 w=64.6 l=64.6
 xrf1 vref2 rf1 vss sky130_fd_pr__res_high_po w=0.35 l=250
 xrf2 rf1 rf2 vss sky130_fd_pr__res_high_po w=0.35 l=250
 xrf3 rf2 rf3 vss sky130_fd_pr__res_high_po w=0.35 l=250
