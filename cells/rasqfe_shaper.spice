@@ -1,25 +1,30 @@
-* rasqfe_shaper: CR-RC^2 shaper, tau1 = taup = tau2 = 430 ns (res_high_po x MIM), two single-stage
+* rasqfe_shaper: CR-RC^2 shaper, tau1 = taup = tau2 = 0.42 us (res_high_po x MIM), two single-stage
 * rasqfe_ota integrators, each driving its resistive load through a source follower on the OTA's
-* high-impedance node, and a slow baseline holder that keeps shp's resting level at vref2.
+* high-impedance node (as the CSA does), and a slow baseline holder that keeps shp's resting level at
+* vref2 (design review E1, E5, E6, E7).
 * INT1: virtual ground pz held at vref; the CSA's Cpz (N x Cf) injects N x the signal charge, R1 || C1
 * make the differentiator: i1 steps up by N Q / C1 and decays with R1 C1.
 * Passive RC: Rp from i1 to x, Cp from x to vss (a return to vref would push the signal current into
 * the CSA's vref replica, which is also INT1's + input).
-* INT2: R_in2 from x to its - input, R2 || C2 feedback to shp (G2 = R2 / (Rp + R_in2) = 3.73, the DC
-* gain from i1); its + input vp is the holder's output, so shp falls by about 9.8 mV/fC at tt.
-* Holder: a nA current-mirror OTA compares shp with vref2 and integrates the difference on vp, which
-* is tied by capacitors to vref (weight G2 / (1 + G2)) and vref2 (weight 1 / (1 + G2)): the
-* capacitive form of the old vref/vref2 divider. At power-up vp therefore starts where the divider
-* put it (shp = vref2 less the offsets), a supply step or vref's noise moves vp as the divider did
-* (cancelling in shp), and at DC the holder trims vp until shp = vref2 whatever the leakage
-* (12 Mpz copies pass 12 I_leak through R1: 4.3 mV at i1 and 16 mV at shp per nA), the OTAs' offsets
-* and the supply. vref carries no DC load (only gates and the capacitor).
-* Holder loop: T = (1 + G2) gm_h / (s C_h), crossover about 0.5 kHz (tau_h = C_h / ((1 + G2) gm_h),
-* about 0.3 ms at tt): blind to pulses (a 2 fC pulse has 1.6 us of area per unit of peak, so it
-* leaves an undershoot of 1.6 us / tau_h, about 0.5 %; a large pulse saturates the holder, whose
-* output current is at most its 1 nA tail).
+* INT2: R_in2 from x to its - input, R2 || C2 feedback to shp (G2 = R2 / (Rp + R_in2) = 4.0, the DC
+* gain from i1); its + input vp is the holder's output; shp falls by about 9.7 mV/fC at tt.
+* Holder: a nA current-mirror OTA compares shp (through an 80 kHz RC) with vref2 and integrates the
+* difference on vp, which is tied by capacitors to vref (weight about G2 / (1 + G2)) and to vref2
+* (through a 16 kHz RC; the rest of the weight): the capacitive form of the old vref/vref2 divider.
+* At power-up vp therefore starts where the divider put it (shp = vref2 less the offsets); a supply
+* step or vref's noise moves vp as the divider did (cancelling in shp); at DC the holder trims vp
+* until shp = vref2 whatever the leakage (12 Mpz copies pass 12 I_leak through R1: 4 mV at i1 and
+* 16 mV at shp per nA without the holder), the OTAs' offsets and the supply. vref carries no DC load
+* (a gate and a capacitor).
+* Holder loop: T = (1 + G2) gm_h / (s C_h), crossover about 0.2 kHz at tt (tau_h about 0.8 ms):
+* blind to pulses (a 2 fC pulse has about 1.6 us of area per unit of peak, so it leaves an undershoot
+* of 1.6 us / tau_h; a large pulse saturates the holder, whose output current is at most its tail of
+* about 0.8 nA). Its crossover sits near the bottom of the noise bench's band (100 Hz), so its own
+* noise, integrated on C_h, adds little (C_h = 40 pF: half the noise power of 20 pF).
 * Time-constant resistors are res_high_po at w = 0.35 um (995 ohm/um + 964 ohm of heads at tt),
-* capacitors cap_mim_m3_1 plates (2.02 fF/um2 with the edge).
+* capacitors cap_mim_m3_1 plates (2.02 fF/um2 with the edge). The RC is set so that the peaking
+* window holds at ss_hot (1.277 us) and at ff with low passives at -40 C (0.762 us): the single-stage
+* loops lag more at ss_hot than at ff, which narrows the window against the two-stage OTAs.
 * Ports: pz INT1's input (virtual ground, from the CSA's Cpz || Mpz); i1 INT1's output; shp the shaper
 * output; vref the CSA's input-level replica; vref2 shp's baseline; ib_int1, ib_int2 1 uA bias
 * currents sourced into the block; vdd, vss.
@@ -27,10 +32,12 @@
 
 * ======== INT1, the differentiator ========
 XA1 vref pz h1 pb1 ib_int1 vdd vss rasqfe_ota
-* nfet_01v8_lvt follower: i1 = h1 - VGS; i1 rises up to vref + 0.35 V at 40 fC (1.58 V at ff_hot),
-* so h1 needs VGS of room under vdd: wide, short, weak inversion (VGS about 0.35..0.5 V)
+* nfet_01v8_lvt follower, its p-well on its source (an isolated p-well in deep n-well): i1 = h1 - VGS;
+* i1 rises up to vref + 0.35 V at 40 fC (1.58 V at ff_hot), so h1 needs VGS of room under vdd: wide,
+* short, weak inversion, no body effect (VGS 0.42 V at tt; 0.55 V with the body at vss, which left
+* the OTA's output pfet in triode at the pulse's top)
 xf1 vdd h1 i1 i1 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=44.3 ps=44.3
-* follower sink: 6 reference units, 3 uA: carries i1's return through Rp on the falling side
+* follower sink: 8 reference units, 4 uA: carries i1's return through Rp on the falling side
 xfs1 i1 nf1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * the sink's gate line filtered (1 Mohm, 4 pF: 40 kHz), so that the reference's noise, copied
 * eightfold, does not reach i1
@@ -39,25 +46,29 @@ xrn1b nf1a nf1b vss sky130_fd_pr__res_high_po w=0.35 l=250
 xrn1c nf1b nf1c vss sky130_fd_pr__res_high_po w=0.35 l=250
 xrn1d nf1c nf1 vss sky130_fd_pr__res_high_po w=0.35 l=250
 xcn1 nf1 vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44
-* compensation of h1: INT1's feedback factor is about 0.3 (C1 against Cpz and pz's wiring)
+* compensation of h1 (0.53 pF): INT1's feedback factor is about 0.3 (C1 against Cpz and pz's
+* wiring): crossover 5 MHz, 60 deg at tt
 xcc1 h1 vss sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
-* R1 = 358 kohm = tau / C1: as large as C1 allows, since its current noise at pz is referred to N Q.
+* R1 = 338 kohm = tau / C1: as large as C1 allows, since its current noise at pz is referred to N Q.
 XR1 i1 pz vss sky130_fd_pr__res_high_po w=0.35 l=338.6
 * C1 = 1.20 pF: i1 rises about 0.30 V at 40 fC (tt), 0.34 V at ff_hot with cap low.
 XC1 i1 pz sky130_fd_pr__cap_mim_m3_1 w=24.37 l=24.37
 
 * ======== passive RC ========
-* taup = (Rp || R_in2) Cp, DC division R_in2 / (Rp + R_in2) = 0.5.
+* taup = (Rp || R_in2) Cp. Rp 48 kohm against R_in2 116 kohm: a larger R_in2 lowers both its own
+* current noise into INT2's summing node and INT2's noise gain above the passive pole (1 + Z2/R_in2);
+* R_in2 = 30 kohm with Rp = 140 kohm gave 479 e against 438 e at tt.
 XRp i1 x vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-* Cp = 9.8 pF = taup / (Rp || R_in2), one plate to vss.
+* Cp = 11.9 pF, one plate to vss.
 XCp x vss sky130_fd_pr__cap_mim_m3_1 w=76.67 l=76.67
 
 * ======== INT2, the second integration with gain G2 ========
 XA2 vp n2 h2 pb2 ib_int2 vdd vss rasqfe_ota
 * pfet_01v8_lvt follower, n-well on its source: shp = h2 + VSG; shp sits at vref2 (1.15..1.28 V)
-* and falls to 0.7 V, where an nfet follower's gate would need more than vdd at ss_cold
+* and falls to 0.7 V; an nfet follower's gate would need more than vdd at ss_cold
 xf2 vss h2 shp shp sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=44.3 ps=44.3
-* follower source: 6 copies of the pb line's unit, 3 uA
+* follower source: 10 copies of the pb line's unit, 5 uA: the follower's output resistance sets how
+* much of the peak detector's and discriminator's input noise comes back onto shp above INT2's band
 xfp2 shp pf2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * the source's gate line filtered the same way (1 Mohm, 4 pF to vdd): unfiltered, the pb line's
 * noise (the OTA's reference, its 0.5 uA copy and diode), copied tenfold into shp, gave 80 e at tt
@@ -66,19 +77,21 @@ xrp2b pf2a pf2b vss sky130_fd_pr__res_high_po w=0.35 l=250
 xrp2c pf2b pf2c vss sky130_fd_pr__res_high_po w=0.35 l=250
 xrp2d pf2c pf2 vss sky130_fd_pr__res_high_po w=0.35 l=250
 xcp2 pf2 vdd sky130_fd_pr__cap_mim_m3_1 w=44 l=44
-* compensation of h2: INT2's feedback factor is about 0.7 above its band (C2 against n2's own)
+* compensation of h2 (2.4 pF): INT2's feedback factor is about 0.7 above its band (C2 against n2's
+* own): crossover 5 MHz, 58 deg at tt with shp's 1 pF
 xcc2 h2 vss sky130_fd_pr__cap_mim_m3_1 w=34.5 l=34.5
-* R_in2 = 87.8 kohm: with Rp, Rp + R_in2 = R2 / G2 = 176 kohm.
+* R_in2 = 116 kohm.
 XRin2 x n2 vss sky130_fd_pr__res_high_po w=0.35 l=115.9
-* R2 = 655 kohm = tau / C2 (G2 = 3.73).
+* R2 = 663 kohm (G2 = 4.0), set for the gain; C2 = 0.627 pF.
 XR2 shp n2 vss sky130_fd_pr__res_high_po w=0.35 l=665.1
-* C2 = 0.655 pF = tau / R2.
 XC2 shp n2 sky130_fd_pr__cap_mim_m3_1 w=17.58 l=17.58
 
+* Cs = 1 pF at shp: the noise that the follower, the peak detector's and the discriminator's inputs
+* put on shp above INT2's crossover (ENC at tt 442 -> 438 e; its 0.5 pF pole stays far above)
 xcs shp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * ======== baseline holder ========
-* nA reference from ib_int2: a 0.42/15 copy of the reference diode (about 15 nA) into a pfet diode,
-* whose 0.42/15 copy (about 0.5 nA) ends in an nfet diode; the tail is two such units, about 1 nA
+* nA reference from ib_int2: a 0.42/15 copy of the reference diode (about 25 nA at tt) into an 8/1
+* pfet diode, whose 0.42/15 copy (about 0.7 nA) ends in an nfet diode; the tail is one such unit
 xhr1 hr1 ib_int2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xhr2 hr1 hr1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xhr3 hn hr1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.4 ps=1.4
@@ -102,9 +115,10 @@ xh5 vp ha vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.5
 xh6 hm hb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xh7 hm hm vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xh8 vp hm vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* C_h = 20 pF on vp, split as the divider's weights: G2 / (1 + G2) = 0.789 to vref, the rest to
-* vref2 through a 1 Mohm / 10 pF filter (16 kHz): vref2's noise reaches shp 1:1 through this
-* capacitor, and unfiltered it was the largest part of the bias block's share (153 e at tt)
+* C_h = 40 pF on vp, split as the divider's weights: 0.79 to vref, the rest to vref2 through a
+* 1 Mohm / 10 pF filter (16 kHz): vref2's noise reaches shp 1:1 through this capacitor, and
+* unfiltered it was the largest part of the bias block's share (153 e at tt). With G2 = 4.0 the
+* weight to vref would be 0.80: vref's feedthrough to shp is -0.05 of its change.
 xcha vp vref sky130_fd_pr__cap_mim_m3_1 w=125.3 l=125.3
 xchb vp vr2f sky130_fd_pr__cap_mim_m3_1 w=64.6 l=64.6
 xrf1 vref2 rf1 vss sky130_fd_pr__res_high_po w=0.35 l=250

@@ -184,3 +184,50 @@ row at the end.
 - The output buffer's loop measured with the track loop closed read a loop gain below 1 everywhere
   (the track loop holds out). Fix: the buffer's loop is measured in HOLD, as when the ADC samples,
   with a 1 Gohm bench resistor giving the floating hold node its operating point.
+
+## Shaper rev 4: single-stage OTAs, followers and the baseline holder (rasqfe_ota, rasqfe_shaper)
+
+- A five-transistor (simple-mirror) OTA with a follower cannot serve both integrators. INT1's output
+  rises from vref (0.59 V at ss_cold, 1.23 V at ff_hot) by up to 0.35 V: only an nfet follower fits
+  (a pfet follower's gate would sit at 0.09 V at ss_cold). INT2's output falls from vref2 (up to
+  1.28 V at 1.62 V supply): only a pfet follower fits, and its gate (shp - VSG, down to 0.4 V) lies
+  below the pair's sources (vp - VGS, 0.93 V at ff_hot). Fix: a current-mirror (symmetrical) OTA,
+  whose output range is its mirrors' and not the inputs' common mode, with the follower of each
+  polarity in the shaper, biased from the OTA's lines. Cost: the two output branches double the
+  current for the same pair gm.
+- INT1 first gave half its step (i1 rose 104 mV at 20 fC against 200 mV; peaking 1.27 us at tt).
+  Cause: the nfet follower's gate sat at 1.47 V (VGS 0.55 V with its body at vss), so the OTA's
+  4/4 um output pfet was in triode at the pulse's top, and A0 fell to about 140; the 1 pF
+  compensation also left the loop slow (crossover 1.6 MHz). Fix: the follower's p-well on its own
+  source (isolated p-well, VGS 0.42 V), 8/2 then 12/2 um output pfets, compensation 0.53 pF:
+  crossover 5 MHz, i1 158 mV (the rest is the loop's lag against the CSA's edge).
+- The loop bench read "loop gain below 1 at the lowest frequency" for INT2. Cause: with INT2's loop
+  broken, the holder sees INT2's open-loop gain and nulls the return ratio below some 30 kHz, with a
+  resonance near 100 kHz. Fix: INT2's sweep starts at 200 kHz (its phase there matches a run with vp
+  held by a 1 F capacitor); the holder's own loop is measured from 0.01 Hz.
+- The holder's tail came out at 9 nA instead of 1 nA (0.42/15 copies ratio worse than W/L in
+  moderate inversion). Fix: an 8/1 pfet diode in the reference chain (tail 0.8 nA at tt).
+- INT2's follower source was copied from an 8/2 diode by 4/4 units after a resize of the OTA's
+  mirror: 1 uA instead of 3 uA. Found by its noise (the peak detector's and discriminator's input
+  noise came back onto shp through the follower's output resistance: 59 and 64 e at tt). Fix: 8/2
+  units, 5 uA, and Cs = 1 pF at shp: 22 and 26 e.
+- ENC 481 e at tt with the first single-stage cut (447 e before it, cathode noiseless). Causes, from
+  the noise bench's parts: vref2's noise reached shp 1:1 through the holder's capacitor (bias part
+  74 -> 153 e); the follower bias lines copied their references' noise 6..10 times into i1 and shp;
+  the reference diode's noise leaked from the tail through the unequal mirror paths; the holder's
+  own noise integrated on 20 pF near its 0.75 kHz crossover; each of the four mirror devices adds
+  current noise in proportion to its gm (about 40 e each at 3 uA, not the few % of (gm/gm1)^2 first
+  assumed). Fixes: RC filters (1 Mohm, 4..10 pF) on vref2's capacitor, both follower bias lines and
+  the tail's gate; the holder's input through 1 Mohm / 2 pF; C_h 40 pF and half the holder current;
+  the pair at 6 uA a side with the mirrors scaled; the inn side's pfet mirror at a quarter of the W/L.
+  Result: 420.0 e at tt, 0.43 mW. The OTA draws 25.5 uA, against the architecture's 12 uA budget.
+- Rp 30 kohm with R_in2 140 kohm, then Rp 140 kohm with R_in2 30 kohm, were tried against the first
+  estimate that R_in2's noise referred to i1 goes as Rp / sqrt(R_in2): 438 and 479 e (438 e at
+  49 / 120 kohm). Cause: above the passive pole x is grounded by Cp, so R_in2's current noise reaches
+  INT2's summing node whole and the OTA's noise gain is 1 + Z2 / R_in2: a small R_in2 costs both.
+- Peaking window: with the single-stage loops the spread from ff at -40 C to ss_hot is 1.68 (1.63 with
+  the two-stage OTAs): ss_hot read 1.311 and 1.312 us at two trims. The time-constant resistors now
+  give 1.277 us at ss_hot and 0.762 us at ff, low passives, -40 C: 1.8 % and 1.6 % of margin.
+- ngspice's d_cosim does not survive a second analysis in one run ("mismatched XSPICE/co-simulator
+  input counts: 5/0" after reset): the leakage frame bench runs the frame deck twice from a script,
+  the threshold from a first operating point at 1 nA.
