@@ -101,11 +101,16 @@ def baseline_deck(header, netlist):
             ".endc\n.end\n")
 
 
-def frame_deck(header, netlist, ileak, vth):
+def frame_deck(header, netlist, ileak, vth, vb):
+    """The frame deck at leakage ileak with the threshold fixed at vth. The operating point starts
+    from shp = vb and trig low (.nodeset, a first guess only): with a fixed threshold 10 mV under
+    shp, the co-simulated logic's input bridge on trig flipped between iterations and the
+    operating point failed at ss_cold and 2 nA."""
     src, control = frame_parts(read(os.path.join(ROOT, "benches", "frame.sp")))
     logic = read(os.path.join(ROOT, "benches", "lib", "rasqfe_logic.spice")).replace("$ROOT", ROOT)
     return (f"* frame_leak: frames at {ileak} with the threshold from 1 nA (benches/frame_leak.py)\n"
             + channel(header, netlist, ileak, vth) + logic + "\nvclkgate clkgate 0 1\n"
+            + f".nodeset v(trig)=0 v(xdut.shp)={vb:.6f}\n"
             + src + "\n" + control + "\n.end\n")
 
 
@@ -140,7 +145,7 @@ def main():
         vth = vb - DVTH
         ok = {}
         for key, ileak in (("lo", LEAK_LO), ("hi", LEAK_HI)):
-            log = run(folder, f"frame_leak_{key}", frame_deck(header, netlist, ileak, vth))
+            log = run(folder, f"frame_leak_{key}", frame_deck(header, netlist, ileak, vth, vb))
             ok[key] = figure(log, "frames_ok")
             for line in log.splitlines():
                 if line.startswith("frame_read"):

@@ -53,3 +53,14 @@ def test_no_signoff_environment_fails(monkeypatch):
     for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(k, raising=False)
     assert fl.main() == 1
+
+
+def test_frame_deck_has_the_leakage_the_fixed_threshold_and_no_unresolved_root():
+    deck = fl.frame_deck("/h.spice", "/n.spice", "2n", 1.197, 1.207)
+    assert ".param ileak = 2n" in deck and ".param ileak = 1n" not in deck
+    assert "vthsrc vthsrc 0 1.197000" in deck
+    assert ".nodeset v(trig)=0 v(xdut.shp)=1.207000" in deck
+    assert "$ROOT" not in deck and "bvts" not in deck
+    assert deck.count(".control") == 1 and "frames_ok" in deck
+    base = fl.baseline_deck("/h.spice", "/n.spice")
+    assert ".param ileak = 1n" in base and "vb_op" in base and "d_cosim" not in base
