@@ -34,9 +34,9 @@
 XA1 vref pz h1 pb1 ib_int1 vdd vss rasqfe_ota
 * nfet_01v8_lvt follower, its p-well on its source (an isolated p-well in deep n-well): i1 = h1 - VGS;
 * i1 rises up to vref + 0.35 V at 40 fC (1.58 V at ff_hot), so h1 needs VGS of room under vdd: wide,
-* short, weak inversion, no body effect (VGS 0.42 V at tt; 0.55 V with the body at vss, which left
-* the OTA's output pfet in triode at the pulse's top)
-xf1 vdd h1 i1 i1 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=44.3 ps=44.3
+* short, weak inversion, no body effect (80/0.15: VGS 0.43 V at tt at the pulse's top, 0.35 V at
+* ff_hot; 0.55 V with the body at vss and 40/0.5 left the OTA's output pfet in triode there)
+xf1 vdd h1 i1 i1 sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=8 ad=11.6 as=11.6 pd=88.6 ps=88.6
 * follower sink: 8 reference units, 4 uA: carries i1's return through Rp on the falling side
 xfs1 i1 nf1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * the sink's gate line filtered (1 Mohm, 4 pF: 40 kHz), so that the reference's noise, copied
@@ -65,8 +65,9 @@ XCp x vss sky130_fd_pr__cap_mim_m3_1 w=76.67 l=76.67
 * ======== INT2, the second integration with gain G2 ========
 XA2 vp n2 h2 pb2 ib_int2 vdd vss rasqfe_ota
 * pfet_01v8_lvt follower, n-well on its source: shp = h2 + VSG; shp sits at vref2 (1.15..1.28 V)
-* and falls to 0.7 V; an nfet follower's gate would need more than vdd at ss_cold
-xf2 vss h2 shp shp sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=44.3 ps=44.3
+* and falls to 0.7 V; an nfet follower's gate would need more than vdd at ss_cold. 80/0.35, the
+* lowest VSG: h2 stays at 0.49 V or more at 40 fC (ss_cold), above the OTA's nfet mirror's VDSAT
+xf2 vss h2 shp shp sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=8 ad=11.6 as=11.6 pd=88.6 ps=88.6
 * follower source: 10 copies of the pb line's unit, 5 uA: the follower's output resistance sets how
 * much of the peak detector's and discriminator's input noise comes back onto shp above INT2's band
 xfp2 shp pf2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
