@@ -44,8 +44,8 @@ XM2 d2 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=
 * pfet mirror of the inp side, lvt 36/2 um in 3 fingers: XP5 drives o, whose top must reach about
 * vdd - 0.15 V (INT1's follower gate, 1.83 V at ff_hot and 40 fC), so this pair runs near weak
 * inversion for the lowest VSD_sat (12/2 compressed 40 fC by 4.7 % at ff_hot, 36/2 by 3.0 %)
-XP3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=2 nf=3 ad=3.48 as=3.48 pd=26.32 ps=26.32
-XP5 o d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=2 nf=3 ad=3.48 as=3.48 pd=26.32 ps=26.32
+XP3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=2 nf=3 ad=5.22 as=5.22 pd=39.48 ps=39.48
+XP5 o d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=2 nf=3 ad=5.22 as=5.22 pd=39.48 ps=39.48
 * pfet mirror of the inn side, lvt 6/4 um: its output m is an nfet diode, no room needed, so W/L is
 * four times lower than XP3's: half the gm, half the current noise
 XP4 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
