@@ -231,3 +231,14 @@ row at the end.
 - ngspice's d_cosim does not survive a second analysis in one run ("mismatched XSPICE/co-simulator
   input counts: 5/0" after reset): the leakage frame bench runs the frame deck twice from a script,
   the threshold from a first operating point at 1 nA.
+- INL 2.06 % FS at ff_hot and 0.81 % at tt (linearity bench, gain 9.63 and 9.52 mV/fC), 40 fC read
+  7 % and 2.4 % low. Cause: headroom at the pulse's top. INT1's follower gate reached vdd - 0.13 V
+  (the 12/2 um output pfet of the OTA at 6 uA in triode), and INT2's follower gate fell to 0.35 V at
+  ss_cold, under the nfet mirror's VDSAT. Fix: followers 80/0.15 (nfet) and 80/0.35 um (pfet) for the
+  least VGS, output pfet mirror 36/2 um: shp's 40 fC against twice its 20 fC, -1.1 % (tt), -3.0 %
+  (ff_hot), -0.6 % (ss_cold), from -1.9 / -4.7 % before. Not yet enough at ff_hot (see the open list
+  in the report); INT1's swing (up to 0.35 V above vref = 1.23 V) is the limit there.
+- The linearity bench did not finish in its 20 minutes at tt: the channel with these blocks costs
+  1.32 times the CPU per time point of rev 3 (same time points and iterations, 73.5 s against 55.8 s
+  for the deck's first 60 us), on top of design review E8's clock edges. Run outside CI with a longer
+  limit for the figures above.
