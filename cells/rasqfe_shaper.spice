@@ -50,15 +50,15 @@ xcn1 nf1 vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 * wiring): crossover 5 MHz, 60 deg at tt
 xcc1 h1 vss sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
 * R1 = 338 kohm = tau / C1: as large as C1 allows, since its current noise at pz is referred to N Q.
-XR1 i1 pz vss sky130_fd_pr__res_high_po w=0.35 l=338.6
+XR1 i1 pz vss sky130_fd_pr__res_high_po w=0.35 l=273.4
 * C1 = 1.20 pF: i1 rises about 0.30 V at 40 fC (tt), 0.34 V at ff_hot with cap low.
-XC1 i1 pz sky130_fd_pr__cap_mim_m3_1 w=24.37 l=24.37
+XC1 i1 pz sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25
 
 * ======== passive RC ========
 * taup = (Rp || R_in2) Cp. Rp 48 kohm against R_in2 116 kohm: a larger R_in2 lowers both its own
 * current noise into INT2's summing node and INT2's noise gain above the passive pole (1 + Z2/R_in2);
 * R_in2 = 30 kohm with Rp = 140 kohm gave 479 e against 438 e at tt.
-XRp i1 x vss sky130_fd_pr__res_high_po w=0.35 l=47.7
+XRp i1 x vss sky130_fd_pr__res_high_po w=0.35 l=48.2
 * Cp = 11.9 pF, one plate to vss.
 XCp x vss sky130_fd_pr__cap_mim_m3_1 w=76.67 l=76.67
 
@@ -82,10 +82,10 @@ xcp2 pf2 vdd sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 * own): crossover 5 MHz, 58 deg at tt with shp's 1 pF
 xcc2 h2 vss sky130_fd_pr__cap_mim_m3_1 w=34.5 l=34.5
 * R_in2 = 116 kohm.
-XRin2 x n2 vss sky130_fd_pr__res_high_po w=0.35 l=115.9
+XRin2 x n2 vss sky130_fd_pr__res_high_po w=0.35 l=117.1
 * R2 = 663 kohm (G2 = 4.0), set for the gain; C2 = 0.627 pF.
-XR2 shp n2 vss sky130_fd_pr__res_high_po w=0.35 l=665.1
-XC2 shp n2 sky130_fd_pr__cap_mim_m3_1 w=17.58 l=17.58
+XR2 shp n2 vss sky130_fd_pr__res_high_po w=0.35 l=865.2
+XC2 shp n2 sky130_fd_pr__cap_mim_m3_1 w=15.49 l=15.49
 
 * Cs = 1 pF at shp: the noise that the follower, the peak detector's and the discriminator's inputs
 * put on shp above INT2's crossover (ENC at tt 442 -> 438 e; its 0.5 pF pole stays far above)
@@ -120,8 +120,8 @@ xh8 vp hm vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.5
 * 1 Mohm / 10 pF filter (16 kHz): vref2's noise reaches shp 1:1 through this capacitor, and
 * unfiltered it was the largest part of the bias block's share (153 e at tt). With G2 = 4.0 the
 * weight to vref would be 0.80: vref's feedthrough to shp is -0.05 of its change.
-xcha vp vref sky130_fd_pr__cap_mim_m3_1 w=125.3 l=125.3
-xchb vp vr2f sky130_fd_pr__cap_mim_m3_1 w=64.6 l=64.6
+xcha vp vref sky130_fd_pr__cap_mim_m3_1 w=128.7 l=128.7
+xchb vp vr2f sky130_fd_pr__cap_mim_m3_1 w=57.6 l=57.6
 xrf1 vref2 rf1 vss sky130_fd_pr__res_high_po w=0.35 l=250
 xrf2 rf1 rf2 vss sky130_fd_pr__res_high_po w=0.35 l=250
 xrf3 rf2 rf3 vss sky130_fd_pr__res_high_po w=0.35 l=250
