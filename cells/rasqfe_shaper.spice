@@ -6,8 +6,8 @@
 * make the differentiator: i1 steps up by N Q / C1 and decays with R1 C1.
 * Passive RC: Rp from i1 to x, Cp from x to vss (a return to vref would push the signal current into
 * the CSA's vref replica, which is also INT1's + input).
-* INT2: R_in2 from x to its - input, R2 || C2 feedback to shp (G2 = R2 / (Rp + R_in2) = 4.0, the DC
-* gain from i1); its + input vp is the holder's output; shp falls by about 9.7 mV/fC at tt.
+* INT2: R_in2 from x to its - input, R2 || C2 feedback to shp (G2 = R2 / (Rp + R_in2) = 5.2, the DC
+* gain from i1); its + input vp is the holder's output; shp falls by about 9.8 mV/fC at tt.
 * Holder: a nA current-mirror OTA compares shp (through an 80 kHz RC) with vref2 and integrates the
 * difference on vp, which is tied by capacitors to vref (weight about G2 / (1 + G2)) and to vref2
 * (through a 16 kHz RC; the rest of the weight): the capacitive form of the old vref/vref2 divider.
@@ -16,14 +16,14 @@
 * until shp = vref2 whatever the leakage (12 Mpz copies pass 12 I_leak through R1: 4 mV at i1 and
 * 16 mV at shp per nA without the holder), the OTAs' offsets and the supply. vref carries no DC load
 * (a gate and a capacitor).
-* Holder loop: T = (1 + G2) gm_h / (s C_h), crossover about 0.2 kHz at tt (tau_h about 0.8 ms):
+* Holder loop: T = (1 + G2) gm_h / (s C_h), crossover 85..490 Hz over the corners (tau_h 0.3..1.9 ms):
 * blind to pulses (a 2 fC pulse has about 1.6 us of area per unit of peak, so it leaves an undershoot
 * of 1.6 us / tau_h; a large pulse saturates the holder, whose output current is at most its tail of
 * about 0.8 nA). Its crossover sits near the bottom of the noise bench's band (100 Hz), so its own
 * noise, integrated on C_h, adds little (C_h = 40 pF: half the noise power of 20 pF).
 * Time-constant resistors are res_high_po at w = 0.35 um (995 ohm/um + 964 ohm of heads at tt),
 * capacitors cap_mim_m3_1 plates (2.02 fF/um2 with the edge). The RC is set so that the peaking
-* window holds at ss_hot (1.277 us) and at ff with low passives at -40 C (0.762 us): the single-stage
+* window holds at ss_hot (1.273 us) and at ff with low passives at -40 C (0.773 us): the single-stage
 * loops lag more at ss_hot than at ff, which narrows the window against the two-stage OTAs.
 * Ports: pz INT1's input (virtual ground, from the CSA's Cpz || Mpz); i1 INT1's output; shp the shaper
 * output; vref the CSA's input-level replica; vref2 shp's baseline; ib_int1, ib_int2 1 uA bias
@@ -46,16 +46,18 @@ xrn1b nf1a nf1b vss sky130_fd_pr__res_high_po w=0.35 l=250
 xrn1c nf1b nf1c vss sky130_fd_pr__res_high_po w=0.35 l=250
 xrn1d nf1c nf1 vss sky130_fd_pr__res_high_po w=0.35 l=250
 xcn1 nf1 vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44
-* compensation of h1 (0.53 pF): INT1's feedback factor is about 0.3 (C1 against Cpz and pz's
-* wiring): crossover 5 MHz, 60 deg at tt
+* compensation of h1 (0.53 pF): INT1's feedback factor is about 0.35 (C1 against Cpz and pz's
+* wiring): crossover 5.6 MHz, 53 deg at tt (60 deg with C1 = 1.2 pF)
 xcc1 h1 vss sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
-* R1 = 338 kohm = tau / C1: as large as C1 allows, since its current noise at pz is referred to N Q.
+* R1 = 273 kohm = tau / C1: as large as C1 allows, since its current noise at pz is referred to N Q.
 XR1 i1 pz vss sky130_fd_pr__res_high_po w=0.35 l=273.4
-* C1 = 1.20 pF: i1 rises about 0.30 V at 40 fC (tt), 0.34 V at ff_hot with cap low.
+* C1 = 1.5 pF: i1 rises about 0.24 V at 40 fC (tt), 0.27 V at ff_hot with cap low. With 1.2 pF
+* (0.30 / 0.34 V) INT1's follower gate left the OTA's output pfet too little room at ff_hot: 40 fC
+* read 3 % (1.4 pF: 1.8 %) below twice 20 fC; 1.5 pF: 1.4 %, at 14 e more ENC at tt than 1.2 pF.
 XC1 i1 pz sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25
 
 * ======== passive RC ========
-* taup = (Rp || R_in2) Cp. Rp 48 kohm against R_in2 116 kohm: a larger R_in2 lowers both its own
+* taup = (Rp || R_in2) Cp. Rp 49 kohm against R_in2 117 kohm: a larger R_in2 lowers both its own
 * current noise into INT2's summing node and INT2's noise gain above the passive pole (1 + Z2/R_in2);
 * R_in2 = 30 kohm with Rp = 140 kohm gave 479 e against 438 e at tt.
 XRp i1 x vss sky130_fd_pr__res_high_po w=0.35 l=48.2
@@ -78,12 +80,12 @@ xrp2b pf2a pf2b vss sky130_fd_pr__res_high_po w=0.35 l=250
 xrp2c pf2b pf2c vss sky130_fd_pr__res_high_po w=0.35 l=250
 xrp2d pf2c pf2 vss sky130_fd_pr__res_high_po w=0.35 l=250
 xcp2 pf2 vdd sky130_fd_pr__cap_mim_m3_1 w=44 l=44
-* compensation of h2 (2.4 pF): INT2's feedback factor is about 0.7 above its band (C2 against n2's
-* own): crossover 5 MHz, 58 deg at tt with shp's 1 pF
+* compensation of h2 (2.4 pF): INT2's feedback factor is about 0.6 above its band (C2 against n2's
+* own): crossover 4.9 MHz, 65 deg at tt with shp's 1 pF
 xcc2 h2 vss sky130_fd_pr__cap_mim_m3_1 w=34.5 l=34.5
-* R_in2 = 116 kohm.
+* R_in2 = 117 kohm.
 XRin2 x n2 vss sky130_fd_pr__res_high_po w=0.35 l=117.1
-* R2 = 663 kohm (G2 = 4.0), set for the gain; C2 = 0.627 pF.
+* R2 = 862 kohm (G2 = 5.2), set for the gain; C2 = 0.50 pF.
 XR2 shp n2 vss sky130_fd_pr__res_high_po w=0.35 l=865.2
 XC2 shp n2 sky130_fd_pr__cap_mim_m3_1 w=15.49 l=15.49
 
@@ -116,10 +118,10 @@ xh5 vp ha vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.5
 xh6 hm hb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xh7 hm hm vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xh8 vp hm vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* C_h = 40 pF on vp, split as the divider's weights: 0.79 to vref, the rest to vref2 through a
+* C_h = 40 pF on vp, split as the divider's weights: 0.83 to vref, the rest to vref2 through a
 * 1 Mohm / 10 pF filter (16 kHz): vref2's noise reaches shp 1:1 through this capacitor, and
-* unfiltered it was the largest part of the bias block's share (153 e at tt). With G2 = 4.0 the
-* weight to vref would be 0.80: vref's feedthrough to shp is -0.05 of its change.
+* unfiltered it was the largest part of the bias block's share (153 e at tt). The weight to vref
+* is 0.83 against G2 / (1 + G2) = 0.84: vref's feedthrough to shp is -0.06 of its change.
 xcha vp vref sky130_fd_pr__cap_mim_m3_1 w=128.7 l=128.7
 xchb vp vr2f sky130_fd_pr__cap_mim_m3_1 w=57.6 l=57.6
 xrf1 vref2 rf1 vss sky130_fd_pr__res_high_po w=0.35 l=250
