@@ -242,3 +242,7 @@ row at the end.
   1.32 times the CPU per time point of rev 3 (same time points and iterations, 73.5 s against 55.8 s
   for the deck's first 60 us), on top of design review E8's clock edges. Run outside CI with a longer
   limit for the figures above.
+- Fix taken for the compression: C1 = 1.5 pF (INT1 swings 0.8 times as far; R1 = 273 kohm, G2 = 5.2
+  for the gain): 40 fC against twice 20 fC -1.4 % at ff_hot, -0.5 % at tt. Cost: ENC at tt 432 e
+  (420 e with C1 = 1.2 pF, 429 e with 1.4 pF): the aim of 420 e is missed. INT1's phase margin fell
+  to 50 deg at ff_hot (53 at tt) with the larger feedback factor.
