@@ -246,3 +246,6 @@ row at the end.
   for the gain): 40 fC against twice 20 fC -1.4 % at ff_hot, -0.5 % at tt. Cost: ENC at tt 432 e
   (420 e with C1 = 1.2 pF, 429 e with 1.4 pF): the aim of 420 e is missed. INT1's phase margin fell
   to 50 deg at ff_hot (53 at tt) with the larger feedback factor.
+- frame_leak at ss_cold, 2 nA, on the final shaper: the operating point failed again ("convergence
+  problems at node trig_d", transient solution failed) despite the .nodeset; the 0.3 nA run gave
+  4 of 4. The same deck with the .nodeset on the rev 4b shaper gave 4 of 4. Open.
