@@ -256,3 +256,68 @@ row at the end.
 - A first start-up path keyed on the comparator alone did not start the channel: the oscillating
   csa_out crossed the tap both ways and the comparator, slow at 15 nA, saw it as on target. Fix: the
   reset-strength sense above, which does not depend on csa_out.
+
+## Shaper rev 4: single-stage OTAs, followers and the baseline holder (rasqfe_ota, rasqfe_shaper)
+
+- A five-transistor (simple-mirror) OTA with a follower cannot serve both integrators. INT1's output
+  rises from vref (0.59 V at ss_cold, 1.23 V at ff_hot) by up to 0.35 V: only an nfet follower fits
+  (a pfet follower's gate would sit at 0.09 V at ss_cold). INT2's output falls from vref2 (up to
+  1.28 V at 1.62 V supply): only a pfet follower fits, and its gate (shp - VSG, down to 0.4 V) lies
+  below the pair's sources (vp - VGS, 0.93 V at ff_hot). Fix: a current-mirror (symmetrical) OTA,
+  whose output range is its mirrors' and not the inputs' common mode, with the follower of each
+  polarity in the shaper, biased from the OTA's lines. Cost: the two output branches double the
+  current for the same pair gm.
+- INT1 first gave half its step (i1 rose 104 mV at 20 fC against 200 mV; peaking 1.27 us at tt).
+  Cause: the nfet follower's gate sat at 1.47 V (VGS 0.55 V with its body at vss), so the OTA's
+  4/4 um output pfet was in triode at the pulse's top, and A0 fell to about 140; the 1 pF
+  compensation also left the loop slow (crossover 1.6 MHz). Fix: the follower's p-well on its own
+  source (isolated p-well, VGS 0.42 V), 8/2 then 12/2 um output pfets, compensation 0.53 pF:
+  crossover 5 MHz, i1 158 mV (the rest is the loop's lag against the CSA's edge).
+- The loop bench read "loop gain below 1 at the lowest frequency" for INT2. Cause: with INT2's loop
+  broken, the holder sees INT2's open-loop gain and nulls the return ratio below some 30 kHz, with a
+  resonance near 100 kHz. Fix: INT2's sweep starts at 200 kHz (its phase there matches a run with vp
+  held by a 1 F capacitor); the holder's own loop is measured from 0.01 Hz.
+- The holder's tail came out at 9 nA instead of 1 nA (0.42/15 copies ratio worse than W/L in
+  moderate inversion). Fix: an 8/1 pfet diode in the reference chain (tail 0.8 nA at tt).
+- INT2's follower source was copied from an 8/2 diode by 4/4 units after a resize of the OTA's
+  mirror: 1 uA instead of 3 uA. Found by its noise (the peak detector's and discriminator's input
+  noise came back onto shp through the follower's output resistance: 59 and 64 e at tt). Fix: 8/2
+  units, 5 uA, and Cs = 1 pF at shp: 22 and 26 e.
+- ENC 481 e at tt with the first single-stage cut (447 e before it, cathode noiseless). Causes, from
+  the noise bench's parts: vref2's noise reached shp 1:1 through the holder's capacitor (bias part
+  74 -> 153 e); the follower bias lines copied their references' noise 6..10 times into i1 and shp;
+  the reference diode's noise leaked from the tail through the unequal mirror paths; the holder's
+  own noise integrated on 20 pF near its 0.75 kHz crossover; each of the four mirror devices adds
+  current noise in proportion to its gm (about 40 e each at 3 uA, not the few % of (gm/gm1)^2 first
+  assumed). Fixes: RC filters (1 Mohm, 4..10 pF) on vref2's capacitor, both follower bias lines and
+  the tail's gate; the holder's input through 1 Mohm / 2 pF; C_h 40 pF and half the holder current;
+  the pair at 6 uA a side with the mirrors scaled; the inn side's pfet mirror at a quarter of the W/L.
+  Result: 420.0 e at tt, 0.43 mW. The OTA draws 25.5 uA, against the architecture's 12 uA budget.
+- Rp 30 kohm with R_in2 140 kohm, then Rp 140 kohm with R_in2 30 kohm, were tried against the first
+  estimate that R_in2's noise referred to i1 goes as Rp / sqrt(R_in2): 438 and 479 e (438 e at
+  49 / 120 kohm). Cause: above the passive pole x is grounded by Cp, so R_in2's current noise reaches
+  INT2's summing node whole and the OTA's noise gain is 1 + Z2 / R_in2: a small R_in2 costs both.
+- Peaking window: with the single-stage loops the spread from ff at -40 C to ss_hot is 1.68 (1.63 with
+  the two-stage OTAs): ss_hot read 1.311 and 1.312 us at two trims. The time-constant resistors now
+  give 1.277 us at ss_hot and 0.762 us at ff, low passives, -40 C: 1.8 % and 1.6 % of margin.
+- ngspice's d_cosim does not survive a second analysis in one run ("mismatched XSPICE/co-simulator
+  input counts: 5/0" after reset): the leakage frame bench runs the frame deck twice from a script,
+  the threshold from a first operating point at 1 nA.
+- INL 2.06 % FS at ff_hot and 0.81 % at tt (linearity bench, gain 9.63 and 9.52 mV/fC), 40 fC read
+  7 % and 2.4 % low. Cause: headroom at the pulse's top. INT1's follower gate reached vdd - 0.13 V
+  (the 12/2 um output pfet of the OTA at 6 uA in triode), and INT2's follower gate fell to 0.35 V at
+  ss_cold, under the nfet mirror's VDSAT. Fix: followers 80/0.15 (nfet) and 80/0.35 um (pfet) for the
+  least VGS, output pfet mirror 36/2 um: shp's 40 fC against twice its 20 fC, -1.1 % (tt), -3.0 %
+  (ff_hot), -0.6 % (ss_cold), from -1.9 / -4.7 % before. Not yet enough at ff_hot (see the open list
+  in the report); INT1's swing (up to 0.35 V above vref = 1.23 V) is the limit there.
+- The linearity bench did not finish in its 20 minutes at tt: the channel with these blocks costs
+  1.32 times the CPU per time point of rev 3 (same time points and iterations, 73.5 s against 55.8 s
+  for the deck's first 60 us), on top of design review E8's clock edges. Run outside CI with a longer
+  limit for the figures above.
+- Fix taken for the compression: C1 = 1.5 pF (INT1 swings 0.8 times as far; R1 = 273 kohm, G2 = 5.2
+  for the gain): 40 fC against twice 20 fC -1.4 % at ff_hot, -0.5 % at tt. Cost: ENC at tt 432 e
+  (420 e with C1 = 1.2 pF, 429 e with 1.4 pF): the aim of 420 e is missed. INT1's phase margin fell
+  to 50 deg at ff_hot (53 at tt) with the larger feedback factor.
+- frame_leak at ss_cold, 2 nA, on the final shaper: the operating point failed again ("convergence
+  problems at node trig_d", transient solution failed) despite the .nodeset; the 0.3 nA run gave
+  4 of 4. The same deck with the .nodeset on the rev 4b shaper gave 4 of 4. Open.
