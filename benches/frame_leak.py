@@ -109,7 +109,7 @@ def frame_deck(header, netlist, ileak, vth, vb):
     src, control = frame_parts(read(os.path.join(ROOT, "benches", "frame.sp")))
     logic = read(os.path.join(ROOT, "benches", "lib", "rasqfe_logic.spice")).replace("$ROOT", ROOT)
     return (f"* frame_leak: frames at {ileak} with the threshold from 1 nA (benches/frame_leak.py)\n"
-            + channel(header, netlist, ileak, vth) + logic + "\nvclkgate clkgate 0 1\n"
+            + channel(header, netlist, ileak, vth) + logic + "\nvclk clksrc 0 pulse(0 {vdd} 0 2n 2n 48n 100n)\n"
             + f".nodeset v(trig)=0 v(xdut.shp)={vb:.6f}\n"
             + src + "\n" + control + "\n.end\n")
 

@@ -16,7 +16,8 @@
 .param dt5 = 5.5u
 .include $ROOT/benches/lib/rasqfe_chain.spice
 .include $ROOT/benches/lib/rasqfe_logic.spice
-vclkgate clkgate 0 1
+* the clock runs throughout
+vclk clksrc 0 pulse(0 {vdd} 0 2n 2n 48n 100n)
 * charges: trapezoids with 10 ns edges and a 30 ns top, area I x 40 ns: 40 fC, then 5 fC
 iq cath in pwl(0 0 5u 0 5.01u 1u 5.04u 1u 5.05u 0
 + {5u + dt5} 0 {5.01u + dt5} 125n {5.04u + dt5} 125n {5.05u + dt5} 0)
