@@ -21,8 +21,8 @@ revision (2026-12-23).
 | D7 stacked charges | pileup bench: 40 fC twice, 100 us apart, ss_cold | closed: the second 40 fC reads -0.03 % against the first at ss_cold, csa_out lowest 0.386 V; the datasheet states the spacing (the reset recovers in 100..250 us) | `make review`, 2026-12-23 |
 | D8 supply step looks like charge | supply bench: 1 mV step, 100 uV ripple at 0.1 and 1 MHz, as equivalent charge | 1 mV step: 0.20..0.21 fC equivalent at the four corners; 100 uV ripple: at most 0.023 fC (0.1 MHz) and 0.012 fC (1 MHz) | `make review`, 2026-12-23 |
 | D9 the peak detector caught the previous tail | frame bench (2, 40, 2, 20 fC), rows function_tt and function | met: 4 frames at every corner, a 2 fC read within 20 % after 40 fC | CI |
-| D10 sequencer edges and exits | logic bench (row logic_bench), startup bench | closed: vref - csa_out 51.3 / 51.8 / 51.9 mV at 0.1 / 1 / 2 nA (tt; 2 UT = 51.7 mV), 41.4 / 42.0 / 42.2 mV (ss_cold; 40.1 mV); gain 9.82 / 9.80 / 9.79 mV/fC and peaking 1.002..1.005 us at tt, 8.73..8.67 mV/fC and 1.207..1.209 us at ss_cold; the baseline of shp moves 35 mV (tt) and 62 mV (ss_cold) over that leakage range0 | CI (startup); the logic bench is not built yet |
-| D11 the peak detector's loop had no operating point | loop_pkd bench: 20 nA and 2 uA into the hold node, the output buffer with 4 pF | closed: vref - csa_out 51.3 / 51.8 / 51.9 mV at 0.1 / 1 / 2 nA (tt; 2 UT = 51.7 mV), 41.4 / 42.0 / 42.2 mV (ss_cold; 40.1 mV); gain 9.82 / 9.80 / 9.79 mV/fC and peaking 1.002..1.005 us at tt, 8.73..8.67 mV/fC and 1.207..1.209 us at ss_cold; the baseline of shp moves 35 mV (tt) and 62 mV (ss_cold) over that leakage range1 | CI |
+| D10 sequencer edges and exits | logic bench (row logic_bench: done high at the frame's start, done never, a done glitch shorter than a clock, rst_n released with trig high, a trig during the reset), reset test (row logic_reset) | met: 0 failures, 0 unknown outputs (`signoff sim signoff/rasqfe.toml logic --corner tt`, 2026-12-23, sequencer with the re-arm of E3) | CI |
+| D11 the peak detector's loop had no operating point | loop_pkd bench: 20 nA and 2 uA into the hold node, the output buffer with 4 pF | met: least phase margin 73.8 (tt), 75.2 (ss_cold), 75.7 (ss_hot), 71.6 deg (ff_hot), peak detector with 1 uA track currents (`signoff sim ... loop_pkd`, each corner, 2026-12-23) | CI |
 | D12 the ENC budget | the sizing record (`make sizing`); the noise bench | the sizing record chooses L = 0.35 um, W = 620 um, 81.0 uA (budget total 330 e at tt with the shaper's part as budgeted, tau 0.43 us, the shaper as built), and the CSA runs there (80.2 uA); the channel measures 451 e at tt and 405..488 e over the corners (whole-chain .noise): the shaper's own part is about 260 e instead of the budgeted 132 e, and the CSA's gm/ID in the cell is 16.5 against the record's 17.6. Per-group contributions are not printed by the noise bench yet | `make sizing`; CI |
 
 ## Second review (R1..R6)
@@ -54,3 +54,37 @@ could not hold. Each point names its evidence in docs/failures.md.
 | Peak detector | ports shp out hold pd_rst ib_pkd | adds `trig`: peak mode starts on trig itself | the second review's R3 |
 | Sequencer | a timeout aborts the frame and resets the peak detector | the timeout only raises err; the frame waits for done | the second review's R2 |
 | Currents | CSA <= 140 uA, OTAs <= 12 uA each, 0.41 mW | CSA 138 uA, OTAs about 20 uA each, 0.38 mW at tt | speed and loop gain; the power row (0.5 mW) still holds |
+
+## Review of the first landed channel (E1..E11)
+
+Each row names the run that shows where the finding stands; all runs of 2026-12-23 at this revision
+or the one before it (named), schematic unless marked "extracted core" (the CSA's drawn core,
+capacitance extracted by Magic, inside the schematic channel). `signoff sim` runs are one bench at
+one corner, made while building; the CI column is what `signoff run` judges on every landing.
+
+| Finding | Run or test | Result | Where |
+|---|---|---|---|
+| E1 leakage moves shp's level past a fixed threshold | frame_leak bench (threshold fixed from the 1 nA level, leakage 0.3 and 2 nA), project row leak_frames; the shaper's baseline holder (a nA OTA on INT2's + input, 40 pF) replaces the vref/vref2 divider | tt: 4 of 4 at 0.3 nA and at 2 nA; ss_cold 0.3 nA: 4 of 4; ss_cold 2 nA: the deck's operating point does not converge (open, on signoff/pending); ss_hot, ff_hot: run only by the signoff run of this landing | `signoff sim ... frame_leak` (tt, ss_cold); CI |
+| E2 threshold inside the noise and offset spread | noise bench prints shp's rms noise and its zero-crossing rate; disc_offset bench, 30 samples a corner | shp noise 0.682 / 0.542 / 0.637 / 0.828 mV rms and zero-crossing rate 3.68 / 3.31 / 3.82 / 3.97 MHz (tt / ss_cold / ss_hot / ff_hot, schematic); discriminator offset mean -0.84 / -1.20 / -0.86 / -0.74 mV, sigma 1.45 / 1.52 / 1.47 / 1.41 mV. The datasheet's noise-frame rate against threshold comes with the model (next part of the work) | `signoff sim ... noise`, `disc_offset --samples 30` |
+| E3 re-arm while the peak detector is low | peak detector track currents 1 uA (out back from 0.39 V in 1.1 us at tt); re-arm only after trig and done low for 24 clocks with the detector tracking; rearm bench, project row rearm (40 fC, then 5 fC at 5.5..8 us) | rearm_ok 5 of 5 at the four corners: 5.5, 6, 6.5 us not read; 7 and 8 us read 49.0 / 43.7 / 43.8 / 55.9 mV (within 20 % of the channel's own 5 fC reading); logic bench 0 failures | `signoff sim ... rearm`, each corner (before the shaper merge); CI |
+| E4 power-up and overload recovery | benches/settle.sp (whole channel from a supply ramp, 150 fC overload) | open: the channel does not start from a 1 us ramp within 1 ms at tt (the CSA oscillates near 115 kHz, the servo's gate drifts the wrong way); a tried start-up path settled in 0.17..3.3 ms and recovered from 150 fC in 4..50 us, but broke the CSA's loop bench, so it is not in the cell (docs/failures.md); on signoff/pending | designer's runs |
+| E5 vref's load spoils the pole-zero ratio | the divider removed (vref carries no DC load); project row undershoot_2fc at every corner; rows pz_mismatch_40fc and pz_mismatch_2fc (30 samples, tt) | undershoot after 2 fC 0.17 / 0.23 / 0.14 / 0.10 % (schematic, new shaper); mismatch, before the shaper merge: at most 0.06 % (40 fC) and 0.31 % (2 fC) in 30 samples | `signoff sim ... tail`; CI |
+| E6 two-stage OTAs | rasqfe_ota is one gain stage (current-mirror OTA, nfet_01v8_lvt pair) with a follower for the resistive load | INT1 / INT2 / holder phase margins 53.3 / 65.0 / 89.2 (tt), 57.7 / 71.9 / 89.5 (ss_cold), 53.8 / 65.5 / 89.4 (ss_hot), 50.0 / 66.1 / 89.2 deg (ff_hot); gain at shp 9.83 / 8.63 / 8.66 / 11.11 mV/fC. Each OTA draws 25.5 uA against the plan's 12 uA (the pair at 6 uA a side for the noise); power 0.430 mW at tt | `signoff sim ... loop_shaper`, `pulse`, `power` |
+| E7 the shaper's noise | noise bench: ENC parts by block; cathode resistor noiseless (its share, 56 e at tt, stated in the datasheet) | ENC 432 / 392 / 459 / 464 e (schematic); at tt CSA 347, INT1 with R1 151, passive RC with INT2 and holder 179, bias 61, peak detector 21, discriminator 24, detector 84 e. The aim of 420 e is not reached: C1 = 1.2 pF gave 420 e but compressed 40 fC at ff_hot (INL 2.1 %); C1 = 1.5 pF keeps INL (docs/failures.md) | `signoff sim ... noise` |
+| E8 CI timed out on a busy machine | bench clocks as PULSE windows with pulse counts (no edges while stopped) | linearity 294 s CPU at tt (was about 15 min) on the old shaper; frame 147 s at tt; the single-stage shaper costs about 1.3 times more CPU a time point | `/usr/bin/time signoff sim ...`, tt |
+| E9 loops with no stability figure | loop_servo (0.1, 1, 2 nA), loop_refs (vref replica, vref2 follower), holder in loop_shaper; csa_loop on the extracted core | servo 84.3 / 88.9 / 89.1 deg at tt (74.1 deg least, ff_hot 0.1 nA); vref replica 81.6..93.1 deg; vref2 follower 65.2..71.4 deg; holder 89.2..89.5 deg; csa_loop on the extracted core 82.6 / 79.1 / 89.5 / 87.7 deg | `signoff sim ... loop_servo`, `loop_refs`, `loop_shaper`; `signoff run signoff/rasqfe_csa.toml` |
+| E10 garbled review rows | D10 and D11 above rewritten from their runs; R2 and R3 below the first table stand as written in the earlier revision | done for D10, D11; R2, R3 are stale (their benches exist: logic, late) | this file |
+| E11 sizing record not physical in weak inversion | not run in this revision | open: comes with the model (next part of the work) | |
+
+The drawn core (R6): `signoff run signoff/rasqfe_csa.toml`, 2026-12-23: DRC zero (KLayout and Magic),
+LVS match, area 25,106 um2, wiring 1,977 fF, in-to-csa_out wiring 6.3 fF beside Cf, step at csa_out
+4.73 / 4.18 / 4.18 / 5.33 mV/fC (extracted core; schematic 5.00 at tt), csa_loop met at every
+corner, the planted layout fault (dummy rows strapped to pz) caught by LVS: SIGNOFF PASS.
+
+Crossings (specification, "The check"): review/crossings.toml and `make crossings` are in place;
+the crossings were not run at this revision, so the corners do not count as closed yet.
+
+Long benches, CPU time at tt (single thread): linearity 294 s and frame 147 s with the earlier
+shaper (measured with `/usr/bin/time`); with the single-stage shaper linearity took 21.8 min of wall
+time under load on four shared cores (the shaper's designer's run), which is why its limit is raised
+to 40 minutes until it is measured alone.
