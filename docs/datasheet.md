@@ -1,7 +1,18 @@
 # rasqfe datasheet
 
-Charge-sensitive pulse-height channel, SKY130 1.8 V devices. Every figure here is from the
-schematic (no block is drawn yet), simulated in ngspice with the kit's models, junction areas and
+Charge-sensitive pulse-height channel, SKY130 1.8 V devices.
+
+Revision note (2026-12-23): the charge amplifier is now drawn (extracted core: capacitance by Magic;
+`signoff run signoff/rasqfe_csa.toml`: SIGNOFF PASS, area 25,106 um2, step at csa_out 4.73 mV/fC at
+tt), the shaper has single-stage OTA integrators and a baseline holder, and the sequencer re-arms
+only after 24 clocks of tracking. The tables below were NOT remade for that revision: they are the
+previous revision's signoff run (schematic, two-stage shaper). The figures of this revision, each
+with its run, are in the design review record (section "Review of the first landed channel"). The
+detector bench's 10 kohm cathode resistor is now noiseless: a real bias network of that value adds
+about 56 e rms at tt (the noise bench of the previous revision). Earlier text follows.
+
+Every figure below is from the
+schematic (no block was drawn then), simulated in ngspice with the kit's models, junction areas and
 estimated wire loads, and names the run that made it. Where a figure comes from a block bench of
 a designer rather than from the project's benches, it says so.
 
