@@ -68,10 +68,11 @@ review: deps logic gds
 # the crossings of the specification's ranges (review/crossings.toml), outside CI: each block's
 # shortest bench once at each crossing, benches in parallel, corners in turn; lines in build/crossings.txt
 XCORNERS := x_ss_cold_hv x_ff_hot_lv x_ss_lowrc_cold x_ss_lowrc_hot x_ff_highrc_cold x_ff_highrc_hot
+XJOBS ?= 4
 XBENCHES := startup loop_csa pulse tail noise loop_shaper loop_pkd late frame
 crossings: deps logic gds
 	@mkdir -p $(BUILD)/crossings
-	@printf '%s\n' $(XBENCHES) | xargs -P 4 -I{} sh -c 'for c in $(XCORNERS); do \
+	@printf '%s\n' $(XBENCHES) | xargs -P $(XJOBS) -I{} sh -c 'for c in $(XCORNERS); do \
 	  signoff sim review/crossings.toml {} --corner $$c > $(BUILD)/crossings/{}.$$c.txt 2>&1; done'
 	@cat $(BUILD)/crossings/*.txt | grep -E '^[a-z_0-9]+ x_|^row ' | tee $(BUILD)/crossings.txt
 
