@@ -150,23 +150,7 @@ def mos(x0, y0, kind, w, l, nf_row, rows, lvt=False, tie=False):
                              "gx": (gx0, gx1), "xl": xi})
     # the tap ring (tap, licon, li, mcon, met1), its implant and, for a pfet, the n-well
     xo0, yo0, xo1, yo1 = x0, y0, xr, yt
-    for (a0, b0, a1, b1) in ((xo0, yo0, xo1, yo0 + ring_w), (xo0, yo1 - ring_w, xo1, yo1),
-                             (xo0, yo0, xo0 + ring_w, yo1), (xo1 - ring_w, yo0, xo1, yo1)):
-        box("tap", a0, b0, a1, b1)
-        box("li", a0 + 0.085, b0 + 0.085, a1 - 0.085, b1 - 0.085)
-        box("met1", a0 + 0.04, b0 + 0.04, a1 - 0.04, b1 - 0.04)
-    for (a0, b0, a1, b1, horiz) in ((xo0, yo0, xo1, yo0 + ring_w, 1), (xo0, yo1 - ring_w, xo1, yo1, 1),
-                                    (xo0, yo0, xo0 + ring_w, yo1, 0), (xo1 - ring_w, yo0, xo1, yo1, 0)):
-        if horiz:
-            cuts("licon", a0 + ring_w, b0 + 0.085, a1 - ring_w, b1 - 0.085, 0.17, 0.17, 0.12, 0)
-            cuts("mcon", a0 + ring_w, b0 + 0.085, a1 - ring_w, b1 - 0.085, 0.17, 0.19, 0.12, 0)
-        else:
-            cuts("licon", a0 + 0.085, b0 + ring_w, a1 - 0.085, b1 - ring_w, 0.17, 0.17, 0, 0.12)
-            cuts("mcon", a0 + 0.085, b0 + ring_w, a1 - 0.085, b1 - ring_w, 0.17, 0.19, 0, 0.12)
-    box(tap_imp, xo0 - 0.125, yo0 - 0.125, xo1 + 0.125, yo0 + ring_w + 0.125)
-    box(tap_imp, xo0 - 0.125, yo1 - ring_w - 0.125, xo1 + 0.125, yo1 + 0.125)
-    box(tap_imp, xo0 - 0.125, yo0 - 0.125, xo0 + ring_w + 0.125, yo1 + 0.125)
-    box(tap_imp, xo1 - ring_w - 0.125, yo0 - 0.125, xo1 + 0.125, yo1 + 0.125)
+    tap_ring(xo0, yo0, xo1, yo1, tap_imp, ring_w)
     if kind == "p":
         box("nwell", xo0 - 0.18, yo0 - 0.18, xo1 + 0.18, yo1 + 0.18)
     pins["b"] = (yo0 + 0.04, yo0 + ring_w - 0.04)
@@ -217,13 +201,14 @@ def res_high_po(x, y, length, w=0.35):
     return ends
 
 
-def ptap_ring(x0, y0, x1, y1, ring_w=0.34):
+def tap_ring(x0, y0, x1, y1, imp, ring_w=0.34):
+    """A tap ring's four sides (tap, licon, li, mcon, met1) and their implant imp."""
     for (a0, b0, a1, b1, horiz) in ((x0, y0, x1, y0 + ring_w, 1), (x0, y1 - ring_w, x1, y1, 1),
                                     (x0, y0, x0 + ring_w, y1, 0), (x1 - ring_w, y0, x1, y1, 0)):
         box("tap", a0, b0, a1, b1)
         box("li", a0 + 0.085, b0 + 0.085, a1 - 0.085, b1 - 0.085)
         box("met1", a0 + 0.04, b0 + 0.04, a1 - 0.04, b1 - 0.04)
-        box("psdm", a0 - 0.125, b0 - 0.125, a1 + 0.125, b1 + 0.125)
+        box(imp, a0 - 0.125, b0 - 0.125, a1 + 0.125, b1 + 0.125)
         if horiz:
             cuts("licon", a0 + ring_w, b0 + 0.085, a1 - ring_w, b1 - 0.085, 0.17, 0.17, 0.12, 0)
             cuts("mcon", a0 + ring_w, b0 + 0.085, a1 - ring_w, b1 - 0.085, 0.17, 0.19, 0.12, 0)
@@ -269,7 +254,7 @@ def build():
     ends = {name: res_high_po(xs[name], ybot, rlen[name]) for name in rlen}
     rtop = ybot + 2 + 16 + 2 + 0.6
     rright = xs["xrs_5"] + 0.9 + ring_w
-    ptap_ring(rx0, y, rright, rtop + ring_w)
+    tap_ring(rx0, y, rright, rtop + ring_w, "psdm")
     right.append(rright + 0.125)
     box("psdm", rx0, y, rright, rtop + ring_w)            # res_high_po is p+ poly
     for name, (b, t) in ends.items():
