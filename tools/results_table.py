@@ -4,7 +4,8 @@
     python3 tools/results_table.py build/signoff/rasqfe/spec/values.csv
 
 Prints a Markdown table: one line per row of the specification (and the project's own), one column
-per corner. Where a row has several values at a corner (one per loop), the worst is shown: the
+per corner, and the netlists the row ran on (signoff's own words: schematic, or the drawn cell's
+extraction). Where a row has several values at a corner (one per loop), the worst is shown: the
 smallest for a row bounded below, the largest for one bounded above; for a two-sided row the one
 farthest from the middle of its band. Fails on a missing file, a garbled line or an unknown row.
 """
@@ -33,6 +34,17 @@ ROWS = {
     "late_event": ("Event at 94% of its peak: held - extreme (mV)", "-3..3", (-3.0, 3.0)),
     "logic_bench": ("Sequencer bench failures", "0", "max"),
     "logic_reset": ("Sequencer reset test: unknown outputs", "0", "max"),
+    "model_enc": ("Model ENC against the transistors' (%)", "<= 15", "max"),
+    "flow_violations": ("Sequencer flow: routing and rule violations", "0", "max"),
+    "flow_setup": ("Sequencer flow: setup slack (ns)", ">= 0", "min"),
+    "flow_hold": ("Sequencer flow: hold slack (ns)", ">= 0", "min"),
+    # the project's own rows (design review E1, E3, E4, E5)
+    "leak_frames": ("Frames at leakage 0.3 and 2 nA, threshold fixed (of 4)", ">= 4", "min"),
+    "rearm": ("5 fC at 5.5..8 us after 40 fC: not read or within 20 % (of 5)", ">= 5", "min"),
+    "undershoot_2fc": ("Undershoot after 2 fC (% of peak)", "<= 2", "max"),
+    "pz_mismatch_40fc": ("Undershoot after 40 fC, pole-zero mismatch, 30 samples (%)", "<= 2", "max"),
+    "pz_mismatch_2fc": ("Undershoot after 2 fC, pole-zero mismatch, 30 samples (%)", "<= 2", "max"),
+    "settle_ms": ("Settling from a supply ramp, shp within 1 mV (ms)", "<= 5", "max"),
 }
 
 
@@ -58,16 +70,20 @@ def collect(path):
         for rec in reader:
             if len(rec) != 5:
                 raise ValueError(f"{path}: garbled line {rec}")
-            row, where, value = rec[0], rec[1], float(rec[2])
+            row, where, value, netlist = rec[0], rec[1], float(rec[2]), rec[4].strip()
             if row not in ROWS:
                 raise ValueError(f"{path}: unknown row {row}")
+            if not netlist:
+                raise ValueError(f"{path}: row {row} names no netlist")
             corner = where.split()[0].rstrip(",")
             table.setdefault(row, {}).setdefault(corner, []).append(value)
+            table[row].setdefault("netlist", set()).add(netlist)
     return table
 
 
 def render(table):
-    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
+    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Netlist |",
+             "|---|---|" + "---|" * len(CORNERS) + "---|"]
     for row, (words, limit, bound) in ROWS.items():
         if row not in table:
             continue
@@ -80,7 +96,8 @@ def render(table):
                 cells.append(f"{min(vals):.2f} / {max(vals):+.2f}")
             else:
                 cells.append(f"{worst(vals, bound):.4g}")
-        lines.append(f"| {words} | {limit} | " + " | ".join(cells) + " |")
+        netlist = "; ".join(sorted(table[row]["netlist"]))
+        lines.append(f"| {words} | {limit} | " + " | ".join(cells) + f" | {netlist} |")
     return "\n".join(lines)
 
 

@@ -171,6 +171,13 @@ row at the end.
   small"). Fix: a current source pulling the follower down at 0.1 A/V while it is above shp.
 - Two `signoff sim` runs of the same bench at once collide in one run folder; run them one after
   another (or give --out).
+- The whole configuration's run went past CI's time on a busy machine (design review E8); the
+  linearity bench alone took about 15 min CPU a corner. Cause: the bench clock (10 MHz, 2 ns edges)
+  ran through the whole transient, and each of its edges is a breakpoint where ngspice shortens its
+  step: 1.6 ms of charges 200 us apart is 32,000 edges, nearly all while the sequencer waits. Fix:
+  each deck's clock is a PULSE source with a pulse count, and the linearity bench's is eight PULSE
+  windows in series, one for each charge's frame, so that a stopped clock has no edges: 294 s CPU
+  at tt with the shaper of that revision.
 
 - The frame bench stopped with "time reversal ... in Icarus Shim VPI". Cause: the bench's ADC model
   used # delays, so the co-simulated logic scheduled its own events ahead of a time step that ngspice
@@ -320,4 +327,6 @@ row at the end.
   to 50 deg at ff_hot (53 at tt) with the larger feedback factor.
 - frame_leak at ss_cold, 2 nA, on the final shaper: the operating point failed again ("convergence
   problems at node trig_d", transient solution failed) despite the .nodeset; the 0.3 nA run gave
-  4 of 4. The same deck with the .nodeset on the rev 4b shaper gave 4 of 4. Open.
+  4 of 4. The same deck with the .nodeset on the rev 4b shaper gave 4 of 4. Later, the whole
+  configuration's run on a clean clone (extracted core) met the row at every corner, ss_cold with
+  2 nA among them; the cause of the single run's failure was not found.
