@@ -39,8 +39,10 @@ a designer rather than from the project's benches, it says so.
 3. 16 clocks (1.6 us) after the synchronised trig, hold rises: the held value is frozen.
 4. The next clock, ready rises if done is low. The ADC samples `out` (4 pF through a transmission
    gate, at least 1 us after ready), converts and raises done.
-5. On done's synchronised rise, ready and hold fall and the peak detector is reset for 8 clocks.
-6. Re-arm once trig and done have been low for 4 clocks in a row.
+5. On done's synchronised rise, ready and hold fall and the peak detector tracks again (pd_rst
+   high), climbing back from the held value at its 1 uA track current.
+6. Re-arm once trig and done have both been low for 24 clocks (2.4 us) in a row; a trig in that
+   time restarts the count. The 24 clocks cover out's return from full scale at the slowest corner.
 
 The reader's sampling switch must pass the whole range of `out` ([vref2 - 0.5 V, vref2 + 0.05 V])
 at 1.62 V and -40 C: a pfet_01v8/nfet_01v8 transmission gate does not (it is off between about 0.9
