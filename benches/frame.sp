@@ -20,6 +20,10 @@ iq cath in pwl(0 0 5u 0 5.01u 50n 5.04u 50n 5.05u 0
 + 45u 0 45.01u 50n 45.04u 50n 45.05u 0
 + 65u 0 65.01u 0.5u 65.04u 0.5u 65.05u 0)
 
+* KLU, ngspice's other sparse solver: the same circuit and tolerances in less CPU time; the figures
+* move by rounding only (design review E8)
+.option klu
+
 .control
 set num_threads=1
 save v(vddb) v(xdut.shp) v(out) v(cadc) v(readyin) v(samp) v(pd_rst) v(hold) v(trig)

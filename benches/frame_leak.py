@@ -111,6 +111,7 @@ def frame_deck(header, netlist, ileak, vth, vb):
     return (f"* frame_leak: frames at {ileak} with the threshold from 1 nA (benches/frame_leak.py)\n"
             + channel(header, netlist, ileak, vth) + logic + "\nvclk clksrc 0 pulse(0 {vdd} 0 2n 2n 48n 100n)\n"
             + f".nodeset v(trig)=0 v(xdut.shp)={vb:.6f}\n"
+            + "* KLU, as in the frame bench's deck (design review E8)\n.option klu\n"
             + src + "\n" + control + "\n.end\n")
 
 

@@ -11,10 +11,16 @@ vclk clksrc 0 pulse(0 {vdd} 0 2n 2n 48n 100n)
 * 20 fC: 0.5 uA trapezoid, 10 ns edges, 30 ns top, at 5 us
 iq cath in pwl(0 0 5u 0 5.01u 0.5u 5.04u 0.5u 5.05u 0)
 
+* KLU, ngspice's other sparse solver: the same circuit and tolerances in less CPU time; the figures
+* move by rounding only (design review E8)
+.option klu
+
 .control
 set num_threads=1
 save v(vddb) v(xdut.shp) v(cadc) v(samp) v(out)
-tran 5n 13u 0 20n
+* to 10.5 us: the ADC's sampling ends at 9.1 us, clock-locked to the charge at 5 us; nothing later is
+* measured (a run whose sampling falls later loses ts1 and fails)
+tran 5n 10.5u 0 20n
 let vh = vecmax(v(vddb))/2
 meas tran ts1 when v(samp)=vh fall=1
 meas tran vr1 find v(cadc) at=ts1

@@ -35,6 +35,10 @@ vwsel wsel 0 pwl(0 0 20u 0 20.2u 1)
 bvth vthsrc 0 v = v(vbase) - (1 - v(wsel))*{dvth} - v(wsel)*0.94*(v(vbase) - v(vmh))
 rvth vthsrc vth 1k
 
+* KLU, ngspice's other sparse solver: the same circuit and tolerances in less CPU time; the figures
+* move by rounding only (design review E8)
+.option klu
+
 .control
 set num_threads=1
 save v(vddb) v(xdut.shp) v(cadc) v(samp) v(vmh) v(vbase)

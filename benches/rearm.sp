@@ -22,6 +22,10 @@ vclk clksrc 0 pulse(0 {vdd} 0 2n 2n 48n 100n)
 iq cath in pwl(0 0 5u 0 5.01u 1u 5.04u 1u 5.05u 0
 + {5u + dt5} 0 {5.01u + dt5} 125n {5.04u + dt5} 125n {5.05u + dt5} 0)
 
+* KLU, ngspice's other sparse solver: the same circuit and tolerances in less CPU time; the figures
+* move by rounding only (design review E8)
+.option klu
+
 .control
 set num_threads=1
 save v(vddb) v(out) v(cadc) v(samp) v(trig)

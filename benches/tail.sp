@@ -10,9 +10,15 @@
 * 40 fC: 1 uA trapezoid, 10 ns edges, 30 ns top, starting at 2 us
 iq cath in pwl(0 0 2u 0 2.01u 1u 2.04u 1u 2.05u 0 135u 0 135.01u 50n 135.04u 50n 135.05u 0)
 
+* KLU, ngspice's other sparse solver: the same circuit and tolerances in less CPU time; the figures
+* move by rounding only (design review E8)
+.option klu
+
 .control
 set num_threads=1
 save v(xdut.shp)
+* max step 50 ns: 100 and 250 ns moved shp's 40 fC peak by 1.6 and 1.3 mV and the 2 fC undershoot by
+* 2 % (design review E8)
 tran 5n 195u 0 50n
 meas tran vb find v(xdut.shp) at=1.95u
 meas tran vpk min v(xdut.shp) from=2u to=8u
