@@ -32,10 +32,6 @@ iq cath in pwl(0 0 5u 0 5.01u 12.5n 5.04u 12.5n 5.05u 0
 + 1205u 0 1205.01u 750n 1205.04u 750n 1205.05u 0
 + 1405u 0 1405.01u 1u 1405.04u 1u 1405.05u 0)
 
-* KLU, ngspice's other sparse solver: the same circuit and tolerances in less CPU time; the figures
-* move by rounding only (design review E8)
-.option klu
-
 .control
 set num_threads=1
 save v(vddb) v(out) v(cadc) v(samp) v(xdut.i1)
