@@ -329,16 +329,16 @@ row at the end.
   machine: hold 100 s a sample (30 samples), linearity 1007 s, rearm 711 s (five runs), frame 580 s,
   late 228 s (also rerun at four corners by its planted fault), tail 57.5 s (34 runs: four corners
   and the 30 samples that both pole-zero rows read). Cause: each 2 ns clock edge is a breakpoint, so
-  a clocked microsecond costs about 630 time points of 2.8 Newton iterations; in the hold deck (KLU) 52 of
-  73 s of transient are device evaluation, 9 s the solver.
+  a clocked microsecond costs about 630 time points of 2.8 Newton iterations; in the hold deck (KLU)
+  52 of 73 s of transient are device evaluation, 9 s the solver.
 - Fix taken: ngspice's KLU solver in the long decks but linearity (the same circuit, tolerances and
-  limits). Tail, both
-  run back to back: 44.4 s (default solver) against 33.8 s, the same 4245 time points and the same
-  figures to six digits; hold to 10 us: 80.4 against 58.9 s, error -3.5255 against -3.5285 mV;
-  late 228 against 186 s, -0.8616 against -0.8609 mV. rearm read 711 against 738 s (the same figures
-  within 0.02 mV): no gain seen there, under a heavier load on the machine. frame 580 against 467 s,
-  4 of 4 frames both ways; its readings moved by up to 0.11 mV (2 fC: 18.874 against 18.981 mV),
-  the same reading on samp's edge as below.
+  limits). tail, both run back to back: 44.4 s (default solver) against 33.8 s, the same 4245 time
+  points and the same figures to six digits. hold to 10 us: 80.4 against 58.9 s, error -3.5255
+  against -3.5285 mV (with the shorter run below, 200 against 155 s for two samples through signoff).
+  late 228 against 186 s, -0.8616 against -0.8609 mV. frame 580 against 467 s, 4 of 4 frames both
+  ways; its readings moved by up to 0.11 mV (2 fC: 18.874 against 18.981 mV), the reading on samp's
+  edge named below. rearm 711 against 738 s, the same figures within 0.02 mV: no gain seen there,
+  under a heavier load on the machine.
 - Fix taken: the hold deck ends at 10.5 us instead of 13 us (the ADC's sampling ends at 9.1 us,
   clock-locked to the charge; nothing later is measured).
 - Tried and not taken: a longer max step. tail at 100 and 250 ns (against 50 ns) moved shp's 40 fC
@@ -347,7 +347,10 @@ row at the end.
   their steps.
 - Tried and not taken: KLU in the linearity deck (1007 s against 882 s at tt). Its 1 fC point moved
   from 9.397 to 8.591 mV (2 fC 19.116 to 19.011, 5 fC 48.222 to 48.092 mV; INL 0.186 to 0.212 %FS,
-  gain 9.656 to 9.663 mV/fC) with ts1 and the baseline equal to 0.2 ps and 1 uV. Likely cause: the deck reads
-  cadc at ts1, the middle of samp's 2 ns falling edge, while the gate's charge is still moving, so
-  the reading depends on where the time steps fall. Open: read cadc after the edge (every deck that
-  reads the bench ADC does the same), then rerun their figures at every corner.
+  gain 9.656 to 9.663 mV/fC), with ts1 and the baseline equal within 0.2 ps and 1 uV. Likely cause:
+  the deck reads cadc at ts1, the middle of samp's 2 ns falling edge, while the gate's charge still
+  moves, so the reading depends on where the time steps fall. Open: read cadc after the edge (every
+  deck that reads the bench ADC does the same), then rerun their figures at every corner.
+- Open: a whole run within 30 minutes is not shown. The cuts above take about a fifth off hold,
+  frame, late and tail; linearity, rearm, the loop benches and frame_leak's three runs a corner are
+  as they were.
