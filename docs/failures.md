@@ -338,7 +338,8 @@ row at the end.
   late 228 against 186 s, -0.8616 against -0.8609 mV. frame 580 against 467 s, 4 of 4 frames both
   ways; its readings moved by up to 0.11 mV (2 fC: 18.874 against 18.981 mV), the reading on samp's
   edge named below. rearm 711 against 738 s, the same figures within 0.02 mV: no gain seen there,
-  under a heavier load on the machine.
+  under a heavier load on the machine. frame_leak with KLU: 1036 s at tt, 4 of 4 frames at 0.3 and
+  2 nA (not timed before; about twice frame's 580 s would be expected).
 - Fix taken: the hold deck ends at 10.5 us instead of 13 us (the ADC's sampling ends at 9.1 us,
   clock-locked to the charge; nothing later is measured).
 - Tried and not taken: a longer max step. tail at 100 and 250 ns (against 50 ns) moved shp's 40 fC
@@ -352,5 +353,5 @@ row at the end.
   moves, so the reading depends on where the time steps fall. Open: read cadc after the edge (every
   deck that reads the bench ADC does the same), then rerun their figures at every corner.
 - Open: a whole run within 30 minutes is not shown. The cuts above take about a fifth off hold,
-  frame, late and tail; linearity, rearm, the loop benches and frame_leak's three runs a corner are
-  as they were.
+  frame, late and tail; linearity, rearm and the loop benches are as they were (loop_pkd 43 s and
+  power 90 s at tt, not changed).

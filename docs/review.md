@@ -71,7 +71,7 @@ one corner, made while building; the CI column is what `signoff run` judges on e
 | E5 vref's load spoils the pole-zero ratio | the divider removed (vref carries no DC load); project row undershoot_2fc at every corner; rows pz_mismatch_40fc and pz_mismatch_2fc (30 samples, tt) | undershoot after 2 fC 0.17 / 0.23 / 0.14 / 0.10 % (schematic, new shaper); mismatch, before the shaper merge: at most 0.06 % (40 fC) and 0.31 % (2 fC) in 30 samples | `signoff sim ... tail`; CI |
 | E6 two-stage OTAs | rasqfe_ota is one gain stage (current-mirror OTA, nfet_01v8_lvt pair) with a follower for the resistive load | INT1 / INT2 / holder phase margins 53.3 / 65.0 / 89.2 (tt), 57.7 / 71.9 / 89.5 (ss_cold), 53.8 / 65.5 / 89.4 (ss_hot), 50.0 / 66.1 / 89.2 deg (ff_hot); gain at shp 9.83 / 8.63 / 8.66 / 11.11 mV/fC. Each OTA draws 25.5 uA against the plan's 12 uA (the pair at 6 uA a side for the noise); power 0.430 mW at tt | `signoff sim ... loop_shaper`, `pulse`, `power` |
 | E7 the shaper's noise | noise bench: ENC parts by block; cathode resistor noiseless (its share, 56 e at tt, stated in the datasheet) | ENC 440.3 / 398.2 / 466.8 / 474.0 e on the extracted core (`signoff run` of this revision, noise bench; stretch enc_typ met at tt), 432 / 392 / 459 / 464 e on the schematic; at tt CSA 347, INT1 with R1 151, passive RC with INT2 and holder 179, bias 61, peak detector 21, discriminator 24, detector 84 e. The aim of 420 e is not reached: C1 = 1.2 pF gave 420 e but compressed 40 fC at ff_hot (INL 2.1 %); C1 = 1.5 pF keeps INL (docs/failures.md) | `signoff sim ... noise` |
-| E8 CI timed out on a busy machine | bench clocks as PULSE windows with pulse counts (no edges while stopped); ngspice's KLU solver in the hold, frame, frame_leak, late, rearm and tail decks; the hold deck ends at 10.5 us, after the ADC's sampling | CPU s at tt a run, before / after: hold 100 / 78 a sample (30 samples), tail 44.4 / 33.8 (34 runs; ngspice alone, back to back), late 228 / 186, rearm 711 / 738 (five runs, no gain seen), frame 580 / 467, linearity 1007 (unchanged: KLU moved its 1 fC point by 0.8 mV); figures within 0.02 mV. Open: a whole run within 30 minutes is not shown | `/usr/bin/time signoff sim ...`, tt |
+| E8 CI timed out on a busy machine | bench clocks as PULSE windows with pulse counts (no edges while stopped); ngspice's KLU solver in the hold, frame, frame_leak, late, rearm and tail decks; the hold deck ends at 10.5 us, after the ADC's sampling | CPU s at tt a run, before / after: hold 100 / 78 a sample (30 samples), tail 44.4 / 33.8 (34 runs; ngspice alone, back to back), late 228 / 186, rearm 711 / 738 (five runs, no gain seen), frame 580 / 467, frame_leak 1036 after (not timed before), linearity 1007 (unchanged: KLU moved its 1 fC point by 0.8 mV); figures within 0.02 mV. Open: a whole run within 30 minutes is not shown | `/usr/bin/time signoff sim ...`, tt |
 | E9 loops with no stability figure | loop_servo (0.1, 1, 2 nA), loop_refs (vref replica, vref2 follower), holder in loop_shaper; csa_loop on the extracted core | servo 84.3 / 88.9 / 89.1 deg at tt (74.1 deg least, ff_hot 0.1 nA); vref replica 81.6..93.1 deg; vref2 follower 65.2..71.4 deg; holder 89.2..89.5 deg; csa_loop on the extracted core 82.6 / 79.1 / 89.5 / 87.7 deg | `signoff sim ... loop_servo`, `loop_refs`, `loop_shaper`; `signoff run signoff/rasqfe_csa.toml` |
 | E10 garbled review rows | D10 and D11 above rewritten from their runs; R2 and R3 below the first table stand as written in the earlier revision | done for D10, D11; R2, R3 are stale (their benches exist: logic, late) | this file |
 | E11 sizing record not physical in weak inversion | not run in this revision | open: comes with the model (next part of the work) | |
