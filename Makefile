@@ -66,14 +66,16 @@ review: deps logic gds
 	@echo "review runs: $(REVIEW)"
 
 # the crossings of the specification's ranges (review/crossings.toml), outside CI: each block's
-# shortest bench once at each crossing, benches in parallel, corners in turn; lines in build/crossings.txt
+# shortest bench once at each crossing, benches in parallel (XJOBS simulations at a time: each
+# signoff sim on one core, and no mismatch samples, which the tail bench's rows would otherwise
+# run 30 at a time), corners in turn, the longest bench first; lines in build/crossings.txt
 XCORNERS := x_ss_cold_hv x_ff_hot_lv x_ss_lowrc_cold x_ss_lowrc_hot x_ff_highrc_cold x_ff_highrc_hot
-XJOBS ?= 4
-XBENCHES := startup loop_csa pulse tail noise loop_shaper loop_pkd late frame
+XJOBS ?= 2
+XBENCHES ?= frame tail noise late pulse loop_shaper loop_pkd loop_csa loop_servo loop_refs startup
 crossings: deps logic gds
 	@mkdir -p $(BUILD)/crossings
 	@printf '%s\n' $(XBENCHES) | xargs -P $(XJOBS) -I{} sh -c 'for c in $(XCORNERS); do \
-	  signoff sim review/crossings.toml {} --corner $$c > $(BUILD)/crossings/{}.$$c.txt 2>&1; done'
+	  signoff sim review/crossings.toml {} --corner $$c -j 1 --samples 0 > $(BUILD)/crossings/{}.$$c.txt 2>&1; done'
 	@cat $(BUILD)/crossings/*.txt | grep -E '^[a-z_0-9]+ x_|^row ' | tee $(BUILD)/crossings.txt
 
 clean:
