@@ -321,3 +321,33 @@ row at the end.
 - frame_leak at ss_cold, 2 nA, on the final shaper: the operating point failed again ("convergence
   problems at node trig_d", transient solution failed) despite the .nodeset; the 0.3 nA run gave
   4 of 4. The same deck with the .nodeset on the rev 4b shaper gave 4 of 4. Open.
+
+## Crossings of the specification's ranges and shp's resting level (review/crossings.toml)
+
+- Peaking at two crossings (extracted core, `make crossings`, 2026-12-23): 0.738 us at slow devices,
+  res and cap low, 1.62 V, -40 C (row: at least 0.75) and 1.333 us at fast devices, res and cap
+  high, 1.98 V, 85 C (row: at most 1.30). Cause: the time-constant resistors are res_high_po at
+  w = 0.35 um, and in the kit's model their body width follows the transistors' corner (weff =
+  w + rbody_dw - 0.0672 (0.69 - w), rbody_dw = -0.001 um + 2e6 sw_polycd, sw_polycd = +5.5 nm at ss,
+  -5.5 nm at ff): weff 0.337 um at ss, 0.315 um at ff, R -3.3 / +3.5 %. On the locked corners (ss
+  with res high, ff with res low) the width offsets the sheet corner; at these crossings it adds.
+  R1 from the model's formula: x1.101 (ss, res high), x0.882 (ff, res low), x1.178 (ff, res high),
+  x0.825 (ss, res low). Measured: at equal passives, supply and temperature the fast devices peak
+  7.0 % later (1.273 against 1.190 us, res and cap high, 1.98 V, -40 C), the resistors' own ratio
+  (1.070). The spread over the six crossings and four corners is 1.333 / 0.738 = 1.81 against the
+  window's 1.30 / 0.75 = 1.73: no centring holds both. Not mended here (the shaper's cell): wider
+  resistors remove most of the width term, but the estimate from these figures puts the extremes at
+  about 0.754 and 1.308 us with w = 2 um (spread 1.735), still the window's whole width, so the
+  temperature (1.333 against 1.273 us from -40 to 85 C at the same corner) or the capacitors' spread
+  must give some too. Open.
+- late_event at the slow, low-passive crossings: +9.95 mV at 85 C (row: within 3 mV), and at -40 C
+  the second event was not read at all (the bench's measure of the second sample found nothing).
+  Likely cause, not confirmed by a waveform (the bench saves only the nodes its figures need): these
+  are the two crossings with the shortest peaking (0.779 and 0.738 us) and slow devices; near its
+  peak a CR-RC^2 pulse is about A (1 - (t/tp - 1)^2), so at 94 % it stays past the threshold for
+  about 0.49 tp (0.36 us here, 0.49 us at tt) and crosses about 0.18 us before the peak, which the
+  slow corner's discriminator and trig path do not leave room for. Not mended here (the
+  discriminator's or the shaper's cell). Open.
+- The first `make crossings` ran the tail bench's 30-sample rows at each crossing, eight simulations
+  at a time (signoff sim takes every core unless told): stopped. Fix: the target runs each bench
+  with `-j 1 --samples 0`, two at a time.
