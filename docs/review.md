@@ -83,10 +83,78 @@ LVS match, area 25,106 um2, wiring 1,977 fF, in-to-csa_out wiring 6.3 fF beside 
 4.73 / 4.18 / 4.18 / 5.33 mV/fC (extracted core; schematic 5.00 at tt), csa_loop met at every
 corner, the planted layout fault (dummy rows strapped to pz) caught by LVS: SIGNOFF PASS.
 
-Crossings (specification, "The check"): review/crossings.toml and `make crossings` are in place;
-the crossings were not run at this revision, so the corners do not count as closed yet.
-
 Long benches, CPU time at tt (single thread): linearity 294 s and frame 147 s with the earlier
 shaper (measured with `/usr/bin/time`); with the single-stage shaper linearity took 21.8 min of wall
 time under load on four shared cores (the shaper's designer's run), which is why its limit is raised
 to 40 minutes until it is measured alone.
+
+## Crossings
+
+The crossings of the specification's ranges that the locked corners do not take (specification,
+"The check"; review/crossings.toml): each block's shortest bench once at each crossing, judged
+against the same rows, by `make crossings` (`signoff sim review/crossings.toml BENCH --corner X
+-j 1 --samples 0`, two benches at a time), 2026-12-23, at this revision. Figures are from the
+extracted core for rasqfe_csa (capacitance extracted by Magic, as in CI) and from the schematic for
+the other blocks. Each cell: the figure as printed, met or missed against its row. Crossing:
+process, vdd, temp, res, cap.
+
+| Bench: figure (row, limit) | x_ss_cold_hv<br>(ss, 1.98 V, -40 C, high, high) | x_ff_hot_lv<br>(ff, 1.62 V, 85 C, low, low) | x_ss_lowrc_cold<br>(ss, 1.62 V, -40 C, low, low) | x_ss_lowrc_hot<br>(ss, 1.62 V, 85 C, low, low) | x_ff_highrc_cold<br>(ff, 1.98 V, -40 C, high, high) | x_ff_highrc_hot<br>(ff, 1.98 V, 85 C, high, high) |
+|---|---|---|---|---|---|---|
+| startup: settle_us (row startup, at most 20 us) | 0.5689, met | 0.5625, met | 0.7497, met | 0.6859, met | 0.5348, met | 0.5272, met |
+| loop_csa: pm_deg (row stability_csa, at least 45 deg) | 82, met | 88.46, met | 88.59, met | 94, met | 82.51, met | 84.07, met |
+| pulse: peaking_us (row peaking, 0.75..1.30 us) | 1.19, met | 0.8205, met | 0.7381, missed | 0.779, met | 1.273, met | 1.333, missed |
+| pulse: shp_mv_fc (information) | 8.689 | 10.84 | 10.75 | 10.69 | 8.7 | 8.757 |
+| tail: undershoot_pct after 40 fC (row undershoot, at most 2 %) | 0.623, met | 0.0825, met | 0.276, met | 0.0548, met | 0.209, met | 0.107, met |
+| tail: undershoot_2fc_pct (row undershoot_2fc, at most 2 %) | 0.602, met | 0.17, met | 0.0184, met | 0.134, met | 0.321, met | 0.239, met |
+| noise: enc_e (row enc, at most 700 e) | 387.9, met | 482.4, met | 402.9, met | 470.6, met | 395.1, met | 467.9, met |
+| loop_shaper: pm_deg, INT1..holder (row stability_shaper, at least 45 deg) | 59.37..88.55, met | 54.81..89.23, met | 57.31..89.78, met | 53.34..89.29, met | 59.9..89, met | 56.56..89.35, met |
+| loop_pkd: pm_deg (row stability_pkd, at least 45 deg) | 75.47..90.54, met | 71.12..90.22, met | 70.28..90.71, met | 70.51..90.32, met | 75.9..90.46, met | 76.31..90.15, met |
+| late: late_error_mv (row late_event, -3..3 mV) | -0.594, met | -0.9881, met | no value, not measured | 9.95, missed | -0.5593, met | -0.9046, met |
+| frame: frames_ok (row function, at least 4) | 4, met | 4, met | 4, met | 4, met | 4, met | not run |
+| loop_servo: pm_deg, 0.1 / 1 / 2 nA (no row; 45 deg as the stability rows) | 73.25..88.55, met | 78.65..88.34, met | 75.76..88.67, met | not run | not run | not run |
+| loop_refs: pm_deg, vref replica and vref2 follower (no row; 45 deg as the stability rows) | not run | not run | not run | not run | not run | not run |
+
+Also run: the pulse bench took each crossing at -40 C for the project's row peaking_cold as well;
+the only new point is fast devices, res and cap low, 1.62 V, -40 C: 0.792 us, met. The noise bench
+judged the stretch row enc_typ (typical only) at the crossings too: not a row there.
+
+Not run at the crossings: mismatch samples (the tail bench's 30-sample rows are CI's, at tt), and
+the longer or review-only benches (linearity, hold, power, droop, rearm, frame_leak, disc_offset,
+pileup, supply, readers).
+
+Missed, both open and not mended here (the shaper's and the discriminator's cells; design
+failures, "Crossings of the specification's ranges and shp's resting level"):
+- peaking, 0.738 us at slow devices with res and cap low, 1.62 V, -40 C, and 1.333 us at fast devices
+  with res and cap high, 1.98 V, 85 C. Cause: the time-constant resistors (res_high_po, w = 0.35 um)
+  take their width from the transistors' corner in the kit's model (sw_polycd +5.5 nm at ss, -5.5 nm
+  at ff: R -3.3 / +3.5 %); on the locked corners it offsets the sheet corner, at these crossings it
+  adds (R1 x1.178 at ff with res high, x0.825 at ss with res low, against x1.101 and x0.882 on the
+  locked corners). Measured: fast devices peak 7.0 % later than slow ones at equal passives, supply
+  and temperature (1.273 against 1.190 us). The spread, 1.333 / 0.738 = 1.81, is wider than the
+  window's 1.73, so no centring holds both; wider resistors alone leave it at about the window's
+  width (estimate 0.754..1.308 us). The project's row peaking_cold says that fast devices with low
+  passives at -40 C give the shortest peaking; slow devices with low passives at -40 C are shorter.
+- late_event, +9.95 mV at slow devices with res and cap low, 1.62 V, 85 C; at -40 C the second event
+  was not read at all (no value). Likely cause, not confirmed by a waveform: the shortest peaking
+  (0.779, 0.738 us) with the slow corner's discriminator: at 94 % of its peak the event stays past
+  the threshold for about 0.36 us and crosses about 0.18 us before the peak.
+
+## Mismatch
+
+shp's resting level before any charge under mismatch: the rest bench (the whole channel at 1 nA
+leakage, no charge, operating point and 5 us of transient; no row), `signoff sim signoff/rasqfe.toml
+rest --corner C --samples 30 -j 1`, 2026-12-23, 30 fixed-seed samples a corner, extracted core for
+rasqfe_csa, schematic elsewhere. shp moved at most 1 uV over the last 3 us of every sample (at rest).
+
+| Corner | shp - vref2 (mV): mean, sigma, min, max | shp (V): mean, sigma, min, max | vref2 (V): mean, sigma |
+|---|---|---|---|
+| tt | -3.55, 3.86, -10.92, +3.49 | 1.2058, 0.0087, 1.1847, 1.2237 | 1.2093, 0.0079 |
+| ss_cold | -1.62, 5.82, -12.58, +12.25 | 1.2721, 0.0101, 1.2502, 1.2949 | 1.2737, 0.0079 |
+| ff_hot | not run | not run | not run |
+
+What the baseline holder leaves of shp - vref2 spreads 3.9 mV (tt) and 5.8 mV (ss_cold), sigma (its
+pair's offset and the rest: not separated by this bench);
+vref2 itself spreads 7.9 mV (sigma) under mismatch, so shp's absolute level spreads 8.7 / 10.1 mV.
+A threshold set as a fixed offset from vref2 would carry the holder's spread on top of the
+discriminator's (sigma 1.45 mV at tt); a threshold set from shp's own level (the microcontroller's
+threshold scan) does not.
