@@ -92,8 +92,10 @@ to 40 minutes until it is measured alone.
 
 The crossings of the specification's ranges that the locked corners do not take (specification,
 "The check"; review/crossings.toml): each block's shortest bench once at each crossing, judged
-against the same rows, by `make crossings` (`signoff sim review/crossings.toml BENCH --corner X
--j 1 --samples 0`, two benches at a time), 2026-12-23, at this revision. Figures are from the
+against the same rows, 2026-12-23, at this revision: `make crossings` (`signoff sim
+review/crossings.toml BENCH --corner X -j 1 --samples 0`, two benches at a time); startup, loop_csa
+and pulse came from a first run of the target before it had `-j 1 --samples 0` (those benches have no
+sampled rows), loop_servo and loop_refs from the same command by hand. Figures are from the
 extracted core for rasqfe_csa (capacitance extracted by Magic, as in CI) and from the schematic for
 the other blocks. Each cell: the figure as printed, met or missed against its row. Crossing:
 process, vdd, temp, res, cap.
@@ -110,9 +112,9 @@ process, vdd, temp, res, cap.
 | loop_shaper: pm_deg, INT1..holder (row stability_shaper, at least 45 deg) | 59.37..88.55, met | 54.81..89.23, met | 57.31..89.78, met | 53.34..89.29, met | 59.9..89, met | 56.56..89.35, met |
 | loop_pkd: pm_deg (row stability_pkd, at least 45 deg) | 75.47..90.54, met | 71.12..90.22, met | 70.28..90.71, met | 70.51..90.32, met | 75.9..90.46, met | 76.31..90.15, met |
 | late: late_error_mv (row late_event, -3..3 mV) | -0.594, met | -0.9881, met | no value, not measured | 9.95, missed | -0.5593, met | -0.9046, met |
-| frame: frames_ok (row function, at least 4) | 4, met | 4, met | 4, met | 4, met | 4, met | not run |
-| loop_servo: pm_deg, 0.1 / 1 / 2 nA (no row; 45 deg as the stability rows) | 73.25..88.55, met | 78.65..88.34, met | 75.76..88.67, met | not run | not run | not run |
-| loop_refs: pm_deg, vref replica and vref2 follower (no row; 45 deg as the stability rows) | not run | not run | not run | not run | not run | not run |
+| frame: frames_ok (row function, at least 4) | 4, met | 4, met | 4, met | 4, met | 4, met | 4, met |
+| loop_servo: pm_deg, 0.1 / 1 / 2 nA (no row; 45 deg as the stability rows) | 73.25..88.55, above 45 | 78.65..88.34, above 45 | 75.76..88.67, above 45 | 82.51..88.66, above 45 | 81.42..89.15, above 45 | 76.18..88.26, above 45 |
+| loop_refs: pm_deg, vref replica and vref2 follower (no row; 45 deg as the stability rows) | 64.75..83.48, above 45 | 66.89..82.5, above 45 | 68.6..81.11, above 45 | 70.37..81.99, above 45 | 63.19..83.96, above 45 | 63.68..84.36, above 45 |
 
 Also run: the pulse bench took each crossing at -40 C for the project's row peaking_cold as well;
 the only new point is fast devices, res and cap low, 1.62 V, -40 C: 0.792 us, met. The noise bench
