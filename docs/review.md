@@ -154,9 +154,10 @@ rasqfe_csa, schematic elsewhere. shp moved at most 1 uV over the last 3 us of ev
 | ss_cold | -1.62, 5.82, -12.58, +12.25 | 1.2721, 0.0101, 1.2502, 1.2949 | 1.2737, 0.0079 |
 | ff_hot | -5.77, 4.22, -13.54, +1.84 | 1.1546, 0.0089, 1.1337, 1.1728 | 1.1604, 0.0080 |
 
-What the baseline holder leaves of shp - vref2 spreads 3.9 mV (tt), 5.8 mV (ss_cold) and 4.2 mV (ff_hot), sigma, about a mean of -1.6 to -5.8 mV (its
-pair's offset and the rest: not separated by this bench);
-vref2 itself spreads 7.9 mV (sigma) under mismatch, so shp's absolute level spreads 8.7 / 10.1 / 8.9 mV.
+What the baseline holder leaves of shp - vref2 spreads 3.9 mV (tt), 5.8 mV (ss_cold) and 4.2 mV
+(ff_hot), sigma, about means of -3.6, -1.6 and -5.8 mV (its pair's offset and the rest: not
+separated by this bench); vref2 itself spreads 7.9..8.0 mV (sigma) under mismatch, so shp's
+absolute level spreads 8.7 / 10.1 / 8.9 mV.
 A threshold set as a fixed offset from vref2 would carry the holder's spread on top of the
 discriminator's (sigma 1.45 mV at tt); a threshold set from shp's own level (the microcontroller's
 threshold scan) does not.
