@@ -19,6 +19,8 @@
 * Slow servo: a one-stage nA OTA integrating on the reset gates drives vgf (down to turn the reset
 * on) so that csa_out = x, i.e. VSD(Mf) = 2 UT (1.01..1.14 x 2 UT over corners and 0.1..2 nA).
 * Noise: bias lines RC-filtered (1 Mohm/20 pF, 0.5 Mohm/10 pF, 0.5 Mohm/5 pF).
+* Start-up mode (design review E4): a power-on window of about 3 ms at tt sets vgf from a replica of
+* Mf; it draws nothing once the window has closed (below, "start-up mode").
 * Supply current at tt: 24 uA (bias branches 7, replica 14, servo < 0.1, and the incoming ib_csa and
 * v2ut, 2.9 uA, counted in rasqfe_bias).
 
@@ -131,6 +133,53 @@ xsl1 oa oa vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xsl2 vgf oa vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.6 ps=4.6
 * xcg: 9.8 pF MIM on vgf, the servo's integrating capacitor with the reset gates
 xcg vgf vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
+* ======== start-up mode: a power-on window that sets the reset gates from a replica of Mf ========
+* From a supply ramp the reset gates start where the gate capacitances put them (about 0.29 V, the
+* divider of Mf/Mpz's 4 pF to in against xcg), 0.4 V below their level at tt: the reset is then far
+* too strong, the CSA oscillates through it and the 0.26 nA servo needs tens of ms. During the
+* window, vgf is tied to vrep, the gate of a diode-connected copy of the reset (8 units of Mf, source
+* and n-well at vref = in) carrying 8 x 1.25 nA: the VSG at which one Mf carries its saturation
+* current for about 1 nA, i.e. the gate level for VSD = 2 UT at 1 nA (1.16 x I_leak). Set from no
+* feedback of the CSA, so the channel's loops see no extra path; the servo trims the rest after the
+* window. After the window the switch is off (gate at vss, both sides above 0.16 V), the replica's
+* sink and the timer's current are off: no static current and no small-signal path into vgf
+* (only the switch's 1 um2 of junction and overlap).
+* Timer: a stack of four 0.42/15 pfets on nr1, the servo tail's own unit (0.26 nA at tt, 0.72 nA
+* ss_cold, 0.29 nA ff_hot), charges the 0.75 pF MIM xcpw from the moment the nA reference runs (after
+* the bias core has started); the window ends when pwc crosses the first inverter, near vdd/2: about
+* 3 ms at tt (1 pF gave 3.9 ms) and 0.9 ms at ss_cold. On a 1 ms ramp the bias starts only near
+* the ramp's middle, so the window closes after the supply is up. xpwf then latches pwc at vdd. If vdd falls, pwc
+* follows it through the stack's drain junction (n-well at vdd): a later power-up gets its window.
+* (A single 0.5/1 copy of xpn, about 2 nA at tt, gave windows of 0.13 ms at ff_hot and 0.7 ms at tt,
+* shorter than a 1 ms ramp: the reset gates froze at a level set from a supply still rising.)
+xpt1 pt1 nr1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xpt2 pt2 nr1 pt1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xpt3 pt3 nr1 pt2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xpt4 pwc nr1 pt3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xcpw pwc vss sky130_fd_pr__cap_mim_m3_1 w=19.3 l=19.3
+xpwf pwc en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* first inverter: long channels (0.42/4) so that its crossing current, while pwc passes mid-supply
+* once, stays near a uA; en = 1 during the window
+xpi1 en pwc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xni1 en pwc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* second inverter: enb = 0 during the window
+xpi2 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xni2 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* replica current: xpr (2.7/1 on nr1, 1/6 of xpn: about 10 nA) through the switch xprs (on while
+* enb = 0) into the nfet diode xnr1; xnr2 (1:1) sinks it from vrep; xnr3 holds xnr1's gate at vss
+* after the window. xnr2 stays saturated down to vrep = 0.16 V (weak inversion, VDSAT about 0.1 V)
+xpr rq nr1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=1 ad=0.78 as=0.78 pd=6.98 ps=6.98
+xprs rqd enb rq vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xnr1 rqd rqd vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnr2 vrep rqd vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnr3 rqd enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* the replica: 8 units of Mf in one device (W = 8 x 40, L = 4, pfet_01v8_lvt), diode-connected;
+* 8 units, not one, so that it pulls vgf down (10 nA into the 14 pF of xcg, the reset gates and its
+* own 11 pF) at about 0.4 V/ms; upwards it sources as much as vgf's error asks
+xrep vrep vrep vref vref sky130_fd_pr__pfet_01v8_lvt w=320 l=4 nf=64 ad=46.4 as=46.4 pd=338.6 ps=338.6
+* the switch: nfet 1/1, on with en at vdd (VGS 0.7 V or more at 1.62 V and vgf up to 0.9 V, ff_hot)
+xsw vgf en vrep vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- degeneration and level resistors (res_high_po w = 0.35: 4 um units 3.7 kohm, 22 um units
 *      20 kohm); R_cp = 4 units in series ----

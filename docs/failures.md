@@ -321,3 +321,36 @@ row at the end.
 - frame_leak at ss_cold, 2 nA, on the final shaper: the operating point failed again ("convergence
   problems at node trig_d", transient solution failed) despite the .nodeset; the 0.3 nA run gave
   4 of 4. The same deck with the .nodeset on the rev 4b shaper gave 4 of 4. Open.
+
+## Start-up mode (rasqfe_csa_bias, the settle bench)
+
+- Cause of the failed start (settle deck's channel alone, 1 us ramp, no operating point): the reset
+  gates vgf are held only by capacitance (xcg 9.8 pF to vss, the 13 reset gates to in and pz), so
+  the ramp leaves them at about 0.29 V. At tt their level is 0.77 V: the reset is far too strong,
+  and until the servo (0.26 nA on about 14 pF) has moved them 0.5 V the CSA, fed back through the
+  reset's conductance, oscillates (csa_out 0.2..1.2 V at about 115 kHz here). At ss_cold the level
+  is 0.18 V and the channel came up by itself (vgf 0.183 V at 1 ms). The servo's slope, not a
+  defect of the CSA, set the tens of ms.
+- Fix: a power-on window in rasqfe_csa_bias. While it lasts, an nfet switch ties vgf to the gate of
+  a diode-connected copy of the reset (8 units of Mf on vref, about 1.25 nA a unit); after it, the
+  switch, the copy's sink and the timer draw nothing and the servo trims the rest. The switch and
+  the timer take no signal from the CSA, so no loop sees them: stability_csa at tt 84.85 deg
+  (crossover 4.04 MHz), servo 80.2 / 88.2 / 88.7 deg at 0.1 / 1 / 2 nA, ENC 440.31 e, power
+  0.43136 mW (239.65 uA; 239.64 uA without the mode), all at tt.
+- A first timer, a 0.5/1 pfet copy of the 60 nA reference into 1.35 pF, gave windows of 0.13 ms
+  (ff_hot) to 0.7 ms (tt): at ff_hot the window closed while vref was still rising; at tt on the
+  1 ms ramp it closed at 0.73 ms with the supply at 1.3 V, so the gates froze at 0.43 V (level
+  0.77 V), csa_out sat on in and shp had not settled at 9 ms (settle bench at tt; 1 us ramp 1.59 ms).
+  Fix: the timer charges from a stack of four 0.42/15 units (the servo tail's), slower than vdd/2
+  on a 1 ms ramp.
+- With the window at 0.6 ms, ss_cold: the copy set the gates at 0.234 V against 0.18 V (its sink,
+  still slewing the gates down at about 0.1 V/ms, had not finished when the window closed); the
+  reset was too weak, csa_out sat at its floor and the servo brought it back: settle 1.77 ms (1 us
+  ramp) and 1.45 ms (1 ms ramp), the 150 fC overload's trig fall 6.0 us.
+- The settle bench's first limit of 15 minutes stopped its run at tt (8.3 min CPU on a busy machine,
+  the start's oscillation before vref is up costing most of the time points): the deck now ends at
+  7.6 ms with a 5 us step limit, and the limit is 20 minutes.
+- The overload row's figure (trig's fall) does not measure the channel's recovery: after 150 fC
+  csa_out sits at its floor with the excess charge on in, shp returns and trig falls within a few
+  us, and the channel is blind until csa_out is back (ss_cold: about 0.26 ms). The bench prints that
+  time as overload_csa_dead_us beside the row's figure.
