@@ -341,8 +341,10 @@ row at the end.
   (ff_hot) to 0.7 ms (tt): at ff_hot the window closed while vref was still rising; at tt on the
   1 ms ramp it closed at 0.73 ms with the supply at 1.3 V, so the gates froze at 0.43 V (level
   0.77 V), csa_out sat on in and shp had not settled at 9 ms (settle bench at tt; 1 us ramp 1.59 ms).
-  Fix: the timer charges from a stack of four 0.42/15 units (the servo tail's), slower than vdd/2
-  on a 1 ms ramp.
+  Fix: the timer charges 0.75 pF from a stack of four 0.42/15 units (the servo tail's), slower
+  than vdd/2 on a 1 ms ramp (1 pF gave a window of about 3.9 ms at tt, too long). Settle bench with
+  it: tt 1.47 ms (1 us ramp) and 1.12 ms (1 ms ramp), ss_cold 1.73 and 1.48 ms; 150 fC overload to
+  trig's fall 5.2 us (tt) and 6.0 us (ss_cold). ss_hot and ff_hot not run yet.
 - With the window at 0.6 ms, ss_cold: the copy set the gates at 0.234 V against 0.18 V (its sink,
   still slewing the gates down at about 0.1 V/ms, had not finished when the window closed); the
   reset was too weak, csa_out sat at its floor and the servo brought it back: settle 1.77 ms (1 us
