@@ -23,8 +23,10 @@
 * noise, integrated on C_h, adds little (C_h = 40 pF: half the noise power of 20 pF).
 * Time-constant resistors are res_high_po at w = 0.35 um (995 ohm/um + 964 ohm of heads at tt),
 * capacitors cap_mim_m3_1 plates (2.02 fF/um2 with the edge). The RC is set so that the peaking
-* window holds at ss_hot (1.273 us) and at ff with low passives at -40 C (0.773 us): the single-stage
-* loops lag more at ss_hot than at ff, which narrows the window against the two-stage OTAs.
+* window holds at ss_hot (1.273 us) and at ff with low passives at -40 C (0.773 us). Two crossings of
+* the specification's ranges outside the locked corners miss it (ss with res and cap low at -40 C,
+* 0.738 us; ff with res and cap high at 85 C, 1.333 us): in the kit's model these resistors' width
+* follows the transistor corner and adds to the sheet corner there (design review record, Crossings).
 * Ports: pz INT1's input (virtual ground, from the CSA's Cpz || Mpz); i1 INT1's output; shp the shaper
 * output; vref the CSA's input-level replica; vref2 shp's baseline; ib_int1, ib_int2 1 uA bias
 * currents sourced into the block; vdd, vss.
