@@ -20,6 +20,8 @@ import re
 import subprocess
 import sys
 
+from benchio import read_or_fail
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DVTH = 0.010
 LEAK_LO = "0.3n"
@@ -31,11 +33,7 @@ class LeakError(Exception):
 
 
 def read(path):
-    try:
-        with open(path) as fh:
-            return fh.read()
-    except OSError as exc:
-        raise LeakError(f"cannot read {path}: {exc}")
+    return read_or_fail(path, LeakError)
 
 
 def figure(text, name):

@@ -24,6 +24,8 @@ import os
 import re
 import sys
 
+from benchio import read_or_fail
+
 # (block, instance-path prefixes); the first match wins, so the INT1 entries come before the
 # shaper's rest. Paths are ngspice's, without the element letter: xdut is the channel, xdet the
 # detector; anything else is the bench's own (threshold resistor, ADC network, controls).
@@ -44,11 +46,7 @@ class PartsError(Exception):
 
 
 def read_text(path):
-    try:
-        with open(path) as fh:
-            return fh.read()
-    except OSError as exc:
-        raise PartsError(f"cannot read {path}: {exc}")
+    return read_or_fail(path, PartsError)
 
 
 def parse_vpe(text):

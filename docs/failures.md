@@ -257,9 +257,9 @@ row at the end.
   csa_out at its floor) and only the servo brings them down, overshooting by 7 mV and settling at its
   own rate (ss_hot 784 and 438 us, ff_hot 591 and 172 us). Not adopted: with it the CSA's loop bench
   (row stability_csa) read a loop-gain phase of -154 deg at 10 Hz at tt and failed, also with a
-  stronger sink under the replica; the cause is not found yet. The channel as committed still does not
-  start from a supply ramp (open), and benches/settle.sp has no [[bench]] entry until it does: on an
-  oscillating channel its 9 ms transient would run for hours.
+  stronger sink under the replica; the cause is not found yet. Later fixed by a power-on window
+  that sets the reset gates from a replica of Mf and takes no signal from the CSA (section "Start-up
+  mode" below); the settle bench is then in the configuration with its row.
 - A first start-up path keyed on the comparator alone did not start the channel: the oscillating
   csa_out crossed the tap both ways and the comparator, slow at 15 nA, saw it as on target. Fix: the
   reset-strength sense above, which does not depend on csa_out.
