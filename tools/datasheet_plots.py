@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The datasheet's plots, from a finished `signoff run signoff/rasqfe.toml` (schematic):
+"""The datasheet's plots, from a finished `signoff run signoff/rasqfe.toml` (the CSA's drawn core extracted, the other blocks schematic):
 
     python3 tools/datasheet_plots.py build/signoff/rasqfe/spec docs
 
@@ -37,7 +37,7 @@ def main(argv):
     ax.set_xlim(-0.2, 5)
     ax.set_xlabel("time after the start of the charge, us")
     ax.set_ylabel("shp - baseline, mV")
-    ax.set_title("shp after 20 fC, schematic, signoff run (pulse bench)", fontsize=9)
+    ax.set_title("shp after 20 fC, extracted core, signoff run (pulse bench)", fontsize=9)
     ax.legend(fontsize=8)
     ax.grid(alpha=0.3)
     fig.tight_layout()
@@ -56,7 +56,7 @@ def main(argv):
     a1.set_ylabel("held amplitude, mV")
     a1.legend(fontsize=8)
     a1.grid(alpha=0.3)
-    a1.set_title("held output against charge, schematic, signoff run (linearity bench)", fontsize=9)
+    a1.set_title("held output against charge, extracted core, signoff run (linearity bench)", fontsize=9)
     a2.set_ylabel("residual, % of full scale")
     a2.set_xlabel("charge, fC")
     a2.legend(fontsize=8)

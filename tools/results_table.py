@@ -4,8 +4,7 @@
     python3 tools/results_table.py build/signoff/rasqfe/spec/values.csv
 
 Prints a Markdown table: one line per row of the specification (and the project's own), one column
-per corner, and the netlists the row ran on (signoff's own words: schematic, or the drawn cell's
-extraction). Where a row has several values at a corner (one per loop), the worst is shown: the
+per corner. Where a row has several values at a corner (one per loop), the worst is shown: the
 smallest for a row bounded below, the largest for one bounded above; for a two-sided row the one
 farthest from the middle of its band. Fails on a missing file, a garbled line or an unknown row.
 """
@@ -70,20 +69,16 @@ def collect(path):
         for rec in reader:
             if len(rec) != 5:
                 raise ValueError(f"{path}: garbled line {rec}")
-            row, where, value, netlist = rec[0], rec[1], float(rec[2]), rec[4].strip()
+            row, where, value = rec[0], rec[1], float(rec[2])
             if row not in ROWS:
                 raise ValueError(f"{path}: unknown row {row}")
-            if not netlist:
-                raise ValueError(f"{path}: row {row} names no netlist")
             corner = where.split()[0].rstrip(",")
             table.setdefault(row, {}).setdefault(corner, []).append(value)
-            table[row].setdefault("netlist", set()).add(netlist)
     return table
 
 
 def render(table):
-    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Netlist |",
-             "|---|---|" + "---|" * len(CORNERS) + "---|"]
+    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
     for row, (words, limit, bound) in ROWS.items():
         if row not in table:
             continue
@@ -96,8 +91,7 @@ def render(table):
                 cells.append(f"{min(vals):.2f} / {max(vals):+.2f}")
             else:
                 cells.append(f"{worst(vals, bound):.4g}")
-        netlist = "; ".join(sorted(table[row]["netlist"]))
-        lines.append(f"| {words} | {limit} | " + " | ".join(cells) + f" | {netlist} |")
+        lines.append(f"| {words} | {limit} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 

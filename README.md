@@ -26,13 +26,47 @@ the top `rasqfe`.
 
 ## Results
 
-The channel's rows run with the drawn core extracted (capacitance, Magic) and every other block as
-schematic. `signoff run signoff/rasqfe_csa.toml` (the drawn core alone, 2026-12-23): SIGNOFF PASS,
-DRC zero, LVS match, csa_loop 82.6 / 79.1 / 89.5 / 87.7 deg at tt / ss_cold / ss_hot / ff_hot.
-The figures of the whole channel at this revision are in docs/review.md (section "Review of the
-first landed channel"), each with its run; the table of every row at every corner comes from
-`python3 tools/results_table.py build/signoff/rasqfe/spec/values.csv` after `make test` and was not
-remade for this revision. What is not met or not built stands in `signoff/pending` with its reason.
+`signoff run signoff/rasqfe.toml`, 2026-12-23, this revision: every row of the whole channel ran
+with the drawn core extracted (rasqfe_csa: devices and capacitance by Magic, 68 parasitic
+capacitors in the benches' netlist) and every other block as schematic. signoff's own values table
+labels these runs "schematic" (its word for a channel whose other cells have no layout). A cell
+shows the row's worst value at that corner; made by `python3 tools/results_table.py
+build/signoff/rasqfe/spec/values.csv`, the settling line added from the settle bench's log. The
+verdict was SIGNOFF FAIL only because the settle_ms row, then new, was not yet on the pending list;
+it is now (at ss_hot and ff_hot csa_out is still off its target at the deck's end), so the same
+figures give SIGNOFF OPEN. Not met or not built: `signoff/pending`, with the reason for each line.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| ENC, 10 pF, 1 nA (e rms) | <= 700 | 440.3 | 398.2 | 466.7 | 474 |
+| ENC at tt, stretch (e rms) | <= 450 | 440.3 |  |  |  |
+| Peaking time, 20 fC (us) | 0.75..1.30 | 1.001 | 1.211 | 1.276 | 0.8195 |
+| Peaking time, 20 fC, ff with low passives at -40 C (us) | 0.75..1.30 |  |  |  | 0.7753 |
+| Gain at out, 0.5..40 fC (mV/fC) | 8..12 | 9.658 | 8.456 | 8.457 | 10.8 |
+| Nonlinearity (% FS) | <= 1 | 0.1963 | 0.1693 | 0.4126 | 0.5101 |
+| Hold error at 20 fC, mean -+ 3 sigma (mV) | -8..8 | -4.13 / +3.30 |  |  |  |
+| Undershoot after 40 fC (% of peak) | <= 2 | 0.1131 | 0.4121 | 0.06101 | 0.08714 |
+| Power, idle (mW) | <= 0.5 | 0.4314 |  |  |  |
+| Hold droop over 20 us at 85 C, stretch (mV) | <= 1 | 0.1153 | 0.1902 | 0.1902 | 0.0482 |
+| Frames held, read and reset (of 4), tt | >= 4 | 4 |  |  |  |
+| Frames held, read and reset (of 4) | >= 4 | 4 | 4 | 4 | 4 |
+| Phase margin, CSA (deg) | >= 45 | 84.85 | 83.48 | 89.03 | 88.43 |
+| Phase margin, INT1 and INT2 (deg) | >= 45 | 55.83 | 59.54 | 56.07 | 53.14 |
+| Phase margin, peak detector loops (deg) | >= 45 | 73.68 | 74.88 | 75.58 | 71.44 |
+| Bias start-up (us) | <= 20 | 0.5772 | 0.8317 | 0.7777 | 0.4631 |
+| Event at 94% of its peak: held - extreme (mV) | -3..3 | -0.8624 | -0.449 | -1.004 | -1.315 |
+| Sequencer bench failures | 0 | 0 |  |  |  |
+| Sequencer reset test: unknown outputs | 0 | 0 |  |  |  |
+| Frames at leakage 0.3 and 2 nA, threshold fixed (of 4) | >= 4 | 4 | 4 | 4 | 4 |
+| 5 fC at 5.5..8 us after 40 fC: not read or within 20 % (of 5) | >= 5 | 5 | 5 | 5 | 5 |
+| Undershoot after 2 fC (% of peak) | <= 2 | 0.2304 | 0.1916 | 0.2196 | 0.158 |
+| Undershoot after 40 fC, pole-zero mismatch, 30 samples (%) | <= 2 | 0.177 |  |  |  |
+| Undershoot after 2 fC, pole-zero mismatch, 30 samples (%) | <= 2 | 0.5081 |  |  |  |
+| Settling from a supply ramp, shp within 1 mV (ms), project row | <= 5 | 1.473 | 1.725 | no value | no value |
+
+`signoff run signoff/rasqfe_csa.toml` (the drawn core alone, 2026-12-23): SIGNOFF PASS, DRC zero,
+LVS match, area 25,106 um2, csa_loop 84.9 / 83.5 / 89.0 / 88.4 deg at tt / ss_cold / ss_hot /
+ff_hot. The design review record has every finding with its run; the datasheet has the rest.
 
 ## Use
 
@@ -45,7 +79,7 @@ are missing are installed by them):
                  # configuration in signoff/, and prints signoff/pending
 
 Other targets: `make sizing` (regenerates design/sizing.md), `make review` (the design review's
-runs outside CI, see docs/review.md).
+runs outside CI, recorded in the design review record), `make crossings`.
 
 The project needs `signoff`, the sign-off command installed on this machine, besides ngspice,
 Icarus Verilog and the SKY130 kit. `signoff run` ends with its verdict; only SIGNOFF PASS is signed

@@ -2,19 +2,13 @@
 
 Charge-sensitive pulse-height channel, SKY130 1.8 V devices.
 
-Revision note (2026-12-23): the charge amplifier is now drawn (extracted core: capacitance by Magic;
-`signoff run signoff/rasqfe_csa.toml`: SIGNOFF PASS, area 25,106 um2, step at csa_out 4.73 mV/fC at
-tt), the shaper has single-stage OTA integrators and a baseline holder, and the sequencer re-arms
-only after 24 clocks of tracking. The tables below were NOT remade for that revision: they are the
-previous revision's signoff run (schematic, two-stage shaper). The figures of this revision, each
-with its run, are in the design review record (section "Review of the first landed channel"). The
-detector bench's 10 kohm cathode resistor is now noiseless: a real bias network of that value adds
-about 56 e rms at tt (the noise bench of the previous revision). Earlier text follows.
-
-Every figure below is from the
-schematic (no block was drawn then), simulated in ngspice with the kit's models, junction areas and
-estimated wire loads, and names the run that made it. Where a figure comes from a block bench of
-a designer rather than from the project's benches, it says so.
+Figures are from `signoff run signoff/rasqfe.toml` on 2026-12-23 at this revision ("run A"), with
+the charge amplifier's drawn core extracted (rasqfe_csa: devices and capacitance by Magic; "extracted
+core") and every other block as schematic, simulated in ngspice with the kit's models, unless a line
+names another run. `make review` ("review") is the design review's runs outside CI, same date and
+revision. The detector bench's 10 kohm cathode resistor is noiseless: a real bias network of that
+value adds about 56 e rms at tt (the noise bench of an earlier revision). Where a figure comes from a
+block bench of a designer rather than from the project's benches, it says so.
 
 ## Pins
 
@@ -51,54 +45,65 @@ and 1.05 V there: the peak detector's block bench, schematic, ss_cold, where the
 
 ## Performance
 
-Every figure is from the schematic (no block is drawn yet): `signoff run signoff/rasqfe.toml` on
-2026-12-23 at the revision that adds this table, each column a locked corner (tt: 1.8 V, 27 C;
-ss_cold: 1.62 V, -40 C, res and cap high; ss_hot: 1.62 V, 85 C, res and cap high; ff_hot: 1.98 V,
-85 C, res and cap low). A cell shows the worst value of the row at that corner (one value per loop
-for the phase margins); the table was made by `python3 tools/results_table.py
-build/signoff/rasqfe/spec/values.csv`. The verdict of that run was SIGNOFF OPEN: every binding transistor
-row above is met (the stretch ENC at tt, 451 e against 450 e, is missed by 1 e); what stays open (the model of noise and errors, the sequencer's flow, the drawn core
-and its faults) is on signoff/pending. The hold error is the 30-sample mismatch run's mean - 3 sigma /
-mean + 3 sigma at tt. The droop row is at 85 C for each process corner. The power is the analog
-supply alone; the sequencer's own power comes from its flow, which is not built yet.
+Run A, each column a locked corner (tt: 1.8 V, 27 C; ss_cold: 1.62 V, -40 C, res and cap high;
+ss_hot: 1.62 V, 85 C, res and cap high; ff_hot: 1.98 V, 85 C, res and cap low), extracted core. A
+cell shows the worst value of the row at that corner (one value per loop for the phase margins);
+made by `python3 tools/results_table.py build/signoff/rasqfe/spec/values.csv`, the settling line
+from the settle bench's log (at ss_hot and ff_hot the bench prints no figure because csa_out is
+still off the servo's target at its end: open). The hold error is the 30-sample mismatch run's
+mean - 3 sigma / mean + 3 sigma at tt; the pole-zero rows are the worst of 30 samples at tt. The
+droop row is at 85 C for each process corner. The power is the analog supply alone; the sequencer's
+own power comes from its flow, which is not built yet. Outside the locked corners, two crossings of
+the specification's ranges miss the peaking window and two miss late_event (design review record,
+section Crossings).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| ENC, 10 pF, 1 nA (e rms) | <= 700 | 451 | 404.5 | 488.4 | 485.6 |
-| ENC at tt, stretch (e rms) | <= 450 | 451 |  |  |  |
-| Peaking time, 20 fC (us) | 0.75..1.30 | 1.004 | 1.209 | 1.273 | 0.8121 |
-| Peaking time, 20 fC, ff with low passives at -40 C (us) | 0.75..1.30 |  |  |  | 0.7759 |
-| Gain at out, 0.5..40 fC (mV/fC) | 8..12 | 9.76 | 8.61 | 8.665 | 11.02 |
-| Nonlinearity (% FS) | <= 1 | 0.04039 | 0.1215 | 0.1068 | 0.1042 |
-| Hold error at 20 fC, mean -+ 3 sigma (mV) | -8..8 | -4.12 / +3.49 |  |  |  |
-| Undershoot after 40 fC (% of peak) | <= 2 | 0.01833 | 0.03509 | 0.004301 | 0.005179 |
-| Power, idle (mW) | <= 0.5 | 0.3793 |  |  |  |
-| Hold droop over 20 us at 85 C, stretch (mV) | <= 1 | 0.1106 | 0.1894 | 0.1894 | 0.0439 |
+| ENC, 10 pF, 1 nA (e rms) | <= 700 | 440.3 | 398.2 | 466.7 | 474 |
+| ENC at tt, stretch (e rms) | <= 450 | 440.3 |  |  |  |
+| Peaking time, 20 fC (us) | 0.75..1.30 | 1.001 | 1.211 | 1.276 | 0.8195 |
+| Peaking time, 20 fC, ff with low passives at -40 C (us) | 0.75..1.30 |  |  |  | 0.7753 |
+| Gain at out, 0.5..40 fC (mV/fC) | 8..12 | 9.658 | 8.456 | 8.457 | 10.8 |
+| Nonlinearity (% FS) | <= 1 | 0.1963 | 0.1693 | 0.4126 | 0.5101 |
+| Hold error at 20 fC, mean -+ 3 sigma (mV) | -8..8 | -4.13 / +3.30 |  |  |  |
+| Undershoot after 40 fC (% of peak) | <= 2 | 0.1131 | 0.4121 | 0.06101 | 0.08714 |
+| Power, idle (mW) | <= 0.5 | 0.4314 |  |  |  |
+| Hold droop over 20 us at 85 C, stretch (mV) | <= 1 | 0.1153 | 0.1902 | 0.1902 | 0.0482 |
 | Frames held, read and reset (of 4), tt | >= 4 | 4 |  |  |  |
 | Frames held, read and reset (of 4) | >= 4 | 4 | 4 | 4 | 4 |
-| Phase margin, CSA (deg) | >= 45 | 84.18 | 81.09 | 89.84 | 88.94 |
-| Phase margin, INT1 and INT2 (deg) | >= 45 | 71.56 | 79.28 | 72.56 | 60.71 |
-| Phase margin, peak detector loops (deg) | >= 45 | 73.1 | 74.41 | 75.04 | 70.77 |
+| Phase margin, CSA (deg) | >= 45 | 84.85 | 83.48 | 89.03 | 88.43 |
+| Phase margin, INT1 and INT2 (deg) | >= 45 | 55.83 | 59.54 | 56.07 | 53.14 |
+| Phase margin, peak detector loops (deg) | >= 45 | 73.68 | 74.88 | 75.58 | 71.44 |
 | Bias start-up (us) | <= 20 | 0.5772 | 0.8317 | 0.7777 | 0.4631 |
-| Event at 94% of its peak: held - extreme (mV) | -3..3 | -0.7073 | -0.464 | -0.8402 | -1.186 |
+| Event at 94% of its peak: held - extreme (mV) | -3..3 | -0.8624 | -0.449 | -1.004 | -1.315 |
 | Sequencer bench failures | 0 | 0 |  |  |  |
 | Sequencer reset test: unknown outputs | 0 | 0 |  |  |  |
+| Frames at leakage 0.3 and 2 nA, threshold fixed (of 4) | >= 4 | 4 | 4 | 4 | 4 |
+| 5 fC at 5.5..8 us after 40 fC: not read or within 20 % (of 5) | >= 5 | 5 | 5 | 5 | 5 |
+| Undershoot after 2 fC (% of peak) | <= 2 | 0.2304 | 0.1916 | 0.2196 | 0.158 |
+| Undershoot after 40 fC, pole-zero mismatch, 30 samples (%) | <= 2 | 0.177 |  |  |  |
+| Undershoot after 2 fC, pole-zero mismatch, 30 samples (%) | <= 2 | 0.5081 |  |  |  |
+| Settling from a supply ramp, shp within 1 mV (ms) | <= 5 | 1.473 | 1.725 | no value | no value |
 
-## Further figures (schematic, `make review` on 2026-12-23, outside CI, this revision)
+## Further figures (review, extracted core, outside CI)
 
 | What | Where | Figure |
 |---|---|---|
-| Leakage 0.1 / 1 / 2 nA: vref - csa_out (the reset servo's 2 UT) | tt | 51.3 / 51.8 / 51.9 mV (2 UT = 51.7 mV) |
-| same | ss_cold | 41.4 / 42.0 / 42.2 mV (2 UT = 40.1 mV) |
-| Leakage 0.1 / 1 / 2 nA: gain at shp, peaking | tt | 9.82 / 9.80 / 9.79 mV/fC; 1.002 / 1.004 / 1.005 us |
-| same | ss_cold | 8.73 / 8.70 / 8.67 mV/fC; 1.207 / 1.209 / 1.208 us |
-| Leakage 0.1 / 1 / 2 nA: shp's baseline | tt; ss_cold | 1.228 / 1.211 / 1.193 V; 1.315 / 1.285 / 1.253 V |
-| Two 40 fC charges 100 us apart: second against first at shp | ss_cold | -0.03 %; csa_out's lowest point 0.386 V |
-| 1 mV supply step with a 10 ns edge, as input charge | tt, ss_cold, ss_hot, ff_hot | 0.21, 0.21, 0.20, 0.21 fC |
-| 100 uV supply ripple at 0.1 / 1 MHz, as input charge (amplitude) | worst corner | 0.023 / 0.012 fC |
-| Readers' input range [vref2 - 0.5 V, vref2 + 0.05 V]: peak detector tracking error, discriminator wrong decisions at +-5 mV | ss_cold; ff_hot | 1.26 mV, none; 1.26 mV, none |
-| Peaking, ff with res and cap low at -40 C (design review D2's low-passives cold crossing; now the row peaking_cold) | ff, 1.98 V, -40 C | 0.776 us |
-| Peaking; frames | ff, 1.62 V, 85 C (fast and hot at low supply) | 0.819 us; 4 of 4 |
+| Leakage 0.1 / 1 / 2 nA: vref - csa_out (the reset servo's 2 UT) | tt | 51.0 / 51.4 / 51.6 mV (2 UT = 51.7 mV) |
+| same | ss_cold | 41.3 / 41.9 / 42.1 mV (2 UT = 40.1 mV) |
+| Leakage 0.1 / 1 / 2 nA: gain at shp, peaking | tt | 9.75 / 9.74 / 9.73 mV/fC; 1.001 / 1.001 / 1.006 us |
+| same | ss_cold | 8.57 / 8.57 / 8.56 mV/fC; 1.210 / 1.211 / 1.218 us |
+| Leakage 0.1 / 1 / 2 nA: shp's baseline | tt; ss_cold | 1.2071 V at each; 1.2726 V at each (the baseline holder) |
+| Two 40 fC charges 100 us apart: second against first at shp | ss_cold | -0.45 %; csa_out's lowest point 0.345 V |
+| 1 mV supply step with a 10 ns edge, as input charge | tt, ss_cold, ss_hot, ff_hot | 0.51, 0.53, 0.54, 0.48 fC |
+| 100 uV supply ripple at 0.1 / 1 MHz, as input charge (amplitude) | worst corner | 0.055 / 0.033 fC |
+| Readers' input range [vref2 - 0.5 V, vref2 + 0.05 V]: peak detector tracking error, discriminator wrong decisions at +-5 mV | ss_cold; ff_hot | 1.70 mV, none; 1.60 mV, none |
+| Peaking, ff with res and cap low at -40 C | ff, 1.98 V, -40 C | 0.775 us |
+| Peaking; frames | ff, 1.62 V, 85 C (fast and hot at low supply) | 0.821 us; 4 of 4 |
+| shp's rms noise; its zero-crossing rate (noise bench, run A) | tt / ss_cold / ss_hot / ff_hot | 0.688 / 0.547 / 0.641 / 0.836 mV; 3.65 / 3.28 / 3.80 / 3.94 MHz |
+| ENC by block at tt (noise bench, run A) | tt | CSA 352, INT1 with R1 160, RC with INT2 and holder 180, bias 61, peak detector 21, discriminator 24, detector 84 e |
+| shp - vref2 under mismatch, 30 samples: mean, sigma (rest bench, sim) | tt / ss_cold / ff_hot | -3.55, 3.86 / -1.62, 5.82 / -5.77, 4.22 mV |
+| 150 fC overload: trig's fall after the charge; csa_out at its floor after that (settle bench, run A) | tt / ss_cold / ss_hot / ff_hot | 5.2 / 6.0 / 6.9 / 4.6 us; 293 / 238 / 250 / 51 us |
 
 ## Use limits
 
@@ -109,27 +114,35 @@ supply alone; the sequencer's own power comes from its flow, which is not built 
   68 fC of smaller charges at 20 us spacing read 6 % low at ss_cold: the linearity bench with charges
   20 us apart, schematic, one shaper revision before this one).
 - Threshold: vth at most half the smallest charge's signal below the baseline (2.5 mV for 0.5 fC).
-  The discriminator's hysteresis is 0.14..0.16 mV and its offset -0.6..-0.9 mV at the four corners
-  (its designer's block bench, schematic; not one of the project's benches).
+  The discriminator's hysteresis is 0.14..0.16 mV (its designer's block bench, schematic); its
+  offset under mismatch has a mean of -0.74..-1.20 mV and a sigma of 1.41..1.52 mV at the four
+  corners (disc_offset bench, 30 samples, sim, schematic, before the shaper's last revision).
   An event whose peak lies within about 6 % of vth crosses it less than the discriminator's delay
   (about 0.1 us) before its peak and is held high: at 94 % the error is under 1.2 mV at every corner,
   at 97 % it is +9 mV at tt and +17 mV at ff_hot (late bench, schematic).
-- After rst_n or power-up, the peak detector needs a few us of tracking before the first event reads
-  against a settled baseline.
+- After power-up the channel needs 1.5 ms (tt) and 1.7 ms (ss_cold) before shp is within 1 mV of its resting level (the
+  start-up mode's power-on window sets the reset from a replica and then the slow servo finishes; the
+  settle bench, supply ramps of 1 us and 1 ms from 0 V). After rst_n alone the sequencer re-arms 24
+  clocks later, with the peak detector tracking.
+- After an overload (150 fC, beyond csa_out's room) trig falls 4.6 to 6.9 us after the charge, but csa_out
+  stays at its floor and the channel is blind for 51 to 293 us more while the reset brings it back (settle
+  bench).
 - The reader's sampling switch must pass out's whole range at 1.62 V and -40 C (see Operation).
 
 ## Area (information)
 
-Device area from the netlists (`python3 tools/area.py`): the sum of MOS gate, MIM plate and poly
-resistor areas, not a layout (wiring, spacing, wells and guard rings come on top; a layout is
-typically 2 to 4 times this). Whole channel 62447 um2: CSA 33808, shaper 22576
-(two OTAs of 599 each inside), bias 3241, peak detector 2273,
-discriminator 549 um2. The sequencer's area comes from its flow (not built yet).
+The drawn core rasqfe_csa: 25,106 um2 from its layout (`signoff run signoff/rasqfe_csa.toml`).
+The other blocks, device area from the netlists (`python3 tools/area.py`, 2026-12-23): the sum of
+MOS gate, MIM plate and poly resistor areas, not a layout (wiring, spacing, wells and guard rings
+come on top; a layout is typically 2 to 4 times this): CSA leaf rasqfe_csa_bias 27957, shaper 46050
+(two OTAs of 2730 each inside, and the holder's 40 pF), bias 3241, peak detector 2305,
+discriminator 549 um2; the core's own device area is 7511 um2 of the 25,106 drawn. The sequencer's
+area comes from its flow (not built yet).
 
 ## Plots
 
-Generated by `python3 tools/datasheet_plots.py build/signoff/rasqfe/spec docs` from the signoff run
-named above (schematic); `make run` draws build/frame_tt.png, of which docs/frame_tt.png is a copy.
+Generated by `python3 tools/datasheet_plots.py build/signoff/rasqfe/spec docs` from run A
+(extracted core); `make run` draws build/frame_tt.png, of which docs/frame_tt.png is a copy.
 
 ![shp after 20 fC at each corner](pulse_corners.png)
 

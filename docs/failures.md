@@ -429,3 +429,11 @@ row at the end.
   csa_out sits at its floor with the excess charge on in, shp returns and trig falls within a few
   us, and the channel is blind until csa_out is back (ss_cold: about 0.26 ms). The bench prints that
   time as overload_csa_dead_us beside the row's figure.
+- The whole configuration's run (2026-12-23, extracted core) after the start-up mode: settle_ms met at
+  tt (1.47 ms) and ss_cold (1.73 ms); at ss_hot and ff_hot no figure, because csa_out was still 27
+  and 58 mV above the servo's target x at the deck's end (shp itself within 1 mV after 2.05 and
+  2.89 ms; vgf 0.735 and 1.256 V). Cause: the replica's current comes from the nA reference, which
+  grows at the hot corners, so the window sets the reset several times too strong there, and the
+  servo's 0.3 nA tail trims vgf at about 20 mV/ms. Open (attempt 1 of the row): a replica current
+  that follows the leakage's range rather than the nA reference, or a faster servo tail during the
+  window's last part.

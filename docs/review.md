@@ -1,92 +1,83 @@
 # Design review record
 
-The project's table of the findings of "rasqfe design review of the plan" (D1..D12) and of a second
-review of the plan and the specification (R1..R6): for each, the run or test that shows it closed,
-its result, and the command that made it. Every figure is from the schematic (no block is drawn
-yet). "CI" means the row is judged by `signoff run signoff/rasqfe.toml` on every landing; "review"
-means `make review`, run by hand outside CI, whose lines are in build/review.txt. Runs not done
-are marked so. The figures below are from the `make review` run and the `signoff run` of this
-revision (2026-12-23).
+One table of the findings of three reviews, each with the run or test that shows where it stands,
+its result and the run's date: "rasqfe design review of the plan" (D1..D12), a second review of the
+plan and the specification (R1..R6, cases found by reading, nothing simulated by the reviewers),
+and the review of the first landed channel (E1..E11). Words used below:
 
-## First review (D1..D12)
+- "run A": `signoff run signoff/rasqfe.toml`, the whole channel at its four corners, 2026-12-23, at
+  this revision (its figures are those of the results table in the README);
+- "run B": `signoff run signoff/rasqfe_csa.toml`, the drawn core alone, 2026-12-23;
+- "review": `make review`, the design review's runs outside CI, 2026-12-23, this revision (lines in
+  build/review.txt);
+- "crossings": `make crossings` (section Crossings below);
+- "sim": `signoff sim signoff/rasqfe.toml BENCH --corner C`, one bench at one corner while building.
 
-| Finding | Run or test | Result | Command, date |
-|---|---|---|---|
-| D1 reset current below the leakage | pulse bench at leakage 0.1, 1 and 2 nA, tt and ss_cold: CSA DC point, peaking, gain | closed: vref - csa_out 51.3 / 51.8 / 51.9 mV at 0.1 / 1 / 2 nA (tt; 2 UT = 51.7 mV), 41.4 / 42.0 / 42.2 mV (ss_cold; 40.1 mV); gain 9.82 / 9.80 / 9.79 mV/fC and peaking 1.002..1.005 us at tt, 8.73..8.67 mV/fC and 1.207..1.209 us at ss_cold; the baseline of shp moves 35 mV (tt) and 62 mV (ss_cold) over that leakage range | `make review`, 2026-12-23 |
-| D2 peaking spread of the RC | rows peaking at the four corners and peaking_cold (ff, res and cap low, -40 C) | met in CI at the four corners: 0.812 (ff_hot) .. 1.273 us (ss_hot). Outside CI first, ff with res and cap low at -40 C read 0.748 us with tau = 420 ns, under the 0.75 us limit; tau is now 430 ns and that crossing is the project's row peaking_cold in CI: 0.776 us | CI; `make review`, 2026-12-23 |
-| D3 Mpz on a virtual ground | rows inl at the four corners; tail at 2 fC as well as 40 fC | met: nonlinearity 0.04..0.12 % FS at the four corners (charges 200 us apart); undershoot 0.004..0.04 % after 40 fC; the tail bench also prints the undershoot after 2 fC as information (0.09 % at tt, `signoff sim signoff/rasqfe.toml tail --corner tt`) | CI |
-| D4 readers' input range | rows gain, inl, function at ss_cold; readers bench at ss_cold and ff_hot | met: gain, nonlinearity and frames at ss_cold in CI; readers bench: peak detector tracking error at most 1.26 mV and no wrong discriminator decision over [vref2 - 0.5, vref2 + 0.05] V at ss_cold and ff_hot | CI; `make review`, 2026-12-23 |
-| D5 INT1's room at ff_hot | row inl at ff_hot, INT1's rise at 40 fC printed by the linearity bench | met: INL 0.10 % at ff_hot; INT1 rises about 0.34 V at 40 fC at its largest (vref is 0.60..1.22 V with the input at the sizing point, so i1 tops out at 1.56 V at ff_hot); the first review's 0.25 V rule was drawn for vref = 1.5 V | CI |
-| D6 gain centred on the lossless formula | row gain at the four corners | met: 9.76 (tt), 8.61 (ss_cold), 8.67 (ss_hot), 11.02 (ff_hot) mV/fC; the spread is the MIM corner's alone after the two-stage OTAs | CI |
-| D7 stacked charges | pileup bench: 40 fC twice, 100 us apart, ss_cold | closed: the second 40 fC reads -0.03 % against the first at ss_cold, csa_out lowest 0.386 V; the datasheet states the spacing (the reset recovers in 100..250 us) | `make review`, 2026-12-23 |
-| D8 supply step looks like charge | supply bench: 1 mV step, 100 uV ripple at 0.1 and 1 MHz, as equivalent charge | 1 mV step: 0.20..0.21 fC equivalent at the four corners; 100 uV ripple: at most 0.023 fC (0.1 MHz) and 0.012 fC (1 MHz) | `make review`, 2026-12-23 |
-| D9 the peak detector caught the previous tail | frame bench (2, 40, 2, 20 fC), rows function_tt and function | met: 4 frames at every corner, a 2 fC read within 20 % after 40 fC | CI |
-| D10 sequencer edges and exits | logic bench (row logic_bench: done high at the frame's start, done never, a done glitch shorter than a clock, rst_n released with trig high, a trig during the reset), reset test (row logic_reset) | met: 0 failures, 0 unknown outputs (`signoff sim signoff/rasqfe.toml logic --corner tt`, 2026-12-23, sequencer with the re-arm of E3) | CI |
-| D11 the peak detector's loop had no operating point | loop_pkd bench: 20 nA and 2 uA into the hold node, the output buffer with 4 pF | met: least phase margin 73.8 (tt), 75.2 (ss_cold), 75.7 (ss_hot), 71.6 deg (ff_hot), peak detector with 1 uA track currents (`signoff sim ... loop_pkd`, each corner, 2026-12-23) | CI |
-| D12 the ENC budget | the sizing record (`make sizing`); the noise bench | the sizing record chooses L = 0.35 um, W = 620 um, 81.0 uA (budget total 330 e at tt with the shaper's part as budgeted, tau 0.43 us, the shaper as built), and the CSA runs there (80.2 uA); the channel measures 451 e at tt and 405..488 e over the corners (whole-chain .noise): the shaper's own part is about 260 e instead of the budgeted 132 e, and the CSA's gm/ID in the cell is 16.5 against the record's 17.6. Per-group contributions are not printed by the noise bench yet | `make sizing`; CI |
+Corners are written tt / ss_cold / ss_hot / ff_hot. Every figure of the whole channel is from the
+schematic with the CSA's drawn core extracted (capacitance by Magic, "extracted core"); runs marked
+"schematic" had the core as a schematic. Runs not done say so.
 
-## Second review (R1..R6)
-
-Cases found by reading the plan and the specification (nothing simulated by the reviewers). Each
-entry says, in the project's words, what the case was and what the design now does.
-
-| Case | What it was | Status | Run or test |
-|---|---|---|---|
-| R1 hysteresis keeps trig high | a few mV of hysteresis with vth 2.45 mV below the baseline leaves trig high at the baseline after an event, and the sequencer never re-arms | handled: the discriminator has 0.14..0.16 mV of hysteresis at every corner (designer's bench), and the sequencer re-arms only after trig and done have been low for 4 clocks; the linearity row runs 0.5, 1, 2 fC in a row with vth at half of 0.5 fC | discriminator block bench (designer's, outside the project's benches); linearity bench runs consecutive small charges with vth at half of 0.5 fC |
-| R2 timeout aborts without done | the timeout reset the peak detector and dropped ready; a late done then discarded the next event | fixed: the timeout only raises err as a warning; ready, hold and the held value stay until done, and err clears on done. The logic bench's "done never" case checks it against the reference model | rtl/rasqfe_seq.sv; the logic bench that will show it is not built yet |
-| R3 late release reads low | the synchronised release comes up to 0.3 us after the crossing, after the peak of an event just above threshold | fixed for events crossing at 94 % of their peak or lower: the peak detector enters peak mode on trig through its own gates (row late_event: -0.46..-1.19 mV at every corner; a planted fault that unwires it reads +17.6 mV at ff_hot). Still open closer to the peak: at 97 % the discriminator's delay lets it read +9 mV (tt) and +17 mV (ff_hot); stated in the datasheet | rasqfe_pkd's trig input; no bench of an event just above threshold yet |
-| R4 INT2 can't swing low at ff_hot | a five-transistor OTA's output stays above its pair's sources (about 1.0 V) | fixed: the OTAs are two-stage (first a current-mirror OTA, then two-stage Miller after the channel showed the single stage's loop gain too low); shp reaches 0.44 V below its baseline at ff_hot with 0.10 % nonlinearity | rows gain and inl at ff_hot |
-| R5 the vref replica carries the shaper's signal current | Cp returned to vref pushed about 6 uA into the replica, which is INT1's + input | fixed: Cp returns to vss; the CSA's header states vref's output resistance (4.4..5.7 kohm) and its load (0.3..0.8 uA from the divider) | rows gain, inl, undershoot |
-| R6 no check of the drawn core | the plan had no configuration of kind analog, no DRC, LVS or extracted-netlist rows | not built yet: the drawn core and its configuration of kind analog are on signoff/pending | signoff/pending |
-
-## Where the design departs from the architecture page
-
-The architecture page is the plan; the blocks as built differ from it where a run showed the plan
-could not hold. Each point names its evidence in docs/failures.md.
-
-| Point | Plan | As built | Why |
-|---|---|---|---|
-| OTA | single-stage, simple-mirror output | two-stage Miller OTA, nfet_01v8_lvt pair, pfet_01v8_lvt mirror and output stage | the single stage's loop gain in the integrators (1..5) made the gain follow gm: 6.9 mV/fC at ss_cold |
-| CSA output | the folded cascode drives csa_out | an nfet_01v8_lvt source follower drives csa_out, the loop compensated on the gain node | csa_out carries Cpz (2.16 pF): one stage rose in 0.3..0.47 us, costing gain and peaking |
-| Reset device | long-channel PMOS | pfet_01v8_lvt, 40/4 um, its n-well on its own source (`in` for Mf, pz for each Mpz) | a pfet_01v8's gate would sit below vss at ss_cold |
-| Levels | in 0.77 V (ss_cold) to 1.5 V (ff_hot) | in 0.58 V (ss_cold) to 1.22 V (ff_hot); i1 rises up to 0.34 V at 40 fC | the input device at its sizing point; INT1 has the room at these levels |
-| Shaper | tau 0.45 us, C1 2.4 pF, C2 >= 1 pF, Cp to vref | tau 0.43 us, C1 1.2 pF, C2 0.655 pF, Cp to vss | noise (more gain in INT1), the two-stage OTA's stability, the second review's R5 |
-| Peak detector | ports shp out hold pd_rst ib_pkd | adds `trig`: peak mode starts on trig itself | the second review's R3 |
-| Sequencer | a timeout aborts the frame and resets the peak detector | the timeout only raises err; the frame waits for done | the second review's R2 |
-| Currents | CSA <= 140 uA, OTAs <= 12 uA each, 0.41 mW | CSA 138 uA, OTAs about 20 uA each, 0.38 mW at tt | speed and loop gain; the power row (0.5 mW) still holds |
-
-## Review of the first landed channel (E1..E11)
-
-Each row names the run that shows where the finding stands; all runs of 2026-12-23 at this revision
-or the one before it (named), schematic unless marked "extracted core" (the CSA's drawn core,
-capacitance extracted by Magic, inside the schematic channel). `signoff sim` runs are one bench at
-one corner, made while building; the CI column is what `signoff run` judges on every landing.
-
-| Finding | Run or test | Result | Where |
-|---|---|---|---|
-| E1 leakage moves shp's level past a fixed threshold | frame_leak bench (threshold fixed from the 1 nA level, leakage 0.3 and 2 nA), project row leak_frames; the shaper's baseline holder (a nA OTA on INT2's + input, 40 pF) replaces the vref/vref2 divider | tt: 4 of 4 at 0.3 nA and at 2 nA; ss_cold 0.3 nA: 4 of 4; ss_cold 2 nA: the deck's operating point does not converge (open, on signoff/pending); ss_hot, ff_hot: run only by the signoff run of this landing | `signoff sim ... frame_leak` (tt, ss_cold); CI |
-| E2 threshold inside the noise and offset spread | noise bench prints shp's rms noise and its zero-crossing rate; disc_offset bench, 30 samples a corner | shp noise 0.682 / 0.542 / 0.637 / 0.828 mV rms and zero-crossing rate 3.68 / 3.31 / 3.82 / 3.97 MHz (tt / ss_cold / ss_hot / ff_hot, schematic); discriminator offset mean -0.84 / -1.20 / -0.86 / -0.74 mV, sigma 1.45 / 1.52 / 1.47 / 1.41 mV. The datasheet's noise-frame rate against threshold comes with the model (next part of the work) | `signoff sim ... noise`, `disc_offset --samples 30` |
-| E3 re-arm while the peak detector is low | peak detector track currents 1 uA (out back from 0.39 V in 1.1 us at tt); re-arm only after trig and done low for 24 clocks with the detector tracking; rearm bench, project row rearm (40 fC, then 5 fC at 5.5..8 us) | rearm_ok 5 of 5 at the four corners: 5.5, 6, 6.5 us not read; 7 and 8 us read 49.0 / 43.7 / 43.8 / 55.9 mV (within 20 % of the channel's own 5 fC reading); logic bench 0 failures | `signoff sim ... rearm`, each corner (before the shaper merge); CI |
-| E4 power-up and overload recovery | benches/settle.sp (whole channel from a supply ramp, 150 fC overload) | open: the channel does not start from a 1 us ramp within 1 ms at tt (the CSA oscillates near 115 kHz, the servo's gate drifts the wrong way); a tried start-up path settled in 0.17..3.3 ms and recovered from 150 fC in 4..50 us, but broke the CSA's loop bench, so it is not in the cell (docs/failures.md); on signoff/pending | designer's runs |
-| E5 vref's load spoils the pole-zero ratio | the divider removed (vref carries no DC load); project row undershoot_2fc at every corner; rows pz_mismatch_40fc and pz_mismatch_2fc (30 samples, tt) | undershoot after 2 fC 0.17 / 0.23 / 0.14 / 0.10 % (schematic, new shaper); mismatch, before the shaper merge: at most 0.06 % (40 fC) and 0.31 % (2 fC) in 30 samples | `signoff sim ... tail`; CI |
-| E6 two-stage OTAs | rasqfe_ota is one gain stage (current-mirror OTA, nfet_01v8_lvt pair) with a follower for the resistive load | INT1 / INT2 / holder phase margins 53.3 / 65.0 / 89.2 (tt), 57.7 / 71.9 / 89.5 (ss_cold), 53.8 / 65.5 / 89.4 (ss_hot), 50.0 / 66.1 / 89.2 deg (ff_hot); gain at shp 9.83 / 8.63 / 8.66 / 11.11 mV/fC. Each OTA draws 25.5 uA against the plan's 12 uA (the pair at 6 uA a side for the noise); power 0.430 mW at tt | `signoff sim ... loop_shaper`, `pulse`, `power` |
-| E7 the shaper's noise | noise bench: ENC parts by block; cathode resistor noiseless (its share, 56 e at tt, stated in the datasheet) | ENC 440.3 / 398.2 / 466.8 / 474.0 e on the extracted core (`signoff run` of this revision, noise bench; stretch enc_typ met at tt), 432 / 392 / 459 / 464 e on the schematic; at tt CSA 347, INT1 with R1 151, passive RC with INT2 and holder 179, bias 61, peak detector 21, discriminator 24, detector 84 e. The aim of 420 e is not reached: C1 = 1.2 pF gave 420 e but compressed 40 fC at ff_hot (INL 2.1 %); C1 = 1.5 pF keeps INL (docs/failures.md) | `signoff sim ... noise` |
-| E8 CI timed out on a busy machine | bench clocks as PULSE windows with pulse counts (no edges while stopped); ngspice's KLU solver in the hold, frame, frame_leak, late, rearm and tail decks; the hold deck ends at 10.5 us, after the ADC's sampling | CPU s at tt a run, before / after: hold 100 / 78 a sample (30 samples), tail 44.4 / 33.8 (34 runs; ngspice alone, back to back), late 228 / 186, rearm 711 / 738 (five runs, no gain seen), frame 580 / 467, frame_leak 1036 after (not timed before), linearity 1007 (unchanged: KLU moved its 1 fC point by 0.8 mV); figures within 0.02 mV. Open: a whole run within 30 minutes is not shown | `/usr/bin/time signoff sim ...`, tt |
-| E9 loops with no stability figure | loop_servo (0.1, 1, 2 nA), loop_refs (vref replica, vref2 follower), holder in loop_shaper; csa_loop on the extracted core | servo 84.3 / 88.9 / 89.1 deg at tt (74.1 deg least, ff_hot 0.1 nA); vref replica 81.6..93.1 deg; vref2 follower 65.2..71.4 deg; holder 89.2..89.5 deg; csa_loop on the extracted core 82.6 / 79.1 / 89.5 / 87.7 deg | `signoff sim ... loop_servo`, `loop_refs`, `loop_shaper`; `signoff run signoff/rasqfe_csa.toml` |
-| E10 garbled review rows | D10 and D11 above rewritten from their runs; R2 and R3 below the first table stand as written in the earlier revision | done for D10, D11; R2, R3 are stale (their benches exist: logic, late) | this file |
-| E11 sizing record not physical in weak inversion | not run in this revision | open: comes with the model (next part of the work) | |
-
-Peaking on the extracted core, same run: 1.001 / 1.211 / 1.273 / 0.810 us (tt / ss_cold / ss_hot / ff_hot).
-
-The drawn core (R6): `signoff run signoff/rasqfe_csa.toml`, 2026-12-23: DRC zero (KLayout and Magic),
-LVS match, area 25,106 um2, wiring 1,977 fF, in-to-csa_out wiring 6.3 fF beside Cf, step at csa_out
-4.73 / 4.18 / 4.18 / 5.33 mV/fC (extracted core; schematic 5.00 at tt), csa_loop met at every
-corner, the planted layout fault (dummy rows strapped to pz) caught by LVS: SIGNOFF PASS.
+| Finding | What the design does now | Run or test | Result | Run, date |
+|---|---|---|---|---|
+| D1 reset current below the leakage | the reset Mf is held at VSD = 2 UT by a slow servo, so its current follows the leakage | pulse bench at leakage 0.1, 1 and 2 nA, tt and ss_cold | vref - csa_out 51.0 / 51.4 / 51.6 mV at 0.1 / 1 / 2 nA (tt; 2 UT = 51.7 mV), 41.3 / 41.9 / 42.1 mV (ss_cold; 40.1 mV); gain at shp 9.75 / 9.74 / 9.73 mV/fC and peaking 1.001..1.006 us (tt), 8.57 / 8.57 / 8.56 mV/fC and 1.210..1.218 us (ss_cold); shp's baseline 1.2071 V at all three leakages (tt) and 1.2726 V (ss_cold), held by the baseline holder (E1): closed | review, 2026-12-23 |
+| D2 peaking spread of the RC | tau set so that the window holds at ss_hot and at ff with low passives at -40 C | rows peaking (four corners) and peaking_cold | met: 1.001 / 1.211 / 1.276 / 0.820 us; peaking_cold 0.775 us. At the crossings two miss: 0.738 us (ss, res and cap low, 1.62 V, -40 C) and 1.333 us (ff, res and cap high, 1.98 V, 85 C): open, on signoff/pending (section Crossings) | run A; crossings, 2026-12-23 |
+| D3 Mpz on a virtual ground | Mpz and Cpz end on INT1's virtual ground; undershoot at 2 fC as well as 40 fC | rows inl, undershoot, undershoot_2fc | met: INL 0.20 / 0.17 / 0.41 / 0.51 % FS; undershoot after 40 fC 0.11 / 0.41 / 0.06 / 0.09 %, after 2 fC 0.23 / 0.19 / 0.22 / 0.16 % | run A, 2026-12-23 |
+| D4 readers' input range | the peak detector and discriminator take [vref2 - 0.5, vref2 + 0.05] V | rows gain, inl, function at ss_cold; readers bench at ss_cold and ff_hot | met: gain, INL and frames at ss_cold (run A); readers bench: peak detector tracking error at most 1.70 mV (ss_cold) and 1.60 mV (ff_hot), no wrong discriminator decision over the range (review) | run A; review, 2026-12-23 |
+| D5 INT1's room at ff_hot | C1 = 1.5 pF, INT1 with an nfet follower | row inl at ff_hot; INT1's rise printed by the pulse bench | met: INL 0.51 % FS at ff_hot; INT1 rises 146 mV at 20 fC at ff_hot (pulse bench) | run A, 2026-12-23 |
+| D6 gain centred on the lossless formula | the gain set from the measured chain at tt | row gain | met: 9.66 / 8.46 / 8.46 / 10.80 mV/fC at out (linearity bench); the spread follows the MIM corner | run A, 2026-12-23 |
+| D7 stacked charges | the datasheet states the spacing | pileup bench: 40 fC twice, 100 us apart, ss_cold | the second 40 fC reads -0.45 % against the first at ss_cold, csa_out lowest 0.345 V (it was -0.03 % with the two-stage shaper); the datasheet states the spacing | review, 2026-12-23 |
+| D8 supply step looks like charge | (measured and stated) | supply bench: 1 mV step, 100 uV ripple at 0.1 and 1 MHz, as equivalent charge | 1 mV step: 0.48..0.54 fC equivalent at the four corners (0.20..0.21 fC with the earlier shaper: the holder ties INT2's + input to vref and vref2 by capacitors, so a supply step reaches shp through both); 100 uV ripple: at most 0.055 fC (0.1 MHz) and 0.033 fC (1 MHz) | review, 2026-12-23 |
+| D9 the peak detector caught the previous tail | the detector tracks until re-armed; frames 2, 40, 2, 20 fC | rows function_tt and function (frame bench) | met: 4 of 4 frames at every corner | run A, 2026-12-23 |
+| D10 sequencer edges and exits | synchronisers, a four-phase handshake, the reset state is the re-arm state | logic bench (row logic_bench: done high at the frame's start, done never, a done glitch shorter than a clock, rst_n released with trig high, a trig during the reset) and reset test (row logic_reset) | met: 0 failures, 0 unknown outputs | run A, 2026-12-23 |
+| D11 the peak detector's loop had no operating point | the track loop biased by 20 nA and 2 uA into the hold node, the buffer with 4 pF | rows stability_pkd (loop_pkd bench) | met: least phase margin 73.7 / 74.9 / 75.6 / 71.4 deg | run A, 2026-12-23 |
+| D12 the ENC budget | the input device from the sizing record (L = 0.35 um, W = 620 um, 81 uA) | `make sizing`; rows enc and enc_typ (noise bench, whole-chain .noise) | ENC 440.3 / 398.2 / 466.7 / 474.0 e (row 700 e; stretch 450 e at tt met); at tt the CSA's part is 352 e; the sizing record was not re-run in this revision (E11) | run A, 2026-12-23 |
+| R1 hysteresis keeps trig high | 0.14..0.16 mV of hysteresis; re-arm only after trig and done low for 24 clocks; the linearity row runs 0.5, 1, 2 fC in a row with vth at half of 0.5 fC | rows gain and inl (linearity bench), logic_bench | met: gain and INL at every corner with 0.5, 1, 2 fC in a row; logic_bench 0 failures. The hysteresis figure (0.14..0.16 mV) is from the discriminator's designer's bench, not a project bench | run A, 2026-12-23 |
+| R2 timeout aborts without done | the timeout only raises err; ready, hold and the held value stay until done; err clears on done | logic bench's "done never" case against the reference model (row logic_bench) | met: 0 failures, the "done never" case among them | run A, 2026-12-23 |
+| R3 late release reads low | the peak detector enters peak mode on trig through its own gates | row late_event (late bench, event at 94 % of its peak), planted fault pkd_trig_unwired | met at 94 %: -0.86 / -0.45 / -1.00 / -1.32 mV; the planted fault caught. Open: at 97 % (the discriminator's delay, stated in the datasheet) and at the slow low-passive crossings (+9.95 mV at 85 C, not read at -40 C; section Crossings) | run A; crossings, 2026-12-23 |
+| R4 INT2 can't swing low at ff_hot | single-stage current-mirror OTAs whose output node swings to within 0.15 V of either rail, with followers | rows gain and inl at ff_hot | met: gain 10.80 mV/fC and INL 0.51 % FS at ff_hot | run A, 2026-12-23 |
+| R5 the vref replica carries the shaper's signal current | Cp returns to vss; vref carries no DC load (the baseline holder replaced the divider) | rows gain, inl, undershoot; loop_refs | met: gain, INL and undershoot rows at every corner; vref replica phase margin 81.6..93.1 deg (loop_refs, sim) | run A; sim, 2026-12-23 |
+| R6 no check of the drawn core | rasqfe_csa drawn (layout/rasqfe_csa.py), configuration of kind analog | run B: DRC, LVS, csa_loop at four corners, planted layout fault | SIGNOFF PASS: DRC zero (KLayout and Magic), LVS match, csa_loop 84.9 / 83.5 / 89.0 / 88.4 deg, the planted layout fault caught by LVS | run B, 2026-12-23 |
+| E1 leakage moves shp's level past a fixed threshold | a nA baseline holder on INT2's + input (40 pF) keeps shp at vref2 | row leak_frames (frame_leak bench: threshold fixed from the 1 nA level, leakage 0.3 and 2 nA); pulse bench at 0.1..2 nA | met: 4 of 4 frames at 0.3 and at 2 nA at every corner; shp's baseline 1.2071 V at 0.1, 1 and 2 nA (tt) | run A; review, 2026-12-23 |
+| E2 threshold inside the noise and offset spread | the noise bench prints shp's rms noise and zero-crossing rate; disc_offset bench; rest bench | noise bench; disc_offset and rest, 30 samples | shp noise 0.688 / 0.547 / 0.641 / 0.836 mV rms, zero-crossing rate 3.65 / 3.28 / 3.80 / 3.94 MHz (run A); discriminator offset mean -0.84 / -1.20 / -0.86 / -0.74 mV, sigma 1.45 / 1.52 / 1.47 / 1.41 mV (sim, 30 samples, before the shaper merge); shp - vref2 under mismatch in section Mismatch. The noise-frame rate against threshold comes with the model (not built yet) | run A; sim, 2026-12-23 |
+| E3 re-arm while the peak detector is low | track currents 1 uA; re-arm after 24 clocks with trig and done low | row rearm (40 fC, then 5 fC at 5.5, 6, 6.5, 7, 8 us); planted fault seq_rearm_on_trig | met: 5 of 5 at every corner; the planted fault seq_rearm_on_trig caught | run A, 2026-12-23 |
+| E4 power-up and overload recovery | a power-on window (about 3 ms at tt) ties the reset gates to a diode-connected replica of Mf at about 1 nA; off afterwards | row settle_ms (settle bench: ramps of 1 us and 1 ms from 0 V with no operating point; 150 fC overload) | settling 1.47 ms (tt) and 1.73 ms (ss_cold), met; at ss_hot and ff_hot no figure: csa_out is still 27 and 58 mV above the servo's target at the deck's end (shp within 1 mV after 2.05 and 2.89 ms): open, on signoff/pending. 150 fC to trig's fall 5.2 / 6.0 / 6.9 / 4.6 us; csa_out then stays at its floor for 293 / 238 / 250 / 51 us more | run A, 2026-12-23 |
+| E5 vref's load spoils the pole-zero ratio | no DC load on vref | rows undershoot_2fc (four corners), pz_mismatch_40fc and pz_mismatch_2fc (30 samples, tt) | met: after 2 fC 0.23 / 0.19 / 0.22 / 0.16 %; under mismatch (30 samples, tt) at most 0.18 % (40 fC) and 0.51 % (2 fC) | run A, 2026-12-23 |
+| E6 two-stage OTAs | rasqfe_ota is one gain stage with a follower for the resistive load | row stability_shaper (loop_shaper: INT1, INT2, holder); rows gain, power | met: INT1, INT2 and holder least 55.8 / 59.5 / 56.1 / 53.1 deg; gain met; power 0.431 mW at tt (aim 0.45); each OTA draws 25.5 uA against the plan's 12 uA | run A, 2026-12-23 |
+| E7 the shaper's noise | noise bench prints the ENC's parts by block; the detector bench's cathode resistor noiseless (its share stated in the datasheet) | row enc, enc_typ | ENC 440.3 / 398.2 / 466.7 / 474.0 e; parts at tt: CSA 352, INT1 with R1 160, RC with INT2 and holder 180, bias 61, peak detector 21, discriminator 24, detector 84 e. The aim of 420 e is not reached: C1 = 1.2 pF gave 420 e but INL 2.1 % at ff_hot | run A, 2026-12-23 |
+| E8 CI timed out on a busy machine | bench clocks as PULSE windows with pulse counts; ngspice's KLU solver in the hold, frame, frame_leak, late, rearm and tail decks; the hold deck ends after the ADC's sampling | CPU time of the long benches at tt (`/usr/bin/time signoff sim ...`); run A's and CI's wall time | CPU s at tt a run, before / after the solver change (machine shared): hold 100 / 78 a sample, tail 44 / 34, late 228 / 186, frame 580 / 467, rearm 711 / 738, linearity 1007 (unchanged); run A's spec check took 2878 s on 8 cores (make review beside it for its first 40 minutes), the last CI 3243 s whole. The aim of 30 minutes is not reached | sim; run A, 2026-12-23 |
+| E9 loops with no stability figure | loop benches for the reset servo, vref replica, vref2 follower, baseline holder and the drawn core | loop_servo (0.1, 1, 2 nA), loop_refs, loop_shaper (holder), csa_loop | servo 80.2 / 88.2 / 88.7 deg at tt (0.1 / 1 / 2 nA; least 73.3 deg over corners and crossings); vref replica 81.6..93.1; vref2 follower 65.2..71.4; holder 89.2..89.6 deg; csa_loop 84.9 / 83.5 / 89.0 / 88.4 deg | sim; run A; run B, 2026-12-23 |
+| E10 garbled review rows | this record rewritten from the runs, one table | this file | done: every row above names its run | 2026-12-23 |
+| E11 sizing record not physical in weak inversion | not changed in this revision | none | open: comes with the model of noise and errors (not built yet) | not run |
 
 Long benches, CPU time at tt (single thread, `/usr/bin/time signoff sim ... --corner tt`, 2026-12-23,
 extracted core, the machine shared with other runs): linearity 1007 s, frame 580 s, rearm 711 s,
 late 228 s, hold 100 s a sample, tail 57.5 s before design review E8's solver change; after it see
-the E8 row (the failures record, section "CI time", has the figures before and after).
+the E8 row (the design failures record, section "CI time", has the figures before and after).
+settle: about 8 min CPU at tt, 3 min at ss_cold (its designer's runs).
+
+## The drawn core
+
+`signoff run signoff/rasqfe_csa.toml` (run B): DRC zero (KLayout and Magic), LVS match, area 25,106 um2, in-to-csa_out
+wiring 6.3 fF beside Cf's MIM, step at csa_out 4.71 / 4.20 / 4.17 / 5.28 mV/fC, csa_loop 84.9 / 83.5 /
+89.0 / 88.4 deg at tt / ss_cold / ss_hot / ff_hot (extracted core), the planted layout fault (dummy
+rows strapped to pz) caught by LVS: SIGNOFF PASS, 2026-12-23.
+
+## Where the design departs from the architecture page
+
+The architecture page is the plan; the blocks as built differ from it where a run showed the plan
+could not hold. Each point's evidence is in the design failures record.
+
+| Point | Plan | As built | Why |
+|---|---|---|---|
+| OTA | single-stage, simple-mirror output, <= 12 uA | single-stage current-mirror OTA (nfet_01v8_lvt pair, 6 uA a side) whose high-impedance node drives the resistive load through a source follower; 25.5 uA each | a five-transistor output cannot swing below its pair's sources (R4); the pair's current is set by the ENC (E7) |
+| CSA output | the folded cascode drives csa_out | an nfet_01v8_lvt source follower drives csa_out, the loop compensated on the gain node | csa_out carries Cpz (2.16 pF): one stage rose in 0.3..0.47 us, costing gain and peaking |
+| Reset device | long-channel PMOS | pfet_01v8_lvt, 40/4 um, its n-well on its own source (`in` for Mf, pz for each Mpz) | a pfet_01v8's gate would sit below vss at ss_cold |
+| CSA cell | one cell with the servo and vref | the drawn core (amplifier, Cf, Mf, 12 Cpz and Mpz) and a schematic leaf rasqfe_csa_bias (bias lines, vref replica, 2 UT target, servo, start-up mode) | the core is what matching and parasitics decide; the leaf holds the slow circuits |
+| Levels | in 0.77 V (ss_cold) to 1.5 V (ff_hot) | in 0.59 V (ss_cold) to 1.23 V (ff_hot) | the input device at its sizing point; INT1 has the room at these levels |
+| Shaper | tau 0.45 us, C1 2.4 pF, C2 >= 1 pF, INT2's + input on a divider | tau 0.42 us, C1 1.5 pF, C2 0.50 pF, Cp to vss, INT2's + input from the baseline holder | noise (more gain in INT1), INL at ff_hot, the second review's R5, E1 |
+| Peak detector | ports shp out hold pd_rst ib_pkd | adds `trig`: peak mode starts on trig itself; track currents 1 uA | the second review's R3; E3 |
+| Sequencer | a timeout aborts the frame and resets the peak detector | the timeout only raises err; the frame waits for done; re-arm after 24 clocks | the second review's R2; E3 |
+| Currents | CSA <= 140 uA, OTAs <= 12 uA each, 0.43 mW | CSA with its leaf 138 uA, OTAs 25.5 uA each, 0.431 mW at tt | noise and loop gain; the power row (0.5 mW) holds |
 
 ## Crossings
 
