@@ -51,7 +51,7 @@ test: deps logic gds pytest
 	@st=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || st=$$?; done; \
 	  echo "== signoff/pending (what is not met or not built yet)"; cat signoff/pending; exit $$st
 
-# the design review's runs outside CI (docs/review.md records what they printed)
+# the design review's runs outside CI (the design review record keeps what they printed)
 REVIEW := $(BUILD)/review.txt
 review: deps logic gds
 	@mkdir -p $(BUILD); : > $(REVIEW)
