@@ -437,3 +437,9 @@ row at the end.
   servo's 0.3 nA tail trims vgf at about 20 mV/ms. Open (attempt 1 of the row): a replica current
   that follows the leakage's range rather than the nA reference, or a faster servo tail during the
   window's last part.
+- A whole run of the configuration on a machine loaded about three times over (load 13..22 on 8
+  cores, helpers' benches beside it; 2026-12-23) timed out linearity (40 min), frame (20 min) and
+  rearm (30 min) at every corner. The clean-clone CI on the quiet machine took 18..19, 8 and 9..11 min
+  wall a corner for them (whole CI 44 min). Fix: linearity's limit 60 and frame's 30 minutes; the
+  CPU itself is not cut (the aim of 30 minutes for the whole CI is still missed, design review E8).
+

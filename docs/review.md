@@ -44,7 +44,7 @@ schematic with the CSA's drawn core extracted (capacitance by Magic, "extracted 
 | E5 vref's load spoils the pole-zero ratio | no DC load on vref | rows undershoot_2fc (four corners), pz_mismatch_40fc and pz_mismatch_2fc (30 samples, tt) | met: after 2 fC 0.23 / 0.19 / 0.22 / 0.16 %; under mismatch (30 samples, tt) at most 0.18 % (40 fC) and 0.51 % (2 fC) | run A, 2026-12-23 |
 | E6 two-stage OTAs | rasqfe_ota is one gain stage with a follower for the resistive load | row stability_shaper (loop_shaper: INT1, INT2, holder); rows gain, power | met: INT1, INT2 and holder least 55.8 / 59.5 / 56.1 / 53.1 deg; gain met; power 0.431 mW at tt (aim 0.45); each OTA draws 25.5 uA against the plan's 12 uA | run A, 2026-12-23 |
 | E7 the shaper's noise | noise bench prints the ENC's parts by block; the detector bench's cathode resistor noiseless (its share stated in the datasheet) | row enc, enc_typ | ENC 440.3 / 398.2 / 466.7 / 474.0 e; parts at tt: CSA 352, INT1 with R1 160, RC with INT2 and holder 180, bias 61, peak detector 21, discriminator 24, detector 84 e. The aim of 420 e is not reached: C1 = 1.2 pF gave 420 e but INL 2.1 % at ff_hot | run A, 2026-12-23 |
-| E8 CI timed out on a busy machine | bench clocks as PULSE windows with pulse counts; ngspice's KLU solver in the hold, frame, frame_leak, late, rearm and tail decks; the hold deck ends after the ADC's sampling | CPU time of the long benches at tt (`/usr/bin/time signoff sim ...`); run A's and CI's wall time | CPU s at tt a run, before / after the solver change (machine shared): hold 100 / 78 a sample, tail 44 / 34, late 228 / 186, frame 580 / 467, rearm 711 / 738, linearity 1007 (unchanged); run A's spec check took 2878 s on 8 cores (make review beside it for its first 40 minutes), the last CI 3243 s whole. The aim of 30 minutes is not reached | sim; run A, 2026-12-23 |
+| E8 CI timed out on a busy machine | bench clocks as PULSE windows with pulse counts; ngspice's KLU solver in the hold, frame, frame_leak, late, rearm and tail decks; the hold deck ends after the ADC's sampling | CPU time of the long benches at tt (`/usr/bin/time signoff sim ...`); run A's and CI's wall time | CPU s at tt a run, before / after the solver change (machine shared): hold 100 / 78 a sample, tail 44 / 34, late 228 / 186, frame 580 / 467, rearm 711 / 738, linearity 1007 (unchanged); run A's spec check took 2878 s on 8 cores (make review beside it for its first 40 minutes), the last CI 3243 s whole; the clean-clone CI of this revision 44 min whole, the long benches' wall time a corner there linearity 18..19, frame_leak 12..13, rearm 9..11, frame 8, settle 1..6 min (limits 60, 40, 30, 30, 20). The aim of 30 minutes is not reached | sim; run A, 2026-12-23 |
 | E9 loops with no stability figure | loop benches for the reset servo, vref replica, vref2 follower, baseline holder and the drawn core | loop_servo (0.1, 1, 2 nA), loop_refs, loop_shaper (holder), csa_loop | servo 80.2 / 88.2 / 88.7 deg at tt (0.1 / 1 / 2 nA; least 73.3 deg over corners and crossings); vref replica 81.6..93.1; vref2 follower 65.2..71.4; holder 89.2..89.6 deg; csa_loop 84.9 / 83.5 / 89.0 / 88.4 deg | sim; run A; run B, 2026-12-23 |
 | E10 garbled review rows | this record rewritten from the runs, one table | this file | done: every row above names its run | 2026-12-23 |
 | E11 sizing record not physical in weak inversion | not changed in this revision | none | open: comes with the model of noise and errors (not built yet) | not run |
