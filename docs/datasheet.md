@@ -107,9 +107,10 @@ section Crossings).
 
 ## Use limits
 
-- Rate: the PMOS reset recovers from a large charge at (I_F - I_leak): csa_out takes 100 to 250 us to
-  come back after 40 fC. The gain and nonlinearity rows are measured with charges 200 us apart; two
-  40 fC charges 100 us apart still read within 0.01 % at ss_cold. Charges 20 us apart that add up to
+- Rate: the PMOS reset recovers from a large charge at (I_F - I_leak): csa_out took 100 to 250 us to
+  come back after 40 fC (pileup and tail benches, schematic, an earlier revision; not re-measured on
+  this one). The gain and nonlinearity rows are measured with charges 200 us apart; two 40 fC charges
+  100 us apart read -0.45 % (second against first) at ss_cold (review, extracted core). Charges 20 us apart that add up to
   more than about 60 fC drive csa_out below its floor at the slow corners (measured: 40 fC after
   68 fC of smaller charges at 20 us spacing read 6 % low at ss_cold: the linearity bench with charges
   20 us apart, schematic, one shaper revision before this one).
@@ -119,14 +120,18 @@ section Crossings).
   corners (disc_offset bench, 30 samples, sim, schematic, before the shaper's last revision).
   An event whose peak lies within about 6 % of vth crosses it less than the discriminator's delay
   (about 0.1 us) before its peak and is held high: at 94 % the error is under 1.2 mV at every corner,
-  at 97 % it is +9 mV at tt and +17 mV at ff_hot (late bench, schematic).
-- After power-up the channel needs 1.5 ms (tt) and 1.7 ms (ss_cold) before shp is within 1 mV of its resting level (the
-  start-up mode's power-on window sets the reset from a replica and then the slow servo finishes; the
-  settle bench, supply ramps of 1 us and 1 ms from 0 V). After rst_n alone the sequencer re-arms 24
+  at 97 % it is +9 mV at tt and +17 mV at ff_hot (late bench, schematic, an earlier revision). At 94 %
+  run A reads -0.45..-1.32 mV at the four corners; at two slow, low-passive crossings it misses
+  (+9.95 mV at 85 C, not read at -40 C; design review record, Crossings).
+- After power-up the channel needs 1.5 ms (tt) and 1.7 ms (ss_cold) before shp is within 1 mV of its
+  resting level (run A, settle bench: supply ramps of 1 us and 1 ms from 0 V; the start-up mode's
+  power-on window sets the reset from a replica and the slow servo finishes). At ss_hot and ff_hot
+  shp is within 1 mV after 2.1 and 2.9 ms, but csa_out is still 27 and 58 mV off its target at the
+  bench's end (the reset too strong): not yet settled, open. After rst_n alone the sequencer re-arms 24
   clocks later, with the peak detector tracking.
-- After an overload (150 fC, beyond csa_out's room) trig falls 4.6 to 6.9 us after the charge, but csa_out
-  stays at its floor and the channel is blind for 51 to 293 us more while the reset brings it back (settle
-  bench).
+- After an overload (150 fC, beyond csa_out's room) trig falls 4.6 to 6.9 us after the charge, but
+  csa_out stays at its floor and the channel is blind for 51 to 293 us more while the reset brings it
+  back (run A, settle bench).
 - The reader's sampling switch must pass out's whole range at 1.62 V and -40 C (see Operation).
 
 ## Area (information)

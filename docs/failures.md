@@ -442,4 +442,12 @@ row at the end.
   rearm (30 min) at every corner. The clean-clone CI on the quiet machine took 18..19, 8 and 9..11 min
   wall a corner for them (whole CI 44 min). Fix: linearity's limit 60 and frame's 30 minutes; the
   CPU itself is not cut (the aim of 30 minutes for the whole CI is still missed, design review E8).
+- Two review figures moved for the worse with the single-stage shaper and its baseline holder (make
+  review, extracted core, 2026-12-23): a 1 mV supply step now reads as 0.48..0.54 fC at the four
+  corners (0.20..0.21 fC before), and 100 uV of ripple as up to 0.055 fC (0.023 before). Cause, from
+  the shaper's design: the holder ties INT2's + input to vref and vref2 by capacitors, so a supply
+  step that moves vref and vref2 differently reaches shp; not separated by a run. Two 40 fC charges
+  100 us apart now read -0.45 % (second against first) at ss_cold, against -0.03 % before; cause not
+  separated (the holder's slow correction after the first charge is the likely one). Neither has a
+  row; both stand in the datasheet. Open.
 
