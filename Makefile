@@ -5,7 +5,7 @@ BUILD := build
 # every configuration in signoff/ (the included limits files are not configurations)
 CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 
-.PHONY: all deps logic gds run test sizing pytest signoff pending review crossings clean
+.PHONY: all deps logic gds flow run test sizing pytest signoff pending review crossings clean
 
 all: logic
 
@@ -19,6 +19,11 @@ logic: $(BUILD)/rasqfe_cosim.vvp
 $(BUILD)/rasqfe_cosim.vvp: rtl/rasqfe_seq.sv benches/lib/rasqfe_adc.v benches/lib/rasqfe_cosim.v
 	@mkdir -p $(BUILD)
 	iverilog -g2012 -Wall -o $@ $^
+
+# the sequencer through the kit's stock OpenROAD flow (sky130hd), timed at its slow and fast Liberty
+# corners; run folder build/flow (phony: flow/ is also the folder of its sources)
+flow:
+	bash flow/run.sh
 
 # the drawn core's layout, from its klayout.db script (GDS is never committed)
 PYTHON_EXE ?= python3
