@@ -12,18 +12,31 @@
 // READY     four-phase handshake with the ADC: on done's synchronised rise ready, hold go low and
 //           pd_rst goes high (RESET). A trig that stays high (a comparator stuck by hysteresis, a
 //           long pile-up) keeps the channel in RESET instead of starting a frame on a level.
-// err       a ready that has waited TIMEOUT_CYCLES for done raises err as a warning. The frame is
-//           NOT aborted: ready, hold and the held value stay until done, so a slow ADC that samples
-//           late still reads its own event and its done is never taken for the next one. err
-//           clears when done arrives.
-// rst_n     asynchronous, active low: the reset state is RESET with its count at zero (pd_rst = 1,
-//           ready = 0, hold = 0), so a trig high at release never starts a frame, and the first
-//           frame comes RESET_CYCLES after release at the earliest.
+// err       one pin, two meanings, told apart by ready:
+//           - err with ready high: the ADC did not answer. A ready that has waited TIMEOUT_CYCLES
+//             for done raises err as a warning. The frame is NOT aborted: ready, hold and the held
+//             value stay until done, so a slow ADC that samples late still reads its own event and
+//             its done is never taken for the next one. err clears when done arrives.
+//           - err with ready low: the channel is held silent. STUCK_CYCLES clocks in RESET without
+//             re-arming (a trig that never falls: an overload, a threshold inside the baseline or
+//             the noise; or a done left high) raise err; it clears on the clock that re-arms the
+//             channel (RESET -> ARMED), or at rst_n. The count runs over the whole stay in RESET
+//             (a trig does not restart it), from the clock that enters RESET.
+// rst_n     asynchronous, active low: the reset state is RESET with both counts at zero (pd_rst = 1,
+//           ready = 0, hold = 0, err = 0), so a trig high at release never starts a frame, the
+//           first frame comes RESET_CYCLES after release at the earliest, and a trig high from
+//           release raises err STUCK_CYCLES clocks after it.
 `timescale 1ns / 1ps
 module rasqfe_seq #(
     parameter int HOLD_CYCLES    = 16,
     parameter int RESET_CYCLES   = 24,  // 2.4 us at 10 MHz: out's return from 0.45 V (E3)
-    parameter int TIMEOUT_CYCLES = 4096
+    parameter int TIMEOUT_CYCLES = 4096,
+    // 102.4 us at 10 MHz. The longest legitimate stay in RESET is a 150 fC overload holding trig for
+    // about 5..7 us, plus the synchroniser's 2 clocks and RESET_CYCLES (2.4 us): under 10 us, or
+    // 96 clocks. 1024 is ten times that (two overloads back to back stay under 20 us), and still
+    // flags a channel held silent within 0.1 ms, far below any dose-rate reading interval.
+    // Must exceed RESET_CYCLES + 2 (the shortest stay), or every frame would raise it.
+    parameter int STUCK_CYCLES   = 1024
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -46,10 +59,14 @@ module rasqfe_seq #(
     logic [1:0] trig_sync, done_sync;  // two-flop synchronisers, [1] is the synchronised value
     logic done_q;                      // last synchronised done, for its rising edge
     logic [12:0] count;                // wide enough for TIMEOUT_CYCLES = 4096
+    localparam int STUCK_W = $clog2(STUCK_CYCLES);
+    logic [STUCK_W-1:0] stuck;         // clocks in RESET since it was entered, up to STUCK_CYCLES - 1
 
     wire trig_s    = trig_sync[1];
     wire done_s    = done_sync[1];
     wire done_rise = done_s & ~done_q;
+    wire quiet     = ~(trig_s | done_s);  // trig and done both low: RESET's count may run
+    wire rearm     = quiet & (count == 13'(RESET_CYCLES - 1));  // re-arms on this clock (RESET)
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -67,6 +84,7 @@ module rasqfe_seq #(
         if (!rst_n) begin
             state  <= S_RESET;
             count  <= '0;
+            stuck  <= '0;
             hold   <= 1'b0;
             pd_rst <= 1'b1;
             ready  <= 1'b0;
@@ -77,13 +95,23 @@ module rasqfe_seq #(
                     pd_rst <= 1'b1;
                     hold   <= 1'b0;
                     ready  <= 1'b0;
-                    if (trig_s | done_s) begin
+                    if (!quiet) begin
                         count <= '0;
-                    end else if (count == 13'(RESET_CYCLES - 1)) begin
+                    end else if (rearm) begin
                         count <= '0;
                         state <= S_ARMED;
                     end else begin
                         count <= count + 13'd1;
+                    end
+                    // held silent: the STUCK_CYCLES-th clock in RESET that does not re-arm raises
+                    // err; re-arming clears it (the count then holds at STUCK_CYCLES - 1)
+                    if (rearm) begin
+                        stuck <= '0;
+                        err   <= 1'b0;
+                    end else if (stuck == STUCK_W'(STUCK_CYCLES - 1)) begin
+                        err   <= 1'b1;
+                    end else begin
+                        stuck <= stuck + 1'b1;
                     end
                 end
                 S_ARMED: begin
@@ -128,6 +156,8 @@ module rasqfe_seq #(
                 default: begin
                     state <= S_RESET;
                     count <= '0;
+                    stuck <= '0;
+                    err   <= 1'b0;
                 end
             endcase
         end
