@@ -9,10 +9,11 @@ export SDC_FILE      = $(FLOW_RUN)/src/rasqfe_seq.sdc
 # SystemVerilog (typedef enum, always_ff, casts): read by Yosys's built-in read_slang
 export SYNTH_HDL_FRONTEND = slang
 
-# About 60 cells: a fixed 50 um square core in a 60 um die, wide enough for one met4 and one met5
-# strap of the platform's power grid (pitches 27.14 and 27.2 um) to cross it.
-export DIE_AREA  = 0 0 60 60
-export CORE_AREA = 5.52 5.44 54.74 54.4
+# About 170 cells, 2,000 um2 (1,500 before the held-silent count): a fixed core of 58.9 x 59.8 um
+# (on the 0.46 x 2.72 um site grid) in a 70 um die, filled to under 60 %, and wide enough for two
+# met4 and two met5 straps of the platform's power grid (pitches 27.14 and 27.2 um) to cross it.
+export DIE_AREA  = 0 0 70 70
+export CORE_AREA = 5.52 5.44 64.4 65.28
 
 # Repair against both Liberty corners that the script then times: slow is ss, 1.60 V, 100 C (below
 # the specification's 1.62 V and above its 85 C), fast is ff, 1.95 V, -40 C (the fastest set of the
