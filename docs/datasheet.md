@@ -22,7 +22,7 @@ block bench of a designer rather than from the project's benches, it says so.
 | rst_n | input | sequencer reset, active low; the reset state is the re-arm state |
 | done | input | the ADC's conversion done (four-phase handshake with ready) |
 | ready | output | the held value may be sampled |
-| err | output | ready has waited 4096 clocks for done (warning; the frame still waits for done) |
+| err | output | with ready high: ready has waited 4096 clocks for done (warning; the frame still waits for done; clears on done). With ready low: the channel is held silent, 1024 clocks (102.4 us) in the re-arm state without re-arming (trig or done never falls); clears when the channel re-arms, or at rst_n |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 ## Operation
@@ -37,6 +37,11 @@ block bench of a designer rather than from the project's benches, it says so.
    high), climbing back from the held value at its 1 uA track current.
 6. Re-arm once trig and done have both been low for 24 clocks (2.4 us) in a row; a trig in that
    time restarts the count. The 24 clocks cover out's return from full scale at the slowest corner.
+7. Held silent: a trig that never falls (an overload, a threshold set inside the baseline or the
+   noise) or a done left high keeps the channel from re-arming. After 1024 clocks (102.4 us) in the
+   re-arm state, counted from its start, err rises with ready low; it falls on the clock that
+   re-arms the channel. The longest legitimate stay, a 150 fC overload holding trig for 5 to 7 us
+   plus the 2.4 us re-arm count, is under a tenth of that.
 
 The reader's sampling switch must pass the whole range of `out` ([vref2 - 0.5 V, vref2 + 0.05 V])
 at 1.62 V and -40 C: a pfet_01v8/nfet_01v8 transmission gate does not (it is off between about 0.9
