@@ -14,6 +14,7 @@ set_clock_uncertainty 0.2 [get_clocks clk]
 set in_max [expr {0.2 * $period}]
 set_input_delay -clock clk -max $in_max [get_ports {trig done rst_n}]
 set_input_delay -clock clk -min 0.0     [get_ports {trig done rst_n}]
+# 2 ns edges at every input, as the bench drives them (architecture, "Sequencer")
 set_input_transition 2.0 [get_ports {trig done rst_n clk}]
 
 # hold and pd_rst drive the peak detector's switches inside the channel, ready and err a
