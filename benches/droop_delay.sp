@@ -1,0 +1,47 @@
+* droop_delay: the held output's drift over 200 us in HOLD (no row; for the datasheet's longest delay
+* from ready to sampling). As the droop bench (whose row reads 20 us only): controls from bench sources
+* through 1 kohm, pd_rst falls 0.3 us after the charge (peak mode), hold rises 1.6 us later (6.9 us);
+* the charge is qfc (fC, default 20; --at qfc=2,40 for the ends of out's range). out is read 1 us into
+* HOLD (7.9 us, where the ADC samples) and 5, 20, 50, 100 and 200 us later. Printed: droop_NNus_mv,
+* out at 7.9 us + NN us less out at 7.9 us, signed (positive: out rises), and droop_rate_mv_ms, the
+* slope from 100 to 200 us (mV/ms): the steady droop, after what settles in the first tens of us.
+.include $ROOT/cells/rasqfe_shaper.spice
+.include $ROOT/cells/rasqfe.spice
+.include $ROOT/benches/lib/rasqfe_bench.spice
+.param dvth = 0.010
+.param qfc = 20
+.include $ROOT/benches/lib/rasqfe_chain.spice
+vholdsrc holdsrc 0 pwl(0 0 6.9u 0 6.902u {vdd})
+rhold holdsrc hold 1k
+vpdrsrc pdrsrc 0 pwl(0 {vdd} 5.3u {vdd} 5.302u 0)
+rpdrst pdrsrc pd_rst 1k
+* the charge: a trapezoid of 10 ns edges and 30 ns top (40 ns of area at its height), at 5 us
+iq cath in pwl(0 0 5u 0 5.01u {qfc*1e-15/40e-9} 5.04u {qfc*1e-15/40e-9} 5.05u 0)
+
+.option klu
+
+.control
+set num_threads=1
+save v(out)
+tran 5n 208.5u 0 100n
+meas tran v0 find v(out) at=7.9u
+meas tran v5 find v(out) at=12.9u
+meas tran v20 find v(out) at=27.9u
+meas tran v50 find v(out) at=57.9u
+meas tran v100 find v(out) at=107.9u
+meas tran v200 find v(out) at=207.9u
+let d5 = (v5 - v0)*1e3
+let d20 = (v20 - v0)*1e3
+let d50 = (v50 - v0)*1e3
+let d100 = (v100 - v0)*1e3
+let d200 = (v200 - v0)*1e3
+* the slope over the last 100 us, in mV/ms
+let slope = (d200 - d100)/0.1
+echo "droop_5us_mv = $&d5"
+echo "droop_20us_mv = $&d20"
+echo "droop_50us_mv = $&d50"
+echo "droop_100us_mv = $&d100"
+echo "droop_200us_mv = $&d200"
+echo "droop_rate_mv_ms = $&slope"
+.endc
+.end
