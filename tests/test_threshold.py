@@ -143,3 +143,12 @@ def test_range_known_answer(tmp_path):
     q = d_hi / 0.94 / 10.0
     line = f"| 1 /s | tt | {u:.2f} | {v:.2f} | {d_lo:.2f}..{d_hi:.2f} | {q:.2f} |"
     assert line in r.stdout
+
+
+def test_scan_margin(tmp_path):
+    # sigma 1 mV, f0 1 MHz: the edge at 100 /s lies at sqrt(2 ln 1e4) = 4.292 mV, 1 /s at 5.257 mV
+    r = run(noise_folder(tmp_path, "tt", 1.0, 1e6), "--edge", "100")
+    assert r.returncode == 0, r.stderr
+    m1 = 5.256521769 - math.sqrt(2 * math.log(1e4))
+    m2 = math.sqrt(2 * math.log(1e6 * 3600)) - math.sqrt(2 * math.log(1e4))
+    assert f"| tt | 4.292 | {m1:.3f} | {m2:.3f} |" in r.stdout

@@ -14,6 +14,8 @@ NOISE_DIR   a noise bench run folder of one corner, as `signoff sim signoff/rasq
             folders whose run.log print disc_offset_mv and disc_hyst_mv (repeat for runs of other
             corners; a corner twice fails)
 --rest      a rest mismatch run's bench folder (.../spec/rest): shp_minus_vref2_mv a sample (repeat)
+--edge      the noise-frame rate (per second) at which a threshold scan sees the noise edge (default
+            100: 100 counts in a 1 s gate); prints the margin beyond the edge for each stated rate
 --fmax      also give sigma and f0 from NOISE_DIR/noise_spectrum.txt cut at this frequency (how much of
             f0 is the spectrum's tail above the discriminator's bandwidth)
 
@@ -188,6 +190,19 @@ def noise_tables(noises):
     return lines
 
 
+def scan_lines(noises, edge_hz):
+    """The threshold scan: where the noise makes edge_hz frames a second, and how far beyond it the
+    threshold must go for each stated rate (the margin), per corner."""
+    head = "| Corner | edge at " + f"{edge_hz:g} /s (mV) | " + " | ".join(
+        f"margin for {label} (mV)" for label, _ in RATES) + " |"
+    lines = [head, "|---|---|" + "---|" * len(RATES)]
+    for n in noises:
+        ue = threshold(edge_hz, n["sigma_mv"], n["f0_hz"])
+        cells = [f"{threshold(r, n['sigma_mv'], n['f0_hz']) - ue:.3f}" for _, r in RATES]
+        lines.append(f"| {n['corner']} | {ue:.3f} | " + " | ".join(cells) + " |")
+    return lines
+
+
 def spread_table(title, table):
     lines = [f"| Corner | {title}: mean, sigma, least, greatest (mV) | samples |", "|---|---|---|"]
     for corner, vals in table.items():
@@ -235,6 +250,7 @@ def main(argv):
     ap.add_argument("--offset", action="append", default=[])
     ap.add_argument("--rest", action="append", default=[])
     ap.add_argument("--fmax", type=float)
+    ap.add_argument("--edge", type=float, default=100.0)
     args = ap.parse_args(argv[1:])
     try:
         noises = [read_noise(f, args.fmax) for f in args.noise]
@@ -242,6 +258,7 @@ def main(argv):
         if len(set(names)) != len(names):
             raise InputError(f"a corner twice among {names}")
         out = noise_tables(noises)
+        out += [""] + scan_lines(noises, args.edge)
         offset = hyst = rest = None
         if args.offset:
             offset = merged(args.offset, "disc_offset_mv")
