@@ -152,3 +152,20 @@ def test_scan_margin(tmp_path):
     m1 = 5.256521769 - math.sqrt(2 * math.log(1e4))
     m2 = math.sqrt(2 * math.log(1e6 * 3600)) - math.sqrt(2 * math.log(1e4))
     assert f"| tt | 4.292 | {m1:.3f} | {m2:.3f} |" in r.stdout
+
+
+def test_scan_setting_takes_the_largest_margin(tmp_path):
+    # two corners: sigma 1 and 2 mV, f0 1 MHz, 10 and 20 mV/fC; the margin for 1 /s is twice at the
+    # second, and applied at both
+    a = noise_folder(tmp_path, "tt", 1.0, 1e6)
+    b = noise_folder(tmp_path, "ff_hot", 2.0, 1e6, vpe=2 * VPE_10)
+    r = run(a, b)
+    assert r.returncode == 0, r.stderr
+    ue = math.sqrt(2 * math.log(1e4))
+    m = 2 * (5.256521769 - ue)
+    d = ue + m
+    rt = 1e6 * math.exp(-d * d / 2)
+    line = (f"| 1 /s | {m:.3f} | tt | {d:.3f} | {th.fmt_rate(rt)} | {d / 10:.3f}; "
+            f"{d / 0.94 / 10:.3f}; {(d + 3) / 10:.3f} |")
+    assert line in r.stdout
+    assert f"| 1 /s | {m:.3f} | ff_hot | {2 * 5.256521769:.3f} | 1 |" in r.stdout

@@ -15,7 +15,10 @@ NOISE_DIR   a noise bench run folder of one corner, as `signoff sim signoff/rasq
             corners; a corner twice fails)
 --rest      a rest mismatch run's bench folder (.../spec/rest): shp_minus_vref2_mv a sample (repeat)
 --edge      the noise-frame rate (per second) at which a threshold scan sees the noise edge (default
-            100: 100 counts in a 1 s gate); prints the margin beyond the edge for each stated rate
+            100: 100 counts in a 1 s gate); prints the margin beyond the edge for each stated rate,
+            and, with the largest margin of the corners applied at each, the trip point, its noise
+            rate and the smallest charge: at the trip point (caught half the time), held right (its
+            peak beyond the trip point by LATE_SHARE) and caught with 3 sigma of shp's noise
 --fmax      also give sigma and f0 from NOISE_DIR/noise_spectrum.txt cut at this frequency (how much of
             f0 is the spectrum's tail above the discriminator's bandwidth)
 
@@ -200,6 +203,19 @@ def scan_lines(noises, edge_hz):
         ue = threshold(edge_hz, n["sigma_mv"], n["f0_hz"])
         cells = [f"{threshold(r, n['sigma_mv'], n['f0_hz']) - ue:.3f}" for _, r in RATES]
         lines.append(f"| {n['corner']} | {ue:.3f} | " + " | ".join(cells) + " |")
+    # the microcontroller does not know its corner: it applies the largest margin everywhere
+    lines += ["", "| Rate | margin applied (mV) | corner | trip below baseline (mV) | noise frames/s "
+              "| charge at the trip point; held right; caught 3 sigma (fC) |",
+              "|---|---|---|---|---|---|"]
+    for label, r in RATES:
+        margin = max(threshold(r, n["sigma_mv"], n["f0_hz"]) - threshold(edge_hz, n["sigma_mv"], n["f0_hz"])
+                     for n in noises)
+        for n in noises:
+            d = threshold(edge_hz, n["sigma_mv"], n["f0_hz"]) + margin
+            g = n["gain_mv_fc"]
+            lines.append(f"| {label} | {margin:.3f} | {n['corner']} | {d:.3f} | "
+                         f"{fmt_rate(rate(d, n['sigma_mv'], n['f0_hz']))} | {d / g:.3f}; "
+                         f"{d / LATE_SHARE / g:.3f}; {(d + 3 * n['sigma_mv']) / g:.3f} |")
     return lines
 
 
