@@ -1,0 +1,286 @@
+# Draft: using the channel (threshold, sampling, droop, rates)
+
+Draft section for the datasheet (design review E2 and its closing notes "Also for the datasheet").
+Every figure here comes from `signoff sim signoff/rasqfe.toml BENCH --corner C -j 1` on 2026-12-23,
+at this revision's cells, with the charge amplifier's drawn core extracted (rasqfe_csa,
+capacitance only) and every other block as schematic ("extracted core"), unless a line says
+otherwise. The discriminator's offset bench holds the bias and the discriminator alone (schematic).
+Corners: tt 1.8 V, 27 C; ss_cold 1.62 V, -40 C; ss_hot 1.62 V, 85 C; ff_hot 1.98 V, 85 C (res and
+cap high at ss, low at ff). Mismatch runs are 30 fixed-seed samples (`--samples 30`).
+
+## 1. Noise frames against threshold
+
+A threshold u below shp's baseline is crossed by shp's noise alone at Rice's rate
+
+    nu(u) = f0 exp(-u^2 / (2 sigma^2))   frames per second,
+
+with sigma shp's rms noise and f0 = sqrt(int f^2 S df / int S df) over shp's noise spectrum S. The
+noise bench prints both (noise_shp_mv_rms; shp_zero_cross_hz, which is f0: the rate of crossings of
+the mean in one direction, half of all its zero crossings). The frames are the down-crossings, so f0
+enters once. The formula holds while nu is well below one frame per dead time (section 7).
+
+Made by `python3 tools/threshold.py` from the noise runs (`signoff sim signoff/rasqfe.toml noise
+--corner C -j 1`, one corner at a time, extracted core); the gain is shp's peak per charge from the
+same run's 10 fC transient.
+
+| Corner | shp noise (mV rms) | f0, one direction (MHz) | gain at shp (mV/fC) |
+|---|---|---|---|
+| tt | 0.6878 | 3.654 | 9.75 |
+| ss_cold | 0.5474 | 3.28 | 8.581 |
+| ss_hot | 0.6408 | 3.8 | 8.569 |
+| ff_hot | 0.8357 | 3.939 | 11 |
+
+| Threshold below baseline (mV) | tt: fC; frames/s | ss_cold: fC; frames/s | ss_hot: fC; frames/s | ff_hot: fC; frames/s |
+|---|---|---|---|---|
+| 2.0 | 0.205; 5.33e+04 | 0.233; 4.14e+03 | 0.233; 2.91e+04 | 0.182; 2.25e+05 |
+| 2.5 | 0.256; 4.94e+03 | 0.291; 97 | 0.292; 1.88e+03 | 0.227; 4.49e+04 |
+| 3.0 | 0.308; 270 | 0.350; 0.986 | 0.350; 66 | 0.273; 6.26e+03 |
+| 3.5 | 0.359; 8.72 | 0.408; 4.35e-03 | 0.408; 1.26 | 0.318; 611 |
+| 4.0 | 0.410; 0.166 | 0.466; 8.34e-06 | 0.467; 1.31e-02 | 0.364; 41.7 |
+| 4.5 | 0.462; 1.86e-03 | 0.524; 6.93e-09 | 0.525; 7.41e-05 | 0.409; 1.99 |
+| 5.0 | 0.513; 1.23e-05 | 0.583; 2.50e-12 | 0.584; 2.28e-07 | 0.454; 6.63e-02 |
+| 5.5 | 0.564; 4.77e-08 | 0.641; 3.93e-16 | 0.642; 3.81e-10 | 0.500; 1.55e-03 |
+| 6.0 | 0.615; 1.10e-10 | 0.699; 2.67e-20 | 0.700; 3.47e-13 | 0.545; 2.52e-05 |
+
+Thresholds for a stated noise-frame rate (mV below the baseline; fC at that corner's gain):
+
+| Rate | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| 1 frame/s | 3.78 mV; 0.388 fC | 3.00; 0.349 | 3.53; 0.412 | 4.61; 0.419 |
+| 1 frame/hour | 4.70; 0.482 | 3.73; 0.434 | 4.38; 0.511 | 5.71; 0.519 |
+
+The rates rise steeply: at ff_hot each 0.5 mV nearer the baseline multiplies them by 10 to 30. At
+the 2.5 mV that the datasheet's use limits now name (half of 0.5 fC), the noise alone makes about
+5,000 frames/s at tt and 45,000/s at ff_hot, which keeps the channel busy (section 7): that line
+must change.
+
+f0 is an upper bound for frames. It is set by the spectrum's tail up to the bench's 100 MHz: cut at
+3 MHz (`--fmax 3e6`, about the discriminator's bandwidth) the same spectra give f0 = 0.46..0.62 MHz
+and sigma 1.4..2 % lower, and the thresholds for 1 frame/s and 1 frame/hour come out 0.21..0.37 mV
+lower (tt 3.47 and 4.42 mV, ff_hot 4.23 and 5.38 mV). A wiggle that crosses a few times within the
+discriminator's delay makes one frame, not several. The tables keep the bench's f0 (the
+conservative side). Not in these figures: noise on the vth pin itself (the microcontroller's DAC and
+its wiring) adds to sigma in quadrature.
+
+## 2. The discriminator's offset and hysteresis, shp's resting level under mismatch
+
+`signoff sim signoff/rasqfe.toml disc_offset --corner C -j 1 --samples 30` (bias and discriminator,
+schematic; about 1.5 s a sample). disc_offset_mv is shp at trig's rise less vth (shp falling), so a
+negative offset puts the trip point further below vth. disc_hyst_mv is the level at trig's fall less
+the level at its rise, with shp ramping at 0.1 mV/us. The comparator's delay of about 0.1 us adds
+about 0.02 mV to that.
+
+| Corner | disc_offset_mv: mean, sigma, least, greatest | disc_hyst_mv: mean, sigma, least, greatest |
+|---|---|---|
+| tt | -0.844, 1.447, -3.970, +2.249 | +0.034, 0.002, +0.030, +0.036 |
+| ss_cold | -1.203, 1.519, -4.347, +2.017 | +0.044, 0.003, +0.039, +0.048 |
+| ss_hot | -0.861, 1.471, -4.007, +2.278 | +0.036, 0.002, +0.034, +0.039 |
+| ff_hot | -0.742, 1.411, -3.859, +2.294 | +0.028, 0.001, +0.026, +0.030 |
+
+The offsets are the same as those the datasheet already gives (same cell, same seeds). The hysteresis
+is 0.03..0.05 mV, not the 0.14..0.16 mV that the datasheet quotes from the discriminator's designer's
+bench. The cell's own header says it has no intentional hysteresis, while the architecture asks for
+"a few mV". With about 0.03 mV, a noise crossing can toggle trig several times. The sequencer takes
+the first toggle as the frame and restarts its reset count on each later one, so this costs dead
+time, not extra frames.
+
+shp's resting level under mismatch (`signoff sim signoff/rasqfe.toml rest --corner C -j 1 --samples
+30`, whole channel, 1 nA, no charge). All four corners were run at this revision: ss_hot is new,
+and tt, ss_cold and ff_hot were run again. Their figures differ slightly from the earlier run that
+the datasheet gives (tt -3.55 / 3.86 there), so the table below replaces them.
+
+| Corner | shp - vref2 (mV): mean, sigma, least, greatest | shp (V): least..greatest, sigma | vref2 (V): sigma |
+|---|---|---|---|
+| tt | -3.186, 3.942, -13.187, +2.595 | 1.1820..1.2248, 0.0099 | 0.0079 |
+| ss_cold | -1.965, 5.469, -11.676, +9.093 | 1.2484..1.2918, 0.0103 | 0.0079 |
+| ss_hot | -3.727, 4.569, -15.564, +2.987 | 1.1249..1.1710, 0.0104 | 0.0080 |
+| ff_hot | -5.338, 4.408, -16.725, +1.007 | 1.1290..1.1745, 0.0103 | 0.0080 |
+
+shp's baseline against temperature and supply (rest bench, tt devices, no mismatch, `--at
+temp=-40,0,27,50,85` and `--at vdd=1.62,1.8,1.98`): 1.2725 / 1.2330 / 1.2071 / 1.1854 / 1.1531 V,
+-0.96 mV/K; 1.2009 / 1.2071 / 1.2129 V, +33 mV/V.
+
+## 3. Usable threshold range and how to set it
+
+The trip point lies d = (shp's rest - vth) - disc_offset below shp's resting level. The chip has no
+pin for vref2 or shp. Across the corners the baseline spans 1.125..1.292 V, with sigma 10 mV within
+a corner, and it moves by -0.96 mV/K. A fixed vth from the microcontroller therefore cannot be right
+for every part. The threshold is set per part, by a scan.
+
+**What a reference would need (for comparison).** Suppose a threshold were set a fixed V below
+vref2, as an on-chip threshold DAC referred to vref2 would do. To keep every part under the stated
+rate at every corner with 3 sigma of the baseline holder's shp - vref2 and of the discriminator's
+offset (independent, added in quadrature), it needs
+V = max over corners of (u_R - mean(shp - vref2) + mean(offset) + 3 sqrt(sb^2 + so^2)):
+`tools/threshold.py` gives V = 23.1 mV for 1 frame/s and 24.2 mV for 1 frame/hour (set by ff_hot:
+the holder's mean of -5.3 mV and the largest noise). The trip point then spreads over 4.6..39.4 mV
+(1 frame/s; 5.7..40.5 mV for 1 frame/hour), and the smallest charge held
+right everywhere is 3.1 to 5.0 fC (the spread's far end, divided by 0.94 and the gain). That is far
+from the 0.5 fC at which the gain row starts. The spread, not the noise, is the limit.
+
+**Threshold scan (the procedure).** With no charge expected (or at the background rate only), the
+microcontroller starts vth near the baseline and lowers it in steps. At each step it counts frames
+over a fixed gate. The noise edge is the first step at which the count falls below 100 in 1 s (100
+frames/s). Then it sets vth the margin below that edge. The scan sees the real trip point, offset
+and baseline included, so the mismatch spread drops out. From Rice's formula (tool, `--edge 100`),
+the margin beyond the 100 frames/s edge is:
+
+| Corner | edge at 100 frames/s (mV below baseline) | margin for 1 frame/s (mV) | margin for 1 frame/hour (mV) |
+|---|---|---|---|
+| tt | 3.153 | 0.628 | 1.542 |
+| ss_cold | 2.496 | 0.502 | 1.232 |
+| ss_hot | 2.943 | 0.584 | 1.435 |
+| ff_hot | 3.844 | 0.761 | 1.869 |
+
+The microcontroller does not know its corner, so it takes the largest margin: 0.8 mV for 1 frame/s
+and 1.9 mV for 1 frame/hour, plus one step of its DAC. The result at each corner:
+
+| Rate aimed at | corner | trip below baseline (mV) | noise frames/s | smallest charge (fC): at the trip point (caught half the time); held right (peak beyond the trip point by 6 %); caught with 3 sigma of noise |
+|---|---|---|---|---|
+| 1 /s | tt | 3.91 | 0.34 | 0.401; 0.427; 0.613 |
+| 1 /s | ss_cold | 3.26 | 0.067 | 0.380; 0.404; 0.571 |
+| 1 /s | ss_hot | 3.70 | 0.21 | 0.432; 0.460; 0.657 |
+| 1 /s | ff_hot | 4.61 | 1 | 0.419; 0.445; 0.646 |
+| 1 /h | tt | 5.02 | 9.7e-06 | 0.515; 0.548; 0.727 |
+| 1 /h | ss_cold | 4.37 | 5.1e-08 | 0.509; 0.541; 0.700 |
+| 1 /h | ss_hot | 4.81 | 2.2e-06 | 0.562; 0.597; 0.786 |
+| 1 /h | ff_hot | 5.71 | 2.8e-04 | 0.519; 0.552; 0.747 |
+
+"Held right" uses the late bench's finding: an event whose peak lies within about 6 % of the trip
+point crosses it less than the discriminator's delay before its peak, and is held high. "Caught with
+3 sigma" adds 3 sigma of shp's noise to the trip point. The usable range is then a trip point of
+3.3..5.7 mV below the baseline. Every charge from 0.57..0.66 fC (1 frame/s) or 0.70..0.79 fC (1 frame/hour)
+up is caught. Charges of 0.4..0.6 fC are caught only part of the time.
+
+**Temperature after the scan.** The baseline moves by -0.96 mV/K (tt) and vth does not. Warming by
+1 K moves the trip point 0.96 mV nearer the baseline, and at ff_hot that takes 1 frame/hour to about
+0.4 frame/s. The scan must be repeated whenever the temperature has changed by about 1 K. A way
+around this, not simulated here: out tracks shp while the channel is armed. The microcontroller
+could read out's resting level with its ADC, keep vth a fixed distance below it (the distance found
+by the scan), and so follow the baseline. The peak detector's track offset is then a constant of the
+part.
+
+## 4. Sampling time: out's settling after the ADC's switch closes
+
+New bench `benches/sampling.sp` (no row). The channel holds qfc; pd_rst and hold come from bench
+sources, as in the droop bench. The bench ADC network (4 pF behind the low-VT transmission gate,
+precharged to vdd/2) closes at 8.0 us, 1.1 us into HOLD, and stays closed 6 us. Run with `signoff
+sim signoff/rasqfe.toml sampling --corner C -j 1 --at qfc=2,40`; at ss_cold also `--at qfc=0.5`.
+Times run from the switch's gate edge to the last time the 4 pF is outside the band around its end
+value (6 us later). "At 0.8 us" is the 4 pF's voltage when the bench ADC opens its switch, less the
+end value.
+
+| Corner | charge (fC) | held value (V) | 4 pF before closing less end (mV) | within 1 mV after (ns) | within 0.1 mV after (ns) | error at 0.8 us (mV) |
+|---|---|---|---|---|---|---|
+| tt | 2 | 1.1867 | -287 | 483 | 653 | -0.011 |
+| tt | 40 | 0.8202 | +80 | 322 | 504 | +0.016 |
+| ss_cold | 0.5 | 1.2676 | -458 | 804 | 1008 | -1.049 |
+| ss_cold | 2 | 1.2547 | -445 | 791 | 993 | -0.913 |
+| ss_cold | 40 | 0.9328 | -123 | 513 | 719 | -0.027 |
+| ss_hot | 2 | 1.1340 | -324 | 559 | 747 | -0.049 |
+| ss_hot | 40 | 0.8135 | -3 | 93 | 697 | +0.087 |
+| ff_hot | 2 | 1.1322 | -142 | 307 | 443 | +0.006 |
+| ff_hot | 40 | 0.7234 | +267 | 384 | 530 | +0.008 |
+
+The worst case is a small charge at ss_cold. Out sits near 1.26 V there and the 4 pF starts from
+0.81 V, so the buffer first slews (5 uA into 4 pF) and then settles. The ADC needs a sampling
+time of at least 0.80 us for 1 mV and 1.01 us for 0.1 mV. The bench ADC's 0.8 us window reads 0.9
+to 1.05 mV low at ss_cold for 0.5..2 fC (about 2 LSB of a 12-bit ADC at 1.8 V). For the datasheet:
+sample for at least 1.0 us. Or precharge the sampling capacitor nearer out's range, which makes the
+kick smaller (not simulated).
+
+## 5. Droop against the delay from ready to sampling
+
+New bench `benches/droop_delay.sp` (no row). It is the droop bench's set-up read out to 1 ms in
+HOLD: `signoff sim signoff/rasqfe.toml droop_delay --corner C -j 1 --at qfc=2,20,40`, with tt at 85 C
+by `--at temp=85`. The drift is out less out at 1 us into HOLD (where the ADC samples). The rate is
+the slope from 200 to 1000 us.
+
+| Corner, temperature | charge (fC) | drift after 5 / 20 / 200 / 1000 us (mV) | rate (mV/ms) | delay to 0.44 mV (1 LSB) | delay to 1 mV |
+|---|---|---|---|---|---|
+| tt, 27 C | 2 | -0.010 / -0.013 / -0.048 / -0.204 | -0.20 | > 1 ms | > 1 ms |
+| tt, 27 C | 20 | -0.088 / -0.089 / -0.103 / -0.165 | -0.08 | > 1 ms | > 1 ms |
+| tt, 27 C | 40 | -0.066 / -0.065 / -0.057 / -0.018 | +0.05 | > 1 ms | > 1 ms |
+| tt, 85 C | 2 | -0.013 / -0.024 / -0.154 / -0.730 | -0.72 | 0.60 ms | > 1 ms |
+| tt, 85 C | 20 | -0.107 / -0.114 / -0.198 / -0.572 | -0.47 | 0.72 ms | > 1 ms |
+| tt, 85 C | 40 | -0.108 / -0.113 / -0.172 / -0.435 | -0.33 | > 1 ms | > 1 ms |
+| ss_hot | 2 | -0.017 / -0.025 / -0.119 / -0.538 | -0.52 | 0.81 ms | > 1 ms |
+| ss_hot | 20 | -0.188 / -0.194 / -0.257 / -0.536 | -0.35 | 0.72 ms | > 1 ms |
+| ss_hot | 40 | -0.266 / -0.270 / -0.313 / -0.509 | -0.24 | 0.72 ms | > 1 ms |
+| ff_hot | 2 | -0.009 / -0.026 / -0.230 / -1.132 | -1.13 | 0.39 ms | 0.88 ms |
+| ff_hot | 20 | -0.037 / -0.048 / -0.181 / -0.769 | -0.74 | 0.55 ms | > 1 ms |
+| ff_hot | 40 | -0.027 / -0.035 / -0.134 / -0.569 | -0.54 | 0.76 ms | > 1 ms |
+
+The delays are linear interpolations between the reads, from the ADC's usual sampling point. The
+drift has two parts. A step of up to 0.27 mV comes within the first 5 us of HOLD (ss_hot, 40 fC).
+After it, a steady droop of at most 1.1 mV/ms at 85 C (ff_hot, 2 fC) and 0.2 mV/ms at 27 C. Out
+falls, so the charge reads high. The droop row's 20 us figure (0.19 mV at ss_hot) is mostly that
+step. The steady rate is about ten times below the design review's estimate of 10 mV/ms, which was
+the 20 us figure spread over time. Longest delay from ready to sampling, worst case of those run:
+0.39 ms for 1 LSB (0.44 mV) and 0.88 ms for 1 mV (ff_hot, 2 fC). ss_cold (-40 C) was not run to
+1 ms.
+
+## 6. The detector's reverse bias
+
+vdd - in (the cathode sits at vdd through 10 kohm, 10 uV at 1 nA), from the operating point at the
+start of each noise run (extracted core):
+
+| Corner | vdd (V) | in (V) | cathode - in (V) |
+|---|---|---|---|
+| tt | 1.80 | 0.919 | 0.881 |
+| ss_cold | 1.62 | 0.588 | 1.032 |
+| ss_hot | 1.62 | 0.835 | 0.785 |
+| ff_hot | 1.98 | 1.227 | 0.753 |
+
+The specification's 10 pF is the detector's capacitance at this bias, 0.75..1.03 V. A PIN diode's
+data sheet usually gives its capacitance at a higher reverse bias. Below full depletion the
+capacitance rises roughly as 1/sqrt(V + Vbi) (abrupt junction, estimate). A diode of 10 pF at 5 V is
+then about 2 times that at 0.75 V (Vbi about 0.6 V), and the series noise grows with it. A detector
+must be chosen by its capacitance at 0.75 V. The alternative is to bias its cathode from a higher,
+quiet supply through the 10 kohm and 1 nF network; that network is outside the IP. Any step on that
+supply arrives through the detector's capacitance as charge. Not simulated here: a cathode above
+vdd.
+
+## 7. Rate limits
+
+Dead time of one frame, from the sequencer (rtl/rasqfe_seq.sv: HOLD_CYCLES 16, RESET_CYCLES 24,
+10 MHz) with the bench ADC (ready to done 2.0 us, done low 0.2 us after ready falls). New logic bench
+`benches/logic/deadtime_tb.sv` (no row; `iverilog -g2012 -o build/deadtime.vvp rtl/rasqfe_seq.sv
+benches/lib/rasqfe_adc.v benches/logic/deadtime_tb.sv && vvp -n build/deadtime.vvp`). Times from
+trig's rise, with trig rising 37 ns after a clock edge:
+
+| trig width (us) | hold | ready | ADC samples | done | ready falls | done falls | armed again |
+|---|---|---|---|---|---|---|---|
+| 0.1, 1, 3 | 1.863 | 1.963 | 3.063..3.863 | 3.963 | 4.263 | 4.463 | 7.063 |
+| 5 | same | | | | | | 7.563 |
+| 8 | same | | | | | | 10.563 |
+
+So the dead time is max(7.06 us, trig width + 2.56 us), within one clock, with this ADC timing. With
+another ADC, the 2.0 us from ready to done becomes its own. trig's width at a 5 mV threshold, from
+the pulse bench's shp at 20 fC (tt and ss_hot, extracted core), scaled to the charge: 2.1 / 2.7 /
+3.6 / 4.0 us at tt for 2 / 5 / 20 / 40 fC, and 2.6 / 3.5 / 4.7 / 5.3 us at ss_hot. This ignores the
+discriminator's delay. The dead time is therefore 7.1 us for most charges and 7.8 us for 40 fC at
+ss_hot. For 10 % of events lost to dead time, the event rate is about 0.1 / 7.8 us, or 13,000
+events/s.
+
+The sequencer is not the limit for large charges; the CSA's PMOS reset is. After 40 fC, csa_out took
+100 to 250 us to come back (earlier revision, schematic: datasheet, Use limits). The gain and
+linearity rows are met with charges 200 us apart (5,000/s of full-scale charges). Two 40 fC charges
+100 us apart read -0.45 % at ss_cold. Charges 20 us apart that add to more than about 60 fC drive
+csa_out to its floor at the slow corners. A 150 fC overload blinds the channel for 51 to 293 us
+after trig's fall. No run here measures the rate at which a spectrum of charges starts to read low.
+That needs a pile-up run with a stated charge spectrum.
+
+## Changes for the datasheet that follow from this
+
+- Pins, vth, and Use limits, Threshold: "half the smallest charge below the baseline (2.5 mV for
+  0.5 fC)" is inside the noise (5,000 to 45,000 frames/s). Replace it with the threshold scan
+  (section 3): a trip point 3.3..5.7 mV below the baseline, and charges caught from about 0.6 to
+  0.8 fC.
+- Hysteresis 0.14..0.16 mV: measured 0.03..0.05 mV on the project's bench (section 2).
+- Sampling: at least 1.0 us (section 4). The bench ADC's 0.8 us reads up to 1.05 mV low at ss_cold
+  for small charges.
+- Droop: the steady rate is at most 1.1 mV/ms at 85 C, plus a step of at most 0.27 mV in the first
+  5 us. Sample within 0.39 ms of ready for 1 LSB (section 5).
+- Detector: 10 pF at 0.75..1.03 V reverse bias (section 6).
+- Rate: dead time 7.1..7.8 us, 13,000 events/s for 10 % dead time (section 7).
