@@ -5,7 +5,7 @@ BUILD := build
 # every configuration in signoff/ (the included limits files are not configurations)
 CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 
-.PHONY: all deps logic gds run test sizing pytest signoff pending review crossings clean
+.PHONY: all deps logic gds run test sizing enc-parts pytest signoff pending review crossings clean
 
 all: logic
 
@@ -33,9 +33,15 @@ run: deps logic gds
 	signoff sim signoff/rasqfe.toml frame --corner tt
 	$(PYTHON) tools/frame_plot.py $(BUILD)/signoff/rasqfe.sim.frame/spec/frame/tt $(BUILD)/frame_tt.png
 
-# the input device's sizing record (design/sizing.md, generated)
+# the input device's sizing record (design/sizing.md, generated); it reads design/enc_parts_tt.csv
 sizing: deps
 	$(PYTHON) design/sizing.py --out design/sizing.md
+
+# the measured ENC parts the sizing takes as given (design/enc_parts_tt.csv, generated): one noise
+# run at tt on one core, split by block and, in the CSA, into input device, folding sink and the rest
+enc-parts: deps logic gds
+	signoff sim signoff/rasqfe.toml noise --corner tt -j 1
+	$(PYTHON) design/enc_parts.py $(BUILD)/signoff/rasqfe.sim.noise/spec/noise/tt --out design/enc_parts_tt.csv
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
