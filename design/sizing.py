@@ -1,56 +1,77 @@
 #!/usr/bin/env python3
-"""Sizing of the CSA's input device: the least drain current that meets the ENC budget.
+"""Sizing of the CSA's input device: its width and current at the minimum of the ENC objective.
 
 Method (architecture, "The technique"; after the thesis "Low-power analog amplitude channels of
 multichannel CMOS readout ICs for detector signals", its Figures 5 to 7): ENC is a function of the
 input device's width W and current I; for each W the least I that meets the allowed ENC is found,
-and that current has a minimum over W because the input capacitance grows with W.
+and that current has a minimum over W because the input capacitance grows with W. When no current
+within the CSA's budget meets it, the point is the least ENC over W at the most current the budget
+leaves the input device.
 
-    ENC(W, I) = sqrt(white + flicker + parallel + shaper) * (1 + C_tot / (A0 Cf))
+    ENC(W, I) = fg sqrt(white + flicker + sink + fixed),   fg = 1 + C_tot / (A0 Cf)
 
 with, for a CR-RC^2 shaper of time constant tau, the charge-referred integrals
 
-    white   = e_w^2 C_tot^2 * Iv(tau)          e_w^2: input device + folding sink, V^2/Hz
-    flicker = K_f   C_tot^2 * If(tau)          K_f: input-referred 1/f coefficient, V^2 (S = K_f/f)
-    parallel= 2 q (I_leak + I_reset) * Ii(tau)
-    shaper  = the budgeted shaper, reset-resistor and OTA parts (architecture, "Budgets")
+    white   = e_w^2 C_tot^2 * Iv(tau)          e_w^2: the input device's white level, V^2/Hz
+    flicker = K_f   C_tot^2 * If(tau, AF)      K_f: its 1/f coefficient at 1 kHz, V^2 (S = K_f/f there)
+    sink    = the folding sink's measured part, scaled from the drawn point with I and the input
+              device's gm and C_tot
+    fixed   = every other measured part: the rest of the CSA, its bias, the shaper, the bias block,
+              the peak detector, the discriminator, the detector's leakage, the bench
 
-where Iv, If and Ii are integrals of the shaper's transfer divided by the square of its peak
-response to a unit charge (see `shaper_integrals`). gm/ID, Cgg, the white noise density and the
-flicker coefficient of pfet_01v8 come from ngspice sweeps of the kit's device at tt, made here.
+where Iv and If are integrals of the shaper's transfer divided by the square of its peak response
+to a unit charge (see `shaper_integrals`). gm/ID, Cgg, the white level and the 1/f coefficient of
+pfet_01v8 come from ngspice sweeps of the kit's device at tt, made here: ideal DC gate and drain
+bias, the drain current's noise read through a 0 V source into a 1-ohm CCVS, over the band where
+the device's gate-to-drain transfer is flat and well below its f_T, fitted with S_w + K/f^AF and
+referred to the gate by that transfer squared. The measured parts come from one function,
+`measured_parts`, which reads design/enc_parts_tt.csv (design/enc_parts.py writes it from a noise
+run); another source of the same parts can take its place.
 
 Run: python3 design/sizing.py [--out design/sizing.md]. It writes design/sizing.md (generated).
 """
 import argparse
+import functools
 import math
 import os
 import subprocess
 import sys
 import tempfile
+import time
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import enc_parts as measured  # noqa: E402
+
 Q_E = 1.602176634e-19
-K_B = 1.380649e-23
 
 # ---- the channel around the input device (architecture, "Budgets"; each a design input) ----
 T_K = 300.15               # tt, 27 C
 C_DET = 10e-12             # detector (specification)
 C_F = 180e-15              # feedback capacitor (architecture, D7)
 C_WIRE = 0.3e-12           # input wire, pad and Mf/Cf bottom plates, estimate
-TAU = 0.43e-6              # CR-RC^2 time constant of the shaper as built (centres the peaking near 1.0 us)
-I_LEAK = 1e-9              # detector leakage (specification)
-I_RESET = 1.3e-9           # reset device, 2q(I_F + I_R) at Vsd = 2 UT (D1)
+TAU = 0.42e-6              # CR-RC^2 time constant of the shaper as built (its header: tau1 = taup = tau2)
+I_LEAK = 1e-9              # detector leakage (specification); only for the check against the measured part
 A0 = 5500.0                # the CSA's loaded open-loop gain at 1 kHz, measured at tt (5582) on its block bench
-ENC_SHAPER_E = math.sqrt(100**2 + 75**2 + 40**2)  # R1, INT2 and passive RC, OTAs (budget, e rms)
 ENC_TARGET_E = 330.0       # budget total at tt (architecture, "Budgets")
 VSD = 1.2                  # input device's source-drain voltage in the folded cascode, estimate
 L_CHOICES = [0.35, 0.5, 1.0]   # um
 W_UNIT = 10.0              # um, the swept device
-SINK_GM_ID = 12.0          # folding NMOS sink's gm/ID, 1/V: the CSA's sink (nfet_01v8, L = 8 um) has
-                           # only 0.14..0.19 V of drain headroom (csa_out swings to 0.25 V at
-                           # ss_cold), so it runs in moderate inversion: 1.3 mS at 107.5 uA, tt
-GAMMA_SINK = 2.0 / 3.0
+# The drawn core's input device at tt (the CSA's "input point" lines): the point the measured parts
+# were taken at, which the objective's scaled parts are referred to.
+DRAWN_L, DRAWN_W, DRAWN_I = 0.35, 620.0, 80.2e-6
+# The CSA's current budget (architecture, "Budgets": CSA 140 uA with its bias) less its other branches
+# as drawn at tt (the CSA's header: 114 uA of which the input device 80.2; its bias block 24 uA):
+# the most the input device can take without a redrawn budget.
+I_CSA_BUDGET = 140e-6
+I_CSA_OTHERS = (114e-6 - 80.2e-6) + 24e-6
+I_MAX = I_CSA_BUDGET - I_CSA_OTHERS
+# The measured parts (design/enc_parts_tt.csv, written by design/enc_parts.py from one noise run)
+ENC_PARTS_TABLE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "enc_parts_tt.csv")
+# Parts the input device's W and I do not move (taken as measured, times the finite-gain factor's
+# ratio to the drawn point's); the folding sink's part is scaled (see `enc_parts`).
+FIXED_PARTS = ["csa_rest", "csa_bias", "int1", "rc_int2", "bias", "pkd", "disc", "det", "bench"]
 
 KIT_LIB = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined",
                        "sky130.lib.spice")
@@ -82,8 +103,20 @@ def shaper_integrals(tau, n=2, npts=200000):
 
 
 # ------------------------------------------------------------------------- kit device sweeps
+VSG_LIST = np.round(np.arange(0.60, 1.301, 0.05), 3)   # 0.5 nA/um to 13 uA/um at L = 0.35 um; below
+# 0.6 V the gate leakage outgrows gm at L = 1 um (the low-frequency check in `sweep_device`)
+F_START, F_STOP, F_PPD = 1e-3, 1e9, 5                 # the noise sweep, Hz, points a decade
+FLAT_TOL = 0.02        # the band: gate-to-drain transfer within 2 % of its lowest-frequency value
+FT_FRACTION = 0.1      # ... and at most a tenth of the device's f_T = gm / (2 pi Cgg)
+AF_GRID = np.arange(0.50, 2.0001, 0.002)
+
+
+class FitError(Exception):
+    pass
+
+
 def run_ngspice(deck_text, workdir):
-    path = os.path.join(workdir, "deck.sp")
+    path = os.path.abspath(os.path.join(workdir, "deck.sp"))
     with open(path, "w") as fh:
         fh.write(deck_text)
     proc = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True,
@@ -101,191 +134,422 @@ def device_lines(l_um):
             f"ad={ad:.3f} as={ad:.3f} pd={pd:.3f} ps={pd:.3f}\n")
 
 
-def sweep_device(l_um, workdir):
-    """gm/ID, Cgg per unit width, white and 1/f input-referred noise against ID/W at one L."""
-    vsg_list = np.round(np.arange(0.30, 1.201, 0.05), 3)
+def device_deck(l_um, vsg_list):
+    """The sweep's deck: ideal DC gate and drain bias; the drain current flows through a 0 V source
+    into a 1-ohm CCVS, so .noise's output is the drain current noise (A/sqrt(Hz) as V) and its
+    input-referred noise is that divided by the gate-to-drain transfer at each frequency."""
     lines = [
         "* pfet_01v8 sweep for the input device's sizing (generated by design/sizing.py)",
         f".lib {KIT_LIB} tt",
         ".temp 27",
         "vs s 0 1.8",
         "vg g 0 dc 1.0 ac 1",
-        f"vd dd 0 {1.8 - VSD}",
-        "rd d dd 1 noisy=0",
+        f"vd d 0 {1.8 - VSD}",
+        "hd n 0 vd 1",
         device_lines(l_um),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames=0",
-        f"save all @{DEV}[gm] @{DEV}[id] @{DEV}[cgg]",
     ]
     for i, vsg in enumerate(vsg_list):
-        vg = 1.8 - vsg
         lines += [
-            f"alter vg dc = {vg}",
+            f"alter vg dc = {1.8 - vsg:.4f}",
             "op",
-            f"let gm{i} = @{DEV}[gm]",
-            f"let id{i} = @{DEV}[id]",
-            f"let cgg{i} = @{DEV}[cgg]",
-            f"echo OP {vsg} $&gm{i} $&id{i} $&cgg{i}",
-            "noise v(d,dd) vg dec 10 10 100meg",
-            f"let sw{i} = noise{2*i+1}.inoise_spectrum[60]",     # 10 MHz: white
-            f"let sf{i} = noise{2*i+1}.inoise_spectrum[10]",     # 100 Hz: flicker dominated
-            f"let fw{i} = noise{2*i+1}.frequency[60]",
-            f"let ff{i} = noise{2*i+1}.frequency[10]",
-            f"echo NZ {vsg} $&sw{i} $&sf{i} $&fw{i} $&ff{i}",
+            f"echo OP {i} {vsg} $&@{DEV}[gm] $&@{DEV}[id] $&@{DEV}[cgg]",
+            f"noise v(n) vg dec {F_PPD} {F_START} {F_STOP}",
+            f"setplot noise{2 * i + 1}",
+            f"wrdata nz{i}.txt onoise_spectrum inoise_spectrum",
         ]
     lines += [".endc", ".end", ""]
-    out = run_ngspice("\n".join(lines), workdir)
+    return "\n".join(lines)
+
+
+def read_spectrum(path):
+    """(f, drain current noise A/rtHz, input-referred V/rtHz) of one wrdata file; garbled fails."""
+    try:
+        with open(path) as fh:
+            text = fh.read()
+    except OSError as exc:
+        raise FitError(f"cannot read {path}: {exc}")
+    rows = []
+    for line in text.splitlines():
+        w = line.split()
+        if not w:
+            continue
+        if len(w) != 3:
+            raise FitError(f"{path}: garbled line {line!r}")
+        try:
+            rows.append([float(x) for x in w])
+        except ValueError:
+            raise FitError(f"{path}: garbled line {line!r}")
+    a = np.array(rows)
+    if len(a) < 10:
+        raise FitError(f"{path}: spectrum missing or too short")
+    f, sid, svg = a.T
+    if not np.all(np.isfinite(a)) or np.any(a <= 0) or np.any(np.diff(f) <= 0):
+        raise FitError(f"{path}: spectrum not positive, finite and ascending")
+    return f, sid, svg
+
+
+def flat_band(f, gain, f_t):
+    """Indices of the low-frequency band where the gate-to-drain transfer is flat: contiguous from
+    the lowest frequency, within FLAT_TOL of the lowest-frequency gain and below FT_FRACTION f_T."""
+    ok = (np.abs(gain / gain[0] - 1) <= FLAT_TOL) & (f <= FT_FRACTION * f_t)
+    n = int(np.argmin(ok)) if not ok.all() else len(ok)
+    return np.arange(n)
+
+
+def fit_white_flicker(f, s):
+    """Fit S(f) = S_w + K / f^AF to a power spectrum s (units^2/Hz) on a relative (log) error.
+    For each AF on a grid, S_w and K are a weighted linear least-squares fit; the AF with the least
+    log error wins. Returns (S_w, K, AF, rms log10 error). Fails (FitError) on a garbled input or
+    when the band does not show both parts: the white level must be at least half the spectrum at
+    the band's top, and the 1/f part at least twice the white level at its bottom."""
+    f = np.asarray(f, dtype=float)
+    s = np.asarray(s, dtype=float)
+    if f.shape != s.shape or f.ndim != 1 or len(f) < 6:
+        raise FitError("fewer than 6 points, or frequency and spectrum of different lengths")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(s)) and np.all(f > 0) and np.all(s > 0)):
+        raise FitError("spectrum not positive and finite")
+    if np.any(np.diff(f) <= 0):
+        raise FitError("frequencies not ascending")
+    best = None
+    for af in AF_GRID:
+        a = np.vstack([np.ones_like(f), f ** -af]).T / s[:, None]
+        coef, *_ = np.linalg.lstsq(a, np.ones_like(f), rcond=None)
+        sw, k = coef
+        if sw <= 0 or k <= 0:
+            continue
+        err = math.sqrt(np.mean(np.log10((sw + k * f ** -af) / s) ** 2))
+        if best is None or err < best[3]:
+            best = (sw, k, af, err)
+    if best is None:
+        raise FitError("no positive white and 1/f parts fit the spectrum")
+    sw, k, af, err = best
+    if af in (AF_GRID[0], AF_GRID[-1]):
+        raise FitError(f"1/f exponent at the grid's edge ({af:.3f})")
+    if sw < 0.5 * s[-1]:
+        raise FitError("white level not reached at the band's top")
+    if k * f[0] ** -af < 2 * sw:
+        raise FitError("1/f part not seen at the band's bottom")
+    if err > 0.02:
+        raise FitError(f"fit error {err:.3f} decades rms")
+    return sw, k, af, err
+
+
+def sweep_device(l_um, workdir, vsg_list=VSG_LIST):
+    """gm/ID, Cgg per unit width, white and 1/f input-referred noise against ID/W at one L.
+    Input-referred noise is read from the drain current's noise over the band where the device's
+    gate-to-drain transfer is flat (below a tenth of its f_T), divided by that transfer squared."""
+    out = run_ngspice(device_deck(l_um, vsg_list), workdir)
     if os.environ.get("SIZING_DEBUG"):
         sys.stderr.write(out)
-    ops, nzs = [], []
+    ops = []
     for line in out.splitlines():
-        if line.startswith("OP ") or line.startswith("NZ "):
-            vals = [float(x) for x in line.split()[1:]]
-            (ops if line.startswith("OP") else nzs).append(vals)
-    if len(ops) != len(vsg_list) or len(nzs) != len(vsg_list) or any(len(v) != 4 for v in ops) \
-            or any(len(v) != 5 for v in nzs):
-        raise RuntimeError(f"sweep at L={l_um}: {len(ops)}, {len(nzs)} of {len(vsg_list)} points")
-    a = np.hstack([np.array(ops), np.array(nzs)[:, 1:]])
-    vsg, gm, idd, cgg, sw, sf, fw, ff = a.T
-    sw, sf = sw**2, sf**2              # ngspice gives V/sqrt(Hz); the objective uses V^2/Hz
-    idd = np.abs(idd)
-    if abs(fw[0] - 1e7) / 1e7 > 0.01 or abs(ff[0] - 100) / 100 > 0.01:
-        raise RuntimeError("noise frequency points are not 100 Hz and 10 MHz")
-    # input-referred: S(f) = S_w + K_f / f; K_f from the 100 Hz point less the white floor
-    kf = np.maximum(sf - sw, 0.0) * ff
+        if line.startswith("OP "):
+            w = line.split()
+            if len(w) != 6:
+                raise RuntimeError(f"garbled line {line!r}")
+            ops.append([float(x) for x in w[1:]])
+    if len(ops) != len(vsg_list) or [int(o[0]) for o in ops] != list(range(len(vsg_list))):
+        raise RuntimeError(f"sweep at L={l_um}: {len(ops)} of {len(vsg_list)} points")
+    rows = []
+    for i, vsg, gm_op, idd, cgg in ops:
+        i = int(i)
+        idd = abs(idd)
+        f, sid, svg = read_spectrum(os.path.join(workdir, f"nz{i}.txt"))
+        if abs(f[0] / F_START - 1) > 0.01:
+            raise RuntimeError(f"noise sweep at L={l_um}, VSG={vsg} does not start at {F_START} Hz")
+        gain = sid / svg                        # |d id / d vg| at each frequency, S
+        gm = gain[0]
+        if abs(gm / gm_op - 1) > 0.05:
+            raise RuntimeError(f"L={l_um}, VSG={vsg}: low-frequency transfer {gm:.3g} S is not the "
+                               f"device's gm {gm_op:.3g} S (gate leakage?)")
+        f_t = gm / (2 * math.pi * cgg)
+        band = flat_band(f, gain, f_t)
+        sw, k, af, err = fit_white_flicker(f[band], (sid[band] / gm) ** 2)
+        rows.append((vsg, idd, gm, cgg, sw, k, af, err, f_t, f[band][-1]))
+    a = np.array(rows)
+    vsg, idd, gm, cgg, sw, k, af, err, f_t, f_top = a.T
     return {
         "l": l_um, "vsg": vsg, "id_per_w": idd / W_UNIT, "gm_id": gm / idd,
         "cgg_per_w": cgg / W_UNIT, "sw_times_w": sw * W_UNIT, "gm_per_w": gm / W_UNIT,
-        "kf_times_w": kf * W_UNIT,
+        "k_times_w": k * W_UNIT, "af": af, "fit_err": err, "f_t": f_t, "f_top": f_top,
+        # the 1/f part as S = K_f / f at 1 kHz: K_f = K f^(1 - AF) there (V^2)
+        "kf1k_times_w": k * W_UNIT * 1e3 ** (1 - af),
     }
 
 
 # ------------------------------------------------------------------------- objective
+def measured_parts(path=ENC_PARTS_TABLE):
+    """The ENC parts (e rms, {part: value}) that the objective takes as measured, and the lines
+    naming the run they came from. The one place to swap the measured table for the model's figures:
+    any source giving the same parts (design/enc_parts.py's PART_ORDER) will do."""
+    try:
+        return measured.read_table(path)
+    except measured.EncPartsError as exc:
+        raise SystemExit(f"sizing: {exc}")
+
+
 def interp_log(x, xs, ys):
     return np.interp(np.log(x), np.log(xs), ys)
 
 
-def enc_parts(dev, w_um, i_a, integrals, a0=A0):
-    """ENC parts in electrons for an input device of width w_um at current i_a."""
-    iv, i_f, ii = integrals
+def device_at(dev, w_um, i_a, a0=A0):
+    """The swept device's figures at width w_um and current i_a (None off the sweep's range)."""
     jd = i_a / w_um
     xs = dev["id_per_w"]
     if jd < xs.min() or jd > xs.max():
         return None
-    gm = interp_log(jd, xs, dev["gm_per_w"]) * w_um
-    cgg = interp_log(jd, xs, dev["cgg_per_w"]) * w_um
+    gm = math.exp(interp_log(jd, xs, np.log(dev["gm_per_w"]))) * w_um
+    cgg = math.exp(interp_log(jd, xs, np.log(dev["cgg_per_w"]))) * w_um
     sw = math.exp(interp_log(jd, xs, np.log(dev["sw_times_w"]))) / w_um
-    kf = math.exp(interp_log(jd, xs, np.log(np.maximum(dev["kf_times_w"], 1e-30)))) / w_um
-    # folding sink: carries the input current, strong inversion, referred to the gate by 1/gm^2
-    gm_sink = SINK_GM_ID * i_a
-    s_sink = 4 * K_B * T_K * GAMMA_SINK * gm_sink / gm**2
+    kf = math.exp(interp_log(jd, xs, np.log(dev["kf1k_times_w"]))) / w_um
+    af = float(interp_log(jd, xs, dev["af"]))
     c_tot = C_DET + C_WIRE + C_F + cgg
-    white = (sw + s_sink) * c_tot**2 * iv
-    flick = kf * c_tot**2 * i_f
-    par = 2 * Q_E * (I_LEAK + I_RESET) * ii
+    return {"jd": jd, "gm": gm, "cgg": cgg, "sw": sw, "kf": kf, "af": af, "c_tot": c_tot,
+            "gm_id": gm / i_a, "fg": 1 + c_tot / (a0 * C_F)}
+
+
+@functools.lru_cache(maxsize=None)
+def flicker_integral(tau, af, n=2, npts=200000):
+    """If for S = K_f (1 kHz / f)^(af - 1) / f, i.e. K_f at 1 kHz: the CR-RC^n integral of
+    `shaper_integrals` with f^-af in place of 1/f."""
+    peak = n**n * math.exp(-n) / math.factorial(n)
+    f = np.logspace(-1, 10, npts)
+    w = 2 * math.pi * f
+    h = (w * tau) / (1 + (w * tau) ** 2) ** ((n + 1) / 2.0)
+    g2 = (h / w) ** 2
+    return np.trapezoid(w**2 * (1e3 ** (af - 1)) * f ** -af * g2, f) / peak**2
+
+
+def enc_parts(dev, w_um, i_a, integrals, meas, ref):
+    """ENC parts in electrons for an input device of width w_um at current i_a.
+
+    Input device, white and flicker: from the device sweep (the kit's model), times the finite-gain
+    factor fg = 1 + C_tot / (A0 Cf). Folding sink: its measured part, scaled from the drawn point
+    `ref` as its noise current (proportional to its gm, hence to the current it carries) referred
+    to the input device's gate and to the input charge: sqrt(I / I_ref) (gm_ref / gm) (C_tot /
+    C_tot,ref) (fg / fg_ref). Every other part: measured, times fg / fg_ref (the measured parts
+    already carry the drawn point's fg)."""
+    iv, _, _ = integrals
+    d = device_at(dev, w_um, i_a)
+    if d is None:
+        return None
     e = lambda c2: math.sqrt(c2) / Q_E
-    fg = 1 + c_tot / (a0 * C_F)
-    total = math.sqrt(e(white) ** 2 + e(flick) ** 2 + e(par) ** 2 + ENC_SHAPER_E**2) * fg
-    return {"white": e(white), "flicker": e(flick), "parallel": e(par), "shaper": ENC_SHAPER_E,
-            "gain_factor": fg, "total": total, "gm": gm, "cgg": cgg, "c_tot": c_tot,
-            "gm_id": gm / i_a, "jd": jd}
+    white = e(d["sw"] * d["c_tot"] ** 2 * iv) * d["fg"]
+    flick = e(d["kf"] * d["c_tot"] ** 2 * flicker_integral(TAU, round(d["af"], 2))) * d["fg"]
+    g = d["fg"] / ref["fg"]
+    sink = meas["csa_sink"] * math.sqrt(i_a / ref["i"]) * (ref["gm"] / d["gm"]) \
+        * (d["c_tot"] / ref["c_tot"]) * g
+    fixed = math.sqrt(sum(meas[k] ** 2 for k in FIXED_PARTS)) * g
+    total = math.sqrt(white**2 + flick**2 + sink**2 + fixed**2)
+    return {"white": white, "flicker": flick, "sink": sink, "fixed": fixed, "gain_factor": d["fg"],
+            "total": total, "gm": d["gm"], "cgg": d["cgg"], "c_tot": d["c_tot"],
+            "gm_id": d["gm_id"], "jd": d["jd"], "i": i_a, "w": w_um}
 
 
-def least_current(dev, w_um, integrals, target):
+def reference(devs, drawn_l=DRAWN_L, drawn_w=DRAWN_W, drawn_i=DRAWN_I):
+    dev = next(d for d in devs if d["l"] == drawn_l)
+    d = device_at(dev, drawn_w, drawn_i)
+    return {"gm": d["gm"], "c_tot": d["c_tot"], "fg": d["fg"], "i": drawn_i}
+
+
+CURRENTS = np.logspace(math.log10(5e-6), math.log10(400e-6), 300)
+WIDTHS = np.logspace(math.log10(20), math.log10(2000), 60)
+
+
+def least_current(dev, w_um, integrals, target, meas, ref):
     """Least current (A) at width w_um whose ENC meets target, or None."""
-    currents = np.logspace(math.log10(5e-6), math.log10(400e-6), 300)
-    for i_a in currents:
-        p = enc_parts(dev, w_um, i_a, integrals)
+    for i_a in CURRENTS:
+        p = enc_parts(dev, w_um, i_a, integrals, meas, ref)
         if p is not None and p["total"] <= target:
             return i_a, p
     return None
 
 
+FLAT_ENC_PCT = 1.0  # the record states the span of W within this of the least ENC (rule 2)
 TIE_PCT = 3.0  # currents within this of the least count as equal; the smaller W (area, Cgg) wins
 
 
-def optimise(devs, integrals, target):
-    """Least current over L and W; among points within TIE_PCT of it, the smallest W."""
+def optimise(devs, integrals, target, meas, ref, i_max=I_MAX):
+    """The chosen point. Rule 1 (architecture, "The technique"): the least current, over L and W, whose
+    ENC meets target; among points within TIE_PCT of it, the smallest W. If that current exceeds
+    i_max (the CSA's budget less its other branches), rule 2: the least ENC over L and W at i_max.
+    Returns (best, curves, rule) with curves {L: [(W, least current, parts)]}."""
     best = None
     curves = {}
     for dev in devs:
         curve = []
-        for w_um in np.logspace(math.log10(20), math.log10(2000), 60):
-            r = least_current(dev, w_um, integrals, target)
+        for w_um in WIDTHS:
+            r = least_current(dev, w_um, integrals, target, meas, ref)
             if r is None:
                 continue
             curve.append((w_um, r[0], r[1]))
             if best is None or r[0] < best["i"]:
                 best = {"l": dev["l"], "w": w_um, "i": r[0], "parts": r[1]}
         curves[dev["l"]] = curve
-    if best is None:
-        return None, curves
-    i_min = best["i"]
-    for l_um, curve in curves.items():
-        for w_um, i_a, parts in curve:
-            if i_a <= i_min * (1 + TIE_PCT / 100) and w_um < best["w"]:
-                best = {"l": l_um, "w": w_um, "i": i_a, "parts": parts}
-    return best, curves
+    if best is not None and best["i"] <= i_max:
+        i_min = best["i"]
+        for l_um, curve in curves.items():
+            for w_um, i_a, parts in curve:
+                if i_a <= i_min * (1 + TIE_PCT / 100) and w_um < best["w"]:
+                    best = {"l": l_um, "w": w_um, "i": i_a, "parts": parts}
+        return best, curves, 1
+    best = None
+    for dev in devs:
+        for w_um in WIDTHS:
+            p = enc_parts(dev, w_um, i_max, integrals, meas, ref)
+            if p is not None and (best is None or p["total"] < best["parts"]["total"]):
+                best = {"l": dev["l"], "w": w_um, "i": i_max, "parts": p}
+    return best, curves, 2
 
 
-def write_record(path, best, curves, devs):
+def enc_against_width(devs, integrals, meas, ref, i_a):
+    """{L: [(W, parts)]} at one current."""
+    out = {}
+    for dev in devs:
+        out[dev["l"]] = [(w, p) for w in WIDTHS
+                         if (p := enc_parts(dev, w, i_a, integrals, meas, ref)) is not None]
+    return out
+
+
+def fmt_parts_row(label, p):
+    return (f"| {label} | {p['w']:.0f} | {p['i']*1e6:.1f} | {p['gm_id']:.1f} | {p['white']:.0f} | "
+            f"{p['flicker']:.0f} | {p['sink']:.0f} | {p['fixed']:.0f} | x{p['gain_factor']:.3f} | "
+            f"{p['total']:.0f} |")
+
+
+def write_record(path, best, rule, curves, devs, drawn, meas, header, integrals, at_imax):
     p = best["parts"]
-    dev = next(d for d in devs if d["l"] == best["l"])
+    iv, _, ii = integrals
+    dev_d = next(d for d in devs if d["l"] == DRAWN_L)
+    dd = device_at(dev_d, DRAWN_W, DRAWN_I)
+    det_model = math.sqrt(2 * Q_E * I_LEAK * ii) / Q_E
+    dw = (best["w"] - DRAWN_W) / DRAWN_W * 100
+    di = (best["i"] - DRAWN_I) / DRAWN_I * 100
+    moved = best["l"] != DRAWN_L or abs(dw) > 10 or abs(di) > 10
+    rule_text = (
+        f"rule 1: the least current whose ENC meets the budget total ({ENC_TARGET_E:.0f} e)"
+        if rule == 1 else
+        f"rule 2: no point meets the budget total ({ENC_TARGET_E:.0f} e) within the current the CSA's "
+        f"budget leaves the input device ({I_MAX*1e6:.1f} uA); the least ENC at that current")
     lines = [
         "# Input device sizing record",
         "",
         "Generated by design/sizing.py (`make sizing`); do not edit by hand. Device data: ngspice",
-        f"sweeps of sky130_fd_pr__pfet_01v8 (W = {W_UNIT} um unit, VSD = {VSD} V) at tt, 27 C, made",
-        "by that script. Method: architecture, \"The technique\".",
+        f"sweeps of sky130_fd_pr__pfet_01v8 (W = {W_UNIT} um unit, VSD = {VSD} V, ideal DC gate and",
+        "drain bias) at tt, 27 C, made by that script: the drain current's noise, read through a 0 V",
+        "source into a 1-ohm CCVS over the band where the gate-to-drain transfer is flat (within",
+        f"{FLAT_TOL*100:.0f} % of its lowest-frequency value and below {FT_FRACTION:g} f_T), fitted with",
+        "S_w + K/f^AF and referred to the gate by that transfer squared. Measured parts: the table",
+        "design/enc_parts_tt.csv, from the run",
+    ]
+    lines += ["", *[f"> {h}" for h in header[2:]], ""]
+    lines += [
+        "Method: architecture, \"The technique\": ENC(W, I) = fg sqrt(white + flicker + sink + fixed),",
+        "fg = 1 + C_tot/(A0 Cf); white and flicker of the input device from the sweep, CR-RC^2 with",
+        f"tau = {TAU*1e6:.2f} us; the folding sink's measured part scaled with the current and the input",
+        "device's gm; every other part as measured (see design/sizing.py, `enc_parts`).",
         "",
         "## Chosen point",
         "",
-        "| quantity | value |",
-        "|---|---|",
-        f"| L | {best['l']} um |",
-        f"| W | {best['w']:.0f} um |",
-        f"| drain current | {best['i']*1e6:.1f} uA |",
-        f"| current density ID/W | {p['jd']*1e6:.3f} uA/um |",
-        f"| gm/ID (inversion level) | {p['gm_id']:.1f} 1/V ({'weak' if p['gm_id'] > 20 else 'moderate' if p['gm_id'] > 10 else 'strong'} inversion) |",
-        f"| gm | {p['gm']*1e3:.2f} mS |",
-        f"| Cgg | {p['cgg']*1e12:.3f} pF |",
-        f"| C_tot at the input | {p['c_tot']*1e12:.2f} pF |",
-        f"| finite-gain factor at A0 = {A0:.0f} | {p['gain_factor']:.3f} |",
+        f"Chosen by {rule_text}.",
         "",
-        f"## ENC parts at the point (tt, 10 pF, CR-RC^2, tau = {TAU*1e6:.2f} us), against the budget",
-        "",
-        "| part | this point, e rms | budget (architecture, \"Budgets\"), e rms |",
+        "| quantity | chosen | drawn core |",
         "|---|---|---|",
-        f"| series white, input device and folding sink | {p['white']:.0f} | 210 |",
-        f"| flicker, input device | {p['flicker']:.0f} | 100 |",
-        f"| parallel: leakage 1 nA and reset 1.3 nA | {p['parallel']:.0f} | 90 and 100 (135 together) |",
-        f"| shaper, R1, INT2, OTAs (budgeted, not computed here) | {p['shaper']:.0f} | 132 |",
-        f"| finite-gain factor | x{p['gain_factor']:.3f} | x1.1 |",
-        f"| total | {p['total']:.0f} | {ENC_TARGET_E:.0f} |",
+        f"| L | {best['l']} um | {DRAWN_L} um |",
+        f"| W | {best['w']:.0f} um ({dw:+.0f} %) | {DRAWN_W:.0f} um |",
+        f"| drain current | {best['i']*1e6:.1f} uA ({di:+.0f} %) | {DRAWN_I*1e6:.1f} uA |",
+        f"| current density ID/W | {p['jd']*1e6:.3f} uA/um | {DRAWN_I/DRAWN_W*1e6:.3f} uA/um |",
+        f"| gm/ID (inversion level) | {p['gm_id']:.1f} 1/V ({'weak' if p['gm_id'] > 20 else 'moderate' if p['gm_id'] > 10 else 'strong'} inversion) | {drawn['gm_id']:.1f} 1/V |",
+        f"| gm | {p['gm']*1e3:.2f} mS | {drawn['gm']*1e3:.2f} mS |",
+        f"| Cgg | {p['cgg']*1e12:.3f} pF | {drawn['cgg']*1e12:.3f} pF |",
+        f"| C_tot at the input | {p['c_tot']*1e12:.2f} pF | {drawn['c_tot']*1e12:.2f} pF |",
+        f"| finite-gain factor at A0 = {A0:.0f} | {p['gain_factor']:.3f} | {drawn['gain_factor']:.3f} |",
+        f"| ENC, the objective | {p['total']:.0f} e | {drawn['total']:.0f} e |",
         "",
-        "The objective: for each L and W, the least current whose total meets the budget total;",
-        f"the chosen point is the least of those currents (currents within {TIE_PCT:.0f}% of it count",
-        "as equal, and the smallest W among them is taken: the curve is flat there, and a smaller",
-        "device costs less area and input capacitance). Least current against W:",
-        "",
-        "| L um | W um | least current uA | total e |",
-        "|---|---|---|---|",
     ]
-    for l_um, curve in curves.items():
-        for k, (w_um, i_a, parts) in enumerate(curve):
+    flat = [(w_um, q) for rows in at_imax.values() for w_um, q in rows
+            if q["total"] <= p["total"] * (1 + FLAT_ENC_PCT / 100)] if rule == 2 else []
+    if flat:
+        w_lo = min(w for w, _ in flat)
+        w_hi = max(w for w, _ in flat)
+        lines += [f"The objective is flat there: at {I_MAX*1e6:.1f} uA every W from {w_lo:.0f} to "
+                  f"{w_hi:.0f} um (any L swept) is within {FLAT_ENC_PCT:.0f} % of the least ENC.", ""]
+    if moved:
+        gain = drawn["total"] - p["total"]
+        within = drawn["total"] <= p["total"] * (1 + FLAT_ENC_PCT / 100)
+        lines += [
+            "The chosen point is more than 10 % from the drawn core's in W or current: the objective",
+            f"puts ENC {drawn['total']:.0f} e at the drawn point and {p['total']:.0f} e at the chosen one, "
+            f"{gain:.0f} e ({gain / drawn['total'] * 100:.1f} %) less.",
+            ("The drawn core stays as drawn: it lies within "
+             f"{FLAT_ENC_PCT:.0f} % of the least ENC, on the flat part of the objective."
+             if within else
+             "The drawn core does not follow in this revision (it is drawn, extracted and signed off); "
+             "the gain above is what a redrawn input device would bring by this objective."),
+            "",
+        ]
+    else:
+        lines += ["The chosen point is within 10 % of the drawn core's in W and current.", ""]
+    lines += [
+        "## ENC parts, e rms (tt, 10 pF)",
+        "",
+        "| point | W um | I uA | gm/ID | input white | input flicker | fold sink | fixed | fg | total |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+        fmt_parts_row("chosen", p),
+        fmt_parts_row("drawn core", drawn),
+        "",
+        "Fixed: " + ", ".join(f"{k} {meas[k]:.0f}" for k in FIXED_PARTS)
+        + f" e (measured), {math.sqrt(sum(meas[k]**2 for k in FIXED_PARTS)):.0f} e in quadrature,"
+        " times fg / fg at the drawn point.",
+        "",
+        "The model against the measured run at the drawn point (the model's white and flicker without fg,",
+        "the run's with it; the run's shaper is the built one, the model's an ideal CR-RC^2):",
+        "",
+        "| part | this script | measured run |",
+        "|---|---|---|",
+        f"| input device, white | {drawn['white']:.0f} e | {meas['csa_input_white']:.0f} e |",
+        f"| input device, flicker | {drawn['flicker']:.0f} e | {meas['csa_input_flicker']:.0f} e |",
+        f"| detector leakage 1 nA, 2qI | {det_model:.0f} e | {meas['det']:.0f} e |",
+        f"| whole chain | {drawn['total']:.0f} e | {meas['enc']:.0f} e |",
+        "",
+        f"## ENC against W at the current the CSA's budget leaves the input device ({I_MAX*1e6:.1f} uA)",
+        "",
+        "| L um | W um | gm/ID | input white | input flicker | fold sink | total e |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for l_um, rows in at_imax.items():
+        for k, (w_um, q) in enumerate(rows):
             if k % 6 == 0:
-                lines.append(f"| {l_um} | {w_um:.0f} | {i_a*1e6:.1f} | {parts['total']:.0f} |")
+                lines.append(f"| {l_um} | {w_um:.0f} | {q['gm_id']:.1f} | {q['white']:.0f} | "
+                             f"{q['flicker']:.0f} | {q['sink']:.0f} | {q['total']:.0f} |")
+    lines += ["", f"## Least current meeting the budget total ({ENC_TARGET_E:.0f} e) against W", ""]
+    if any(curves.values()):
+        lines += ["| L um | W um | least current uA | total e |", "|---|---|---|---|"]
+        for l_um, curve in curves.items():
+            for k, (w_um, i_a, parts) in enumerate(curve):
+                if k % 6 == 0:
+                    lines.append(f"| {l_um} | {w_um:.0f} | {i_a*1e6:.1f} | {parts['total']:.0f} |")
+    else:
+        lines.append(f"None: no L and W meets it at any current up to {CURRENTS[-1]*1e6:.0f} uA; the "
+                     f"fixed parts alone are {p['fixed']:.0f} e.")
     lines += ["", "## Device data (per um of width)", "",
-              "| L um | VSG V | ID/W uA/um | gm/ID 1/V | Cgg/W fF/um | white e_n^2 W (V^2 um/Hz) | K_f W (V^2 um) |",
-              "|---|---|---|---|---|---|---|"]
+              "White: the fitted white level S_w referred to the gate, times W. Flicker: K_f at 1 kHz",
+              "(S = K_f/f there) times W, and the fitted exponent AF. Band: the fit's top frequency.",
+              "",
+              "| L um | VSG V | ID/W uA/um | gm/ID 1/V | Cgg/W fF/um | f_T Hz | band top Hz | white e_n^2 W (V^2 um/Hz) | K_f W (V^2 um) | AF |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
     for d in devs:
         for k in range(0, len(d["vsg"]), 2):
             lines.append(
                 f"| {d['l']} | {d['vsg'][k]:.2f} | {d['id_per_w'][k]*1e6:.4g} | {d['gm_id'][k]:.1f} | "
-                f"{d['cgg_per_w'][k]*1e15:.2f} | {d['sw_times_w'][k]:.3g} | {d['kf_times_w'][k]:.3g} |")
-    lines.append("")
+                f"{d['cgg_per_w'][k]*1e15:.2f} | {d['f_t'][k]:.3g} | {d['f_top'][k]:.3g} | "
+                f"{d['sw_times_w'][k]:.3g} | {d['kf1k_times_w'][k]:.3g} | {d['af'][k]:.2f} |")
+    lines += ["", f"Sweep: {sum(len(d['vsg']) for d in devs)} points, one ngspice run a length on one "
+              "thread.", ""]
     with open(path, "w") as fh:
         fh.write("\n".join(lines))
 
@@ -293,16 +557,27 @@ def write_record(path, best, curves, devs):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--out", default="design/sizing.md")
+    ap.add_argument("--parts", default=ENC_PARTS_TABLE, help="table of measured ENC parts")
     args = ap.parse_args(argv)
+    meas, header = measured_parts(args.parts)
     integrals = shaper_integrals(TAU)
+    t0 = time.monotonic()
     with tempfile.TemporaryDirectory() as tmp:
         devs = [sweep_device(l_um, tmp) for l_um in L_CHOICES]
-    best, curves = optimise(devs, integrals, ENC_TARGET_E)
+    sweep_s = time.monotonic() - t0
+    ref = reference(devs)
+    dev_d = next(d for d in devs if d["l"] == DRAWN_L)
+    drawn = enc_parts(dev_d, DRAWN_W, DRAWN_I, integrals, meas, ref)
+    best, curves, rule = optimise(devs, integrals, ENC_TARGET_E, meas, ref)
     if best is None:
-        raise SystemExit("no width meets the ENC target within 400 uA")
-    write_record(args.out, best, curves, devs)
+        raise SystemExit("no width is on the sweep's range at the CSA's budget")
+    at_imax = enc_against_width(devs, integrals, meas, ref, I_MAX)
+    write_record(args.out, best, rule, curves, devs, drawn, meas, header, integrals, at_imax)
     p = best["parts"]
-    print(f"chosen: L = {best['l']} um, W = {best['w']:.0f} um, I = {best['i']*1e6:.1f} uA, "
+    print(f"sweep: {sum(len(d['vsg']) for d in devs)} points, {sweep_s:.1f} s")
+    print(f"drawn: L = {DRAWN_L} um, W = {DRAWN_W:.0f} um, I = {DRAWN_I*1e6:.1f} uA, "
+          f"gm/ID = {drawn['gm_id']:.1f}, ENC = {drawn['total']:.0f} e")
+    print(f"chosen (rule {rule}): L = {best['l']} um, W = {best['w']:.0f} um, I = {best['i']*1e6:.1f} uA, "
           f"gm/ID = {p['gm_id']:.1f}, ENC = {p['total']:.0f} e")
 
 
