@@ -48,8 +48,10 @@ The drawn core stays as drawn: it lies within 1 % of the least ENC, on the flat 
 
 Fixed: csa_rest 118, csa_bias 146, int1 160, rc_int2 180, bias 61, pkd 21, disc 24, det 84, bench 2 e (measured), 324 e in quadrature, times fg / fg at the drawn point.
 
-The model against the measured run at the drawn point (the model's white and flicker without fg,
-the run's with it; the run's shaper is the built one, the model's an ideal CR-RC^2):
+This script against the measured run at the drawn point. The script's input-device parts are
+the kit's device through an ideal CR-RC^2, times fg; its leakage part is 2qI through the same
+shaper; the run's are through the built chain. The whole chain's figures agree by
+construction but for the input device's parts, which are the only ones the script computes.
 
 | part | this script | measured run |
 |---|---|---|
