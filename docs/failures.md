@@ -88,6 +88,26 @@ row at the end.
   the binding ENC row (700 e) holds with 212 e of margin at the worst corner.
 - A0 at ss_hot with ib_csa at 1.3x fell to 1768 (below the budget's 2000) at the new point. Not
   fixed; at nominal bias it is 2904.
+- The sizing record's device table was not physical in weak inversion (design review E11): white
+  e_n^2 W rose from 2.7e-16 to 5.8e-13 V^2 um/Hz between VSG 0.3 and 0.6 V, and K_f jumped fiftyfold.
+  Cause: the noise was read at 10 MHz and 100 Hz through the device's own gain into 1 ohm; at low
+  current 10 MHz is far above the device's f_T (0.6 kHz at VSG 0.3 V, L = 0.35 um), where the gate-drain
+  capacitance, not gm, sets that gain and the drain current noise itself rises as f^2. Below VSG 0.6 V
+  at L = 1 um the gate leakage's transfer also outgrows gm. Fix: the drain current's noise through a
+  0 V source into a CCVS, ideal DC biases, S_w + K/f^AF fitted where the gate-to-drain transfer is
+  flat within 2 % and below f_T/10, referred to the gate by that transfer squared; the sweep from
+  VSG 0.6 V. White e_n^2 W now falls monotonically with ID/W (8.2e-13 to 2.6e-16 V^2 um/Hz from
+  0.55 nA/um to 12.6 uA/um at L = 0.35 um; gamma 0.49..1.05), K_f W stays within 1.2e-10..4.3e-10
+  V^2 um (AF 1.00), no step between neighbours above 1.27x; a test holds both.
+- The record's shaper part was a budget constant (131 e) where the chain gives about 240 e. Fix: every
+  part but the input device's from the noise run at tt on the extracted core (design/enc_parts_tt.csv):
+  the input device's parts computed by the record agree with the run's (white 196 against 194 e,
+  flicker 102 against 104 e). The parts the input device does not set add to 324 e, so no point meets
+  the budget's 330 e at any current up to 400 uA; the record then takes the least ENC at the 82.2 uA
+  the CSA's 140 uA budget leaves: W 848 um (+37 % on the drawn 620 um), ENC 438 against 441 e.
+  Not followed by the drawn core: 454 to 1464 um all lie within 1 % of the least ENC, and the core is
+  drawn, extracted and signed off. The ENC's large parts are outside the input device: the fold sink
+  (202 e), the CSA's bias (146 e), INT1 (160 e), the rest of the shaper (180 e).
 
 ## Shaper and its OTA (rasqfe_shaper, rasqfe_ota)
 
