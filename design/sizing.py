@@ -394,7 +394,7 @@ def optimise(devs, integrals, target, meas, ref, i_max=I_MAX):
         i_min = best["i"]
         for l_um, curve in curves.items():
             for w_um, i_a, parts in curve:
-                if i_a <= i_min * (1 + TIE_PCT / 100) and w_um < best["w"]:
+                if i_a <= min(i_min * (1 + TIE_PCT / 100), i_max) and w_um < best["w"]:
                     best = {"l": l_um, "w": w_um, "i": i_a, "parts": parts}
         return best, curves, 1
     best = None

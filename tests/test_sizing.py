@@ -143,3 +143,15 @@ def test_flicker_does_not_jump_between_neighbours(sweeps):
         kf = d["kf1k_times_w"][np.argsort(d["id_per_w"])]
         steps = kf[1:] / kf[:-1]
         assert np.all((steps < FLICKER_STEP) & (steps > 1 / FLICKER_STEP)), f"L = {d['l']}: {kf}"
+
+
+def test_rule_1_when_the_target_is_met_and_rule_2_when_it_is_not():
+    dev = flat_device()
+    ref = sizing.reference([dev])
+    ints = sizing.shaper_integrals(sizing.TAU)
+    quiet = {k: (1.0 if k in sizing.FIXED_PARTS else v) for k, v in MEAS.items()}
+    best, _, rule = sizing.optimise([dev], ints, 330.0, quiet, ref)
+    assert rule == 1 and best["i"] <= sizing.I_MAX and best["parts"]["total"] <= 330.0
+    best, curves, rule = sizing.optimise([dev], ints, 330.0, MEAS, ref)
+    assert rule == 2 and best["i"] == sizing.I_MAX
+    assert not any(curves.values())        # the fixed parts alone are 337 e here
