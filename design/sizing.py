@@ -47,7 +47,6 @@ import enc_parts as measured  # noqa: E402
 Q_E = 1.602176634e-19
 
 # ---- the channel around the input device (architecture, "Budgets"; each a design input) ----
-T_K = 300.15               # tt, 27 C
 C_DET = 10e-12             # detector (specification)
 C_F = 180e-15              # feedback capacitor (architecture, D7)
 C_WIRE = 0.3e-12           # input wire, pad and Mf/Cf bottom plates, estimate
@@ -61,12 +60,15 @@ W_UNIT = 10.0              # um, the swept device
 # The drawn core's input device at tt (the CSA's "input point" lines): the point the measured parts
 # were taken at, which the objective's scaled parts are referred to.
 DRAWN_L, DRAWN_W, DRAWN_I = 0.35, 620.0, 80.2e-6
-# The CSA's current budget (architecture, "Budgets": CSA 140 uA with its bias) less its other branches
-# as drawn at tt (the CSA's header: 114 uA of which the input device 80.2; its bias block 24 uA):
-# the most the input device can take without a redrawn budget.
+# The CSA's current budget (architecture, "Budgets": CSA 140 uA; its servo and replicas have their
+# own line) less the CSA's other branch as drawn at tt (the CSA's header: 114 uA, of which the fold
+# sink carries the input device's 80.2 and the cascode's 13, the follower 21): the most the input
+# device can take within the CSA's line. Counting the CSA's bias block (24 uA at tt) in the 140 uA
+# instead leaves it 82.2 uA; the record gives the objective there too (I_ALT).
 I_CSA_BUDGET = 140e-6
-I_CSA_OTHERS = (114e-6 - 80.2e-6) + 24e-6
+I_CSA_OTHERS = 114e-6 - 80.2e-6
 I_MAX = I_CSA_BUDGET - I_CSA_OTHERS
+I_ALT = I_MAX - 24e-6
 # The measured parts (design/enc_parts_tt.csv, written by design/enc_parts.py from one noise run)
 ENC_PARTS_TABLE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "enc_parts_tt.csv")
 # Parts the input device's W and I do not move (taken as measured, times the finite-gain factor's
@@ -421,7 +423,7 @@ def fmt_parts_row(label, p):
             f"{p['total']:.0f} |")
 
 
-def write_record(path, best, rule, curves, devs, drawn, meas, header, integrals, at_imax):
+def write_record(path, best, rule, curves, devs, drawn, meas, header, integrals, at_imax, extra):
     p = best["parts"]
     iv, _, ii = integrals
     dev_d = next(d for d in devs if d["l"] == DRAWN_L)
@@ -489,9 +491,17 @@ def write_record(path, best, rule, curves, devs, drawn, meas, header, integrals,
              f"{FLAT_ENC_PCT:.0f} % of the least ENC, on the flat part of the objective."
              if within else
              "The drawn core does not follow in this revision (it is drawn, extracted and signed off); "
-             "the gain above is what a redrawn input device would bring by this objective."),
-            "",
+             "the gain above is what a redrawn input stage would bring by this objective."),
         ]
+        dw_at = extra[0][1]
+        if abs(best["i"] - DRAWN_I) / DRAWN_I > 0.1 \
+                and dw_at["total"] <= p["total"] * (1 + FLAT_ENC_PCT / 100):
+            lines += [
+                f"The drawn W is on the flat part at the chosen current ({dw_at['total']:.0f} e at "
+                f"{DRAWN_W:.0f} um and {best['i']*1e6:.1f} uA): the gain is the current's, which the fold "
+                f"sink, its degeneration and its replica set, not the input device's size.",
+            ]
+        lines.append("")
     else:
         lines += ["The chosen point is within 10 % of the drawn core's in W and current.", ""]
     lines += [
@@ -501,6 +511,7 @@ def write_record(path, best, rule, curves, devs, drawn, meas, header, integrals,
         "|---|---|---|---|---|---|---|---|---|---|",
         fmt_parts_row("chosen", p),
         fmt_parts_row("drawn core", drawn),
+        *[fmt_parts_row(label, q) for label, q in extra],
         "",
         "Fixed: " + ", ".join(f"{k} {meas[k]:.0f}" for k in FIXED_PARTS)
         + f" e (measured), {math.sqrt(sum(meas[k]**2 for k in FIXED_PARTS)):.0f} e in quadrature,"
@@ -574,7 +585,12 @@ def main(argv=None):
     if best is None:
         raise SystemExit("no width is on the sweep's range at the CSA's budget")
     at_imax = enc_against_width(devs, integrals, meas, ref, I_MAX)
-    write_record(args.out, best, rule, curves, devs, drawn, meas, header, integrals, at_imax)
+    extra = [("drawn W at the budget's current", enc_parts(dev_d, DRAWN_W, I_MAX, integrals, meas, ref))]
+    alt, _, _ = optimise(devs, integrals, ENC_TARGET_E, meas, ref, i_max=I_ALT)
+    if alt is not None:
+        extra.append((f"least ENC at {I_ALT*1e6:.1f} uA (the CSA's bias block in its 140 uA)",
+                       alt["parts"]))
+    write_record(args.out, best, rule, curves, devs, drawn, meas, header, integrals, at_imax, extra)
     p = best["parts"]
     print(f"sweep: {sum(len(d['vsg']) for d in devs)} points, {sweep_s:.1f} s")
     print(f"drawn: L = {DRAWN_L} um, W = {DRAWN_W:.0f} um, I = {DRAWN_I*1e6:.1f} uA, "

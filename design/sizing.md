@@ -18,33 +18,36 @@ device's gm; every other part as measured (see design/sizing.py, `enc_parts`).
 
 ## Chosen point
 
-Chosen by rule 2: no point meets the budget total (330 e) within the current the CSA's budget leaves the input device (82.2 uA); the least ENC at that current.
+Chosen by rule 2: no point meets the budget total (330 e) within the current the CSA's budget leaves the input device (106.2 uA); the least ENC at that current.
 
 | quantity | chosen | drawn core |
 |---|---|---|
 | L | 0.35 um | 0.35 um |
 | W | 848 um (+37 %) | 620 um |
-| drain current | 82.2 uA (+2 %) | 80.2 uA |
-| current density ID/W | 0.097 uA/um | 0.129 uA/um |
+| drain current | 106.2 uA (+32 %) | 80.2 uA |
+| current density ID/W | 0.125 uA/um | 0.129 uA/um |
 | gm/ID (inversion level) | 16.5 1/V (moderate inversion) | 16.5 1/V |
-| gm | 1.36 mS | 1.32 mS |
-| Cgg | 1.123 pF | 0.850 pF |
-| C_tot at the input | 11.60 pF | 11.33 pF |
+| gm | 1.75 mS | 1.32 mS |
+| Cgg | 1.158 pF | 0.850 pF |
+| C_tot at the input | 11.64 pF | 11.33 pF |
 | finite-gain factor at A0 = 5500 | 1.012 | 1.011 |
-| ENC, the objective | 438 e | 441 e |
+| ENC, the objective | 419 e | 441 e |
 
-The objective is flat there: at 82.2 uA every W from 454 to 1464 um (any L swept) is within 1 % of the least ENC.
+The objective is flat there: at 106.2 uA every W from 491 to 1582 um (any L swept) is within 1 % of the least ENC.
 
 The chosen point is more than 10 % from the drawn core's in W or current: the objective
-puts ENC 441 e at the drawn point and 438 e at the chosen one, 3 e (0.6 %) less.
-The drawn core stays as drawn: it lies within 1 % of the least ENC, on the flat part of the objective.
+puts ENC 441 e at the drawn point and 419 e at the chosen one, 21 e (4.9 %) less.
+The drawn core does not follow in this revision (it is drawn, extracted and signed off); the gain above is what a redrawn input stage would bring by this objective.
+The drawn W is on the flat part at the chosen current (420 e at 620 um and 106.2 uA): the gain is the current's, which the fold sink, its degeneration and its replica set, not the input device's size.
 
 ## ENC parts, e rms (tt, 10 pF)
 
 | point | W um | I uA | gm/ID | input white | input flicker | fold sink | fixed | fg | total |
 |---|---|---|---|---|---|---|---|---|---|
-| chosen | 848 | 82.2 | 16.5 | 193 | 92 | 203 | 324 | x1.012 | 438 |
+| chosen | 848 | 106.2 | 16.5 | 174 | 90 | 180 | 324 | x1.012 | 419 |
 | drawn core | 620 | 80.2 | 16.5 | 196 | 102 | 202 | 324 | x1.011 | 441 |
+| drawn W at the budget's current | 620 | 106.2 | 16.4 | 175 | 100 | 176 | 324 | x1.011 | 420 |
+| least ENC at 82.2 uA (the CSA's bias block in its 140 uA) | 848 | 82.2 | 16.5 | 193 | 92 | 203 | 324 | x1.012 | 438 |
 
 Fixed: csa_rest 118, csa_bias 146, int1 160, rc_int2 180, bias 61, pkd 21, disc 24, det 84, bench 2 e (measured), 324 e in quadrature, times fg / fg at the drawn point.
 
@@ -60,40 +63,39 @@ construction but for the input device's parts, which are the only ones the scrip
 | detector leakage 1 nA, 2qI | 82 e | 84 e |
 | whole chain | 441 e | 440 e |
 
-## ENC against W at the current the CSA's budget leaves the input device (82.2 uA)
+## ENC against W at the current the CSA's budget leaves the input device (106.2 uA)
 
 | L um | W um | gm/ID | input white | input flicker | fold sink | total e |
 |---|---|---|---|---|---|---|
-| 0.35 | 20 | 9.0 | 321 | 490 | 338 | 750 |
-| 0.35 | 32 | 10.7 | 290 | 369 | 284 | 637 |
-| 0.35 | 51 | 12.4 | 264 | 283 | 246 | 561 |
-| 0.35 | 82 | 13.8 | 242 | 224 | 222 | 513 |
-| 0.35 | 130 | 14.9 | 225 | 181 | 207 | 481 |
-| 0.35 | 208 | 15.8 | 210 | 150 | 198 | 459 |
-| 0.35 | 332 | 16.1 | 201 | 126 | 197 | 447 |
-| 0.35 | 531 | 16.4 | 195 | 107 | 198 | 440 |
-| 0.35 | 848 | 16.5 | 193 | 92 | 203 | 438 |
-| 0.35 | 1354 | 16.7 | 196 | 78 | 211 | 441 |
-| 0.5 | 20 | 7.8 | 346 | 486 | 392 | 783 |
-| 0.5 | 32 | 9.5 | 311 | 361 | 320 | 659 |
-| 0.5 | 51 | 11.3 | 283 | 273 | 271 | 576 |
-| 0.5 | 82 | 13.0 | 259 | 212 | 238 | 523 |
-| 0.5 | 130 | 14.5 | 239 | 169 | 215 | 487 |
-| 0.5 | 208 | 15.7 | 224 | 138 | 202 | 463 |
-| 0.5 | 332 | 16.4 | 213 | 116 | 197 | 450 |
-| 0.5 | 531 | 17.0 | 206 | 100 | 196 | 442 |
-| 0.5 | 848 | 17.2 | 205 | 87 | 203 | 443 |
-| 0.5 | 1354 | 17.3 | 209 | 77 | 215 | 448 |
-| 1.0 | 30 | 6.8 | 372 | 354 | 452 | 757 |
-| 1.0 | 47 | 8.4 | 336 | 261 | 368 | 649 |
-| 1.0 | 75 | 10.2 | 306 | 197 | 308 | 576 |
-| 1.0 | 120 | 12.0 | 283 | 153 | 268 | 529 |
-| 1.0 | 192 | 13.7 | 265 | 122 | 241 | 498 |
-| 1.0 | 307 | 15.0 | 253 | 102 | 229 | 482 |
-| 1.0 | 491 | 16.0 | 249 | 89 | 228 | 476 |
-| 1.0 | 784 | 16.8 | 252 | 80 | 237 | 481 |
-| 1.0 | 1252 | 17.1 | 267 | 75 | 260 | 500 |
-| 1.0 | 2000 | 17.3 | 295 | 72 | 299 | 536 |
+| 0.35 | 20 | 8.0 | 300 | 507 | 332 | 750 |
+| 0.35 | 32 | 9.8 | 270 | 379 | 274 | 630 |
+| 0.35 | 51 | 11.5 | 245 | 288 | 234 | 550 |
+| 0.35 | 82 | 13.0 | 224 | 224 | 207 | 498 |
+| 0.35 | 130 | 14.4 | 206 | 179 | 188 | 463 |
+| 0.35 | 208 | 15.3 | 193 | 147 | 180 | 443 |
+| 0.35 | 332 | 15.9 | 183 | 123 | 175 | 429 |
+| 0.35 | 531 | 16.3 | 176 | 105 | 176 | 422 |
+| 0.35 | 848 | 16.5 | 174 | 90 | 180 | 419 |
+| 0.35 | 1354 | 16.6 | 176 | 78 | 188 | 421 |
+| 0.5 | 20 | 6.9 | 324 | 504 | 389 | 784 |
+| 0.5 | 32 | 8.5 | 290 | 374 | 315 | 654 |
+| 0.5 | 51 | 10.3 | 263 | 280 | 262 | 566 |
+| 0.5 | 82 | 12.1 | 240 | 214 | 224 | 508 |
+| 0.5 | 130 | 13.8 | 221 | 168 | 199 | 471 |
+| 0.5 | 208 | 15.0 | 206 | 137 | 186 | 448 |
+| 0.5 | 332 | 16.1 | 195 | 114 | 177 | 432 |
+| 0.5 | 531 | 16.7 | 188 | 97 | 176 | 425 |
+| 0.5 | 848 | 17.1 | 186 | 85 | 181 | 424 |
+| 0.5 | 1354 | 17.2 | 189 | 76 | 191 | 428 |
+| 1.0 | 37 | 6.7 | 330 | 317 | 403 | 691 |
+| 1.0 | 60 | 8.4 | 299 | 235 | 329 | 598 |
+| 1.0 | 95 | 10.1 | 273 | 177 | 276 | 536 |
+| 1.0 | 152 | 11.9 | 253 | 138 | 240 | 496 |
+| 1.0 | 243 | 13.6 | 239 | 111 | 217 | 471 |
+| 1.0 | 388 | 14.9 | 231 | 94 | 209 | 459 |
+| 1.0 | 620 | 16.0 | 230 | 82 | 210 | 457 |
+| 1.0 | 991 | 16.7 | 237 | 75 | 222 | 465 |
+| 1.0 | 1582 | 17.1 | 256 | 72 | 249 | 488 |
 
 ## Least current meeting the budget total (330 e) against W
 

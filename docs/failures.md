@@ -103,11 +103,14 @@ row at the end.
   part but the input device's from the noise run at tt on the extracted core (design/enc_parts_tt.csv):
   the input device's parts computed by the record agree with the run's (white 196 against 194 e,
   flicker 102 against 104 e). The parts the input device does not set add to 324 e, so no point meets
-  the budget's 330 e at any current up to 400 uA; the record then takes the least ENC at the 82.2 uA
-  the CSA's 140 uA budget leaves: W 848 um (+37 % on the drawn 620 um), ENC 438 against 441 e.
-  Not followed by the drawn core: 454 to 1464 um all lie within 1 % of the least ENC, and the core is
-  drawn, extracted and signed off. The ENC's large parts are outside the input device: the fold sink
-  (202 e), the CSA's bias (146 e), INT1 (160 e), the rest of the shaper (180 e).
+  the budget's 330 e at any current up to 400 uA; the record then takes the least ENC at the most
+  current the CSA's 140 uA line leaves the input device (106.2 uA; 82.2 uA if the CSA's bias block
+  counted in it): W 848 um, ENC 419 against 441 e at the drawn point (-4.9 %; 438 e at 82.2 uA).
+  Not followed by the drawn core in this revision (drawn, extracted and signed off). Its W is on the
+  flat part (620 um gives 420 e at 106.2 uA): the gain is the current's, set by the fold sink, its
+  degeneration and its replica, and would cost about 47 uW at tt (26 uA more through the sink). The
+  ENC's large parts are outside the input device: the fold sink (202 e), the CSA's bias (146 e),
+  INT1 (160 e), the rest of the shaper (180 e).
 
 ## Shaper and its OTA (rasqfe_shaper, rasqfe_ota)
 
