@@ -62,6 +62,12 @@ test: deps logic gds pytest
 	@st=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || st=$$?; done; \
 	  echo "== signoff/pending (what is not met or not built yet)"; cat signoff/pending; exit $$st
 
+# the model's records too long for CI (model/sweep.py): ENC against detector capacitance 2..20 pF
+# with the transistors at 2, 10 and 20 pF, gain and residual over 100 charges, noise frames against
+# threshold, at the four corners; docs/model_sweep.md and docs/enc_cdet.png (generated)
+model-sweep: deps logic gds
+	$(PYTHON) model/sweep.py docs
+
 # the design review's runs outside CI (the design review record keeps what they printed)
 REVIEW := $(BUILD)/review.txt
 review: deps logic gds

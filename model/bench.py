@@ -11,8 +11,10 @@
 4. It prints, one `name = value` a line:
      enc_error_pct          |model - transistors| / transistors x 100 (row model_enc)
      transistors_enc_e      the chain's ENC from .noise (transistors)
-     model_*                the model's own figures (ENC and its parts, gain at shp and out,
-                            peaking, tail, pole-zero mismatch, finite-gain factor, baseline)
+     model_*                the model's own figures (ENC and its parts, gain at shp and, through
+                            the peak detector's static transfer, at out with its residual over
+                            the linearity bench's charges, peaking, tail, pole-zero mismatch,
+                            finite-gain factor, shp's noise and its crossing rate)
      block_*                the parameters that the block simulations measured
 It exits non-zero, printing no enc_error_pct, when a simulation fails or a result is missing or
 garbled.
@@ -96,7 +98,13 @@ def figures(f, params, info, temp_c):
     k1k = min(range(len(f)), key=lambda k: abs(f[k] - 1e3))
     a0 = abs(params["a"][k1k])
     out = {f"model_{k}": v for k, v in r.items()}
-    out["model_gain_out_mv_fc"] = r["gain_shp_mv_fc"] * info["gain_pkd"]
+    # the linearity bench's charges through the peak detector's static transfer
+    q = [0.5, 1, 2, 5, 10, 20, 30, 40]
+    rest = params["vref2"] + info["baseline_mv"] * 1e-3
+    amp = enc.held_amplitudes(q, r["gain_shp_mv_fc"], rest, params["pkd_in"], params["pkd_out"])
+    g, _o, inl = enc.fit_line(q, amp)
+    out["model_gain_out_mv_fc"] = g
+    out["model_inl_pct"] = inl
     out["model_pz_mismatch_pct"] = enc.pz_mismatch(g_f, c_f, g_pz, c_pz) * 100
     out["model_finite_gain_factor"] = enc.finite_gain_factor(c_tot, a0, c_f)
     out["model_tau_f_us"] = c_f / g_f * 1e6
@@ -112,6 +120,14 @@ def figures(f, params, info, temp_c):
     return out
 
 
+def save(folder, f, params, info):
+    """The measured parameters, for make model-sweep (model/sweep.py): model_params.npz."""
+    import numpy as np
+    np.savez(os.path.join(folder, "model_params.npz"), f=f,
+             **{k: np.asarray(v) for k, v in params.items()},
+             **{f"info_{k}": np.asarray(v) for k, v in info.items()})
+
+
 def main():
     try:
         header = env("SIGNOFF_HEADER")
@@ -120,6 +136,7 @@ def main():
         temp_c = float(env("SIGNOFF_TEMP"))
         f, params, info = blocks.measure(folder, header, blocks.read(netlist_path), temp_c)
         out = figures(f, params, info, temp_c)
+        save(folder, f, params, info)
         t_enc, t_vn = transistors_enc(folder, header, netlist_path)
         err = error_pct(out["model_enc_e"], t_enc)
     except (ModelError, OSError, ValueError, subprocess.TimeoutExpired) as exc:

@@ -1,6 +1,6 @@
 """rasqfe's model of noise and errors: the block simulations that give its parameters.
 
-Two decks, each on the netlist that signoff supplies at the corner ($SIGNOFF_NETLIST: the leaf
+Three decks, each on the netlist that signoff supplies at the corner ($SIGNOFF_NETLIST: the leaf
 cells, the drawn core extracted) with the corner's header ($SIGNOFF_HEADER):
 
 csa     The CSA block alone: rasqfe_bias, rasqfe_csa_bias, rasqfe_csa, the bench's detector (10 pF,
@@ -20,6 +20,8 @@ csa     The CSA block alone: rasqfe_bias, rasqfe_csa_bias, rasqfe_csa, the bench
                   input-referred density at the gate; the amplifier's devices (all of rasqfe_csa but
                   Mf and the Mpz, and the bias blocks) add up to e_n^2, with the input device's and
                   the fold sink's own shares kept
+pkd     The peak detector alone (with the bias) tracking a bench source on shp, swept 0.62 V
+        from above vref2 down: its static transfer out(shp), the model's large-signal term.
 shaper  The whole channel (rasqfe) with pz brought out as a port, pd_rst high (the peak detector
         tracking), hold low, the detector and vth as in the chain's benches; 1 A of AC into pz:
           ac      Z_sh = v(shp)/1 A; the peak detector's gain out/shp
@@ -223,9 +225,39 @@ def shaper_deck(header, netlist, shaper, top):
         ".endc\n.end\n")
 
 
+def pkd_deck(header, netlist):
+    """The peak detector alone in track mode (pd_rst high, hold low), shp from a bench source swept
+    from vref2 + 20 mV down to vref2 - 0.6 V: its static transfer out(shp)."""
+    return (
+        "* model block: the peak detector's static transfer (written by model/blocks.py)\n"
+        f".include {header}\n"
+        f"{netlist}\n"
+        "vdd vdd 0 {vdd}\n"
+        "xbias vdd 0 ib_csa ib_int1 ib_int2 ib_pkd ib_disc v2ut vref2 rasqfe_bias\n"
+        "dl1 0 ib_csa dload\ndl2 0 ib_int1 dload\ndl3 0 ib_int2 dload\ndl4 0 ib_disc dload\n"
+        ".model dload d is=1e-14\n"
+        "vdv dv 0 0\n"
+        "bshp shps 0 v = v(vref2) + v(dv)\n"
+        "rshp shps shp 1k\n"
+        "xpkd shp out hold pd_rst trig ib_pkd vdd 0 rasqfe_pkd\n"
+        "vhold hold 0 0\nvpdr pd_rst 0 {vdd}\nvtrig trig 0 0\n"
+        "cout out 0 4p\n"
+        ".control\n"
+        "set num_threads=1\n"
+        "set wr_singlescale\n"
+        "set wr_vecnames\n"
+        "op\n"
+        "print v(vref2) > op.txt\n"
+        "dc vdv 0.02 -0.6 -0.005\n"
+        "let vin = v(shp)\n"
+        "let vout = v(out)\n"
+        "wrdata dc.txt vin vout\n"
+        ".endc\n.end\n")
+
+
 def run(folder, name, text, timeout=1800):
     deck = os.path.join(folder, f"{name}.sp")
-    for old in ("op.txt", "ac1.txt", "ac2.txt", "ac.txt", "noise.txt"):
+    for old in ("op.txt", "ac1.txt", "ac2.txt", "ac.txt", "noise.txt", "dc.txt"):
         p = os.path.join(folder, name, old)
         if os.path.exists(p):
             os.remove(p)
@@ -398,6 +430,13 @@ def measure(folder, header, netlist_text, temp_c):
         raise ModelError("shaper block: frequencies differ from the csa block's")
     s_sh, n_sh = group_density(scols, lambda p: p[0] == "xdut" and len(p) > 1
                                and p[1] in ("xshp", "xpkd", "xdisc"))
+    d3 = run(folder, "pkd", pkd_deck(header, netlist_text))
+    op3 = read_op(os.path.join(d3, "op.txt"))
+    if "v(vref2)" not in op3:
+        raise ModelError("pkd block: v(vref2) missing from op.txt")
+    head, dc = read_table(os.path.join(d3, "dc.txt"))
+    if [h.lower() for h in head][1:] != ["vin", "vout"]:
+        raise ModelError(f"pkd block: columns {head}")
     vsd = op["vsd"]
     params = {
         "a": a, "y_f": y_f, "y_tot": y_tot, "y_pz": ac1["ypz"], "z_sh": ac["zsh"],
@@ -405,6 +444,7 @@ def measure(folder, header, netlist_text, temp_c):
         "in2": np.full(len(f), parallel_density(abs(op["idet"]), abs(op["idet"]), vsd, temp_c)),
         "ipz2": np.full(len(f), pz_density(op["ipz"], vsd, temp_c)),
         "s_sh": s_sh,
+        "pkd_in": dc[:, 1], "pkd_out": dc[:, 2], "vref2": op3["v(vref2)"],
     }
     k10k = int(np.argmin(np.abs(f - 1e4)))
     info = {

@@ -222,6 +222,42 @@ def enc_parts(f, p):
         "peaking_us": t_pk * 1e6,
         "undershoot_pct": tail * 100,
     }
+    # shp's rms noise and its rate of crossings in one direction (Rice: f0^2 = int f^2 S / int S)
+    s_tot = s_series + s_par + s_pz + s_sh
+    var = band_integral(f, s_tot)
+    out["shp_noise_mv_rms"] = math.sqrt(var) * 1e3
+    out["shp_zero_cross_hz"] = math.sqrt(band_integral(f, f ** 2 * s_tot) / var)
     out["enc_e"] = math.sqrt(out["enc_series_e"] ** 2 + out["enc_parallel_e"] ** 2
                              + out["enc_pz_e"] ** 2 + out["enc_shaper_e"] ** 2)
     return out
+
+
+def held_amplitudes(q_fc, gain_shp_mv_fc, v_rest, pkd_in, pkd_out):
+    """The held amplitudes (mV) at out for the charges q_fc: shp falls from its rest v_rest (V) by
+    gain_shp x Q, and the peak detector's static transfer out(shp) (pkd_in, pkd_out: a sweep, V)
+    maps both levels; the amplitude is out(rest) - out(rest - gain x Q). The model's only
+    large-signal term is that transfer."""
+    x = np.asarray(pkd_in, float)
+    y = np.asarray(pkd_out, float)
+    if len(x) != len(y) or len(x) < 4 or not np.all(np.isfinite(x)) or not np.all(np.isfinite(y)):
+        raise ModelError("peak detector's transfer: garbled sweep")
+    order = np.argsort(x)
+    x, y = x[order], y[order]
+    levels = v_rest - np.asarray(q_fc, float) * gain_shp_mv_fc * 1e-3
+    if levels.min() < x[0] or v_rest > x[-1]:
+        raise ModelError("peak detector's transfer: the sweep does not cover shp's range")
+    return (np.interp(v_rest, x, y) - np.interp(levels, x, y)) * 1e3
+
+
+def fit_line(q_fc, amp_mv):
+    """(gain mV/fC, offset mV, residual % of full scale) of the least-squares line, full scale the
+    line's value at the largest charge (as the linearity bench's fit)."""
+    q = np.asarray(q_fc, float)
+    a = np.asarray(amp_mv, float)
+    if len(q) < 3 or len(q) != len(a) or np.ptp(q) == 0:
+        raise ModelError("fit: too few or equal charges")
+    gain, offset = np.polyfit(q, a, 1)
+    full = gain * q.max() + offset
+    if full <= 0:
+        raise ModelError("fit: no signal")
+    return float(gain), float(offset), float(100 * np.max(np.abs(a - (gain * q + offset))) / full)

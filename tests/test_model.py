@@ -192,3 +192,34 @@ def test_bench_without_signoff_fails():
                           capture_output=True, text=True)
     assert proc.returncode != 0
     assert "enc_error_pct" not in proc.stdout
+
+
+def test_sweep_helpers():
+    import sweep
+    text = ("noise tt c_det=2p: vb=1.2, enc_e=290.5, x=1\n"
+            "noise ss_cold c_det=20p: enc_e=650, enc_part_csa_e=3\n"
+            "row enc, met\n")
+    assert sweep.noise_at(text) == {("tt", "2p"): 290.5, ("ss_cold", "20p"): 650.0}
+    f = np.array([1e3, 1e5])
+    p = {"y_tot": 2j * math.pi * f * 12e-12}
+    q = sweep.with_cdet(p, f, 2e-12)
+    assert q["y_tot"][1].imag / (2 * math.pi * 1e5) == pytest.approx(4e-12)
+    assert p["y_tot"][1].imag / (2 * math.pi * 1e5) == pytest.approx(12e-12)   # not changed
+    with pytest.raises(enc.ModelError):
+        sweep.figure("a = 1\na = 2\n", "a")
+
+
+def test_held_amplitudes_and_fit():
+    x = np.linspace(0.6, 1.3, 141)
+    # a peak detector with gain 0.99 and no offset: amplitudes are 0.99 gain Q, residual 0
+    amp = enc.held_amplitudes([1, 10, 40], 10.0, 1.2, x, 0.99 * x)
+    assert list(np.round(amp, 6)) == [9.9, 99.0, 396.0]
+    g, o, inl = enc.fit_line([1, 10, 40], amp)
+    assert g == pytest.approx(9.9) and inl == pytest.approx(0, abs=1e-9)
+    # a bend: the residual shows it
+    amp2 = enc.held_amplitudes(Q := [1, 10, 20, 40], 10.0, 1.2, x, x - 0.5 * (1.2 - x) ** 2)
+    assert enc.fit_line(Q, amp2)[2] > 1.0
+    with pytest.raises(enc.ModelError):
+        enc.held_amplitudes([1, 100], 10.0, 1.2, x, x)        # beyond the sweep
+    with pytest.raises(enc.ModelError):
+        enc.fit_line([1, 2, 3], [-1, -2, -3])

@@ -7,9 +7,11 @@
 * moves both ends of the 10 pF together (design review D8). The 10 kohm is noiseless: the
 * specification's detector is 10 pF with the leakage's shot noise; a real bias network's share
 * (56 e rms at tt for this 10 kohm) is stated in the datasheet.
+* c_det (10 pF) is a parameter so that the model's sweep can read the transistors at 2 and 20 pF.
 .param ileak = 1n
+.param c_det = 10p
 .subckt rasqfe_det in cath vdd
-cdet in cath 10p
+cdet in cath {c_det}
 ddet in cath dleak
 rcath cath vdd 10k noisy=0
 ccath cath vdd 1n
