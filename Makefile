@@ -42,11 +42,12 @@ run: deps logic gds
 sizing: deps
 	$(PYTHON) design/sizing.py --out design/sizing.md
 
-# the measured ENC parts the sizing takes as given (design/enc_parts_tt.csv, generated): one noise
-# run at tt on one core, split by block and, in the CSA, into input device, folding sink and the rest
+# the measured ENC parts the sizing takes as given (design/enc_parts_tt.csv, generated): the model's
+# parts from its block simulations at tt (the model bench writes them as model_parts.csv);
+# design/enc_parts.py makes the same table from a whole-chain noise run, for comparison
 enc-parts: deps logic gds
-	signoff sim signoff/rasqfe.toml noise --corner tt -j 1
-	$(PYTHON) design/enc_parts.py $(BUILD)/signoff/rasqfe.sim.noise/spec/noise/tt --out design/enc_parts_tt.csv
+	signoff sim signoff/rasqfe.toml model --corner tt -j 1
+	cp $(BUILD)/signoff/rasqfe.sim.model/spec/model/tt/model_parts.csv design/enc_parts_tt.csv
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

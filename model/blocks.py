@@ -43,6 +43,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import loop  # noqa: E402  (the netlist helpers: continuations, subckt spans, device nets)
 
+import enc  # noqa: E402
 from enc import ModelError, parallel_density, pz_density  # noqa: E402
 
 AC = "dec 40 1 1g"
@@ -405,6 +406,10 @@ def measure(folder, header, netlist_text, temp_c):
     s_amp, n_amp = group_density(ncols, amp)
     s_in, _ = group_density(ncols, lambda p: p[0] == "xcsa" and p[1] in inputs)
     s_sink, _ = group_density(ncols, lambda p: p[0] == "xcsa" and p[1] in sinks)
+    s_rest, _ = group_density(ncols, lambda p: p[0] == "xcsa" and p[1] not in resets
+                              and p[1] not in inputs and p[1] not in sinks)
+    s_csab, _ = group_density(ncols, lambda p: p[0] == "xcsab")
+    s_bias, _ = group_density(ncols, lambda p: p[0] == "xbias")
     a2 = np.abs(a) ** 2
     en2 = s_amp / a2
     # the reset's conductance at the lowest frequency, the capacitances at 100 kHz
@@ -430,6 +435,15 @@ def measure(folder, header, netlist_text, temp_c):
         raise ModelError("shaper block: frequencies differ from the csa block's")
     s_sh, n_sh = group_density(scols, lambda p: p[0] == "xdut" and len(p) > 1
                                and p[1] in ("xshp", "xpkd", "xdisc"))
+
+    def int1(p):             # INT1: its OTA and R1 (as the noise bench's parts)
+        return p[0] == "xdut" and len(p) > 2 and p[1] == "xshp" and p[2] in ("xa1", "xr1")
+
+    s_int1, _ = group_density(scols, int1)
+    s_rc2, _ = group_density(scols, lambda p: p[0] == "xdut" and len(p) > 2 and p[1] == "xshp"
+                             and not int1(p))
+    s_pkd, _ = group_density(scols, lambda p: p[0] == "xdut" and len(p) > 1 and p[1] == "xpkd")
+    s_disc, _ = group_density(scols, lambda p: p[0] == "xdut" and len(p) > 1 and p[1] == "xdisc")
     d3 = run(folder, "pkd", pkd_deck(header, netlist_text))
     op3 = read_op(os.path.join(d3, "op.txt"))
     if "v(vref2)" not in op3:
@@ -444,6 +458,11 @@ def measure(folder, header, netlist_text, temp_c):
         "in2": np.full(len(f), parallel_density(abs(op["idet"]), abs(op["idet"]), vsd, temp_c)),
         "ipz2": np.full(len(f), pz_density(op["ipz"], vsd, temp_c)),
         "s_sh": s_sh,
+        # the same densities by part, for the sizing record's measured parts
+        "en2_input": s_in / a2, "en2_sink": s_sink / a2, "en2_rest": s_rest / a2,
+        "en2_csab": s_csab / a2, "en2_bias": s_bias / a2,
+        "ssh_int1": s_int1, "ssh_rc_int2": s_rc2, "ssh_pkd": s_pkd, "ssh_disc": s_disc,
+        "in2_det": np.full(len(f), 2 * enc.Q_E * abs(op["idet"])),
         "pkd_in": dc[:, 1], "pkd_out": dc[:, 2], "vref2": op3["v(vref2)"],
     }
     k10k = int(np.argmin(np.abs(f - 1e4)))

@@ -261,3 +261,38 @@ def fit_line(q_fc, amp_mv):
     if full <= 0:
         raise ModelError("fit: no signal")
     return float(gain), float(offset), float(100 * np.max(np.abs(a - (gain * q + offset))) / full)
+
+
+def model_parts(f, p):
+    """The model's ENC by part (e rms), in the parts of the sizing record's measured table
+    (design/enc_parts.py, PART_ORDER): the input device white and flicker (its flicker from the fit
+    of its own input-referred density, its white the rest), the fold sink, the rest of the CSA (its
+    other amplifier devices, the reset Mf's noise and the pole-zero copies'), the CSA's bias block,
+    INT1, the rest of the shaper, the bias, the peak detector, the discriminator and the detector."""
+    h = h_q(p["y_f"], p["y_tot"], p["a"], p["y_pz"], p["z_sh"])
+    t, v = time_response(f, h * trapezoid_spectrum(f))
+    h_pk = abs(pulse_figures(t, v)[0])
+    hq2 = np.abs(h) ** 2
+    yt2 = np.abs(p["y_tot"]) ** 2
+
+    def e2(s):
+        return max(band_integral(f, s), 0.0) / (Q_E * h_pk) ** 2
+
+    inp = e2(p["en2_input"] * yt2 * hq2)
+    _w, kf, a_f = fit_white_flicker(f, p["en2_input"])
+    flick = min(e2(kf / f ** a_f * yt2 * hq2), inp)
+    mf = e2((p["in2"] - p["in2_det"]) * hq2)
+    pz = e2(p["ipz2"] * np.abs(p["z_sh"]) ** 2)
+    parts = {
+        "csa_input_white": inp - flick, "csa_input_flicker": flick,
+        "csa_sink": e2(p["en2_sink"] * yt2 * hq2),
+        "csa_rest": e2(p["en2_rest"] * yt2 * hq2) + mf + pz,
+        "csa_bias": e2(p["en2_csab"] * yt2 * hq2),
+        "int1": e2(p["ssh_int1"]), "rc_int2": e2(p["ssh_rc_int2"]),
+        "bias": e2(p["en2_bias"] * yt2 * hq2),
+        "pkd": e2(p["ssh_pkd"]), "disc": e2(p["ssh_disc"]),
+        "det": e2(p["in2_det"] * hq2), "bench": 0.0,
+    }
+    out = {k: math.sqrt(v) for k, v in parts.items()}
+    out["enc"] = math.sqrt(sum(parts.values()))
+    return out

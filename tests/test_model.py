@@ -223,3 +223,39 @@ def test_held_amplitudes_and_fit():
         enc.held_amplitudes([1, 100], 10.0, 1.2, x, x)        # beyond the sweep
     with pytest.raises(enc.ModelError):
         enc.fit_line([1, 2, 3], [-1, -2, -3])
+
+
+def synthetic_params():
+    s = 2j * math.pi * F
+    tau = 0.42e-6
+    y_f = s * 0.2e-12 + 5e-9
+    n = len(F)
+    p = {"y_f": y_f, "y_tot": s * 12e-12, "a": np.full(n, 4000.0 + 0j), "y_pz": 12 * y_f,
+         "z_sh": 1e6 * s * tau / (1 + s * tau) ** 3}
+    white = np.full(n, 1e-17)
+    p.update({"en2_input": white + 1e-13 / F, "en2_sink": 0.5 * white, "en2_rest": 0.2 * white,
+              "en2_csab": 0.3 * white + 5e-14 / F, "en2_bias": 0.05 * white,
+              "in2_det": np.full(n, 3.2e-28), "in2": np.full(n, 7e-28), "ipz2": np.full(n, 1e-27),
+              "ssh_int1": np.full(n, 1e-16), "ssh_rc_int2": np.full(n, 2e-16),
+              "ssh_pkd": np.full(n, 1e-18), "ssh_disc": np.full(n, 2e-18)})
+    p["en2"] = sum(p[k] for k in ("en2_input", "en2_sink", "en2_rest", "en2_csab", "en2_bias"))
+    p["s_sh"] = sum(p[k] for k in ("ssh_int1", "ssh_rc_int2", "ssh_pkd", "ssh_disc"))
+    return p
+
+
+def test_model_parts_add_up():
+    p = synthetic_params()
+    whole = enc.enc_parts(F, p)
+    parts = enc.model_parts(F, p)
+    assert parts["enc"] == pytest.approx(whole["enc_e"], rel=1e-6)
+    assert parts["csa_input_flicker"] > 0 and parts["csa_input_white"] > 0
+    # doubling one part's density raises that part by sqrt(2) and no other
+    q = dict(p)
+    q["ssh_int1"] = 2 * p["ssh_int1"]
+    parts2 = enc.model_parts(F, q)
+    assert parts2["int1"] == pytest.approx(math.sqrt(2) * parts["int1"], rel=1e-9)
+    assert parts2["rc_int2"] == pytest.approx(parts["rc_int2"], rel=1e-12)
+    # the series parts scale with the total capacitance on the input
+    r = dict(p)
+    r["y_tot"] = 2 * p["y_tot"]
+    assert enc.model_parts(F, r)["csa_sink"] == pytest.approx(2 * parts["csa_sink"], rel=0.01)
