@@ -8,8 +8,8 @@ source into a 1-ohm CCVS over the band where the gate-to-drain transfer is flat 
 S_w + K/f^AF and referred to the gate by that transfer squared. Measured parts: the table
 design/enc_parts_tt.csv, from the run
 
-> run: bench noise (benches/noise.sp, signoff sim signoff/rasqfe.toml noise --corner tt -j 1),
-> corner tt, 2026-12-23 20:50 UTC, core rasqfe_csa extracted by Magic (capacitance), cells at commit 575b777
+> run: command bench model (signoff sim signoff/rasqfe.toml model --corner tt -j 1),
+> corner tt, 2026-12-23 21:47 UTC, core rasqfe_csa extracted by Magic (capacitance), cells at commit c524fb9-dirty
 
 Method: architecture, "The technique": ENC(W, I) = fg sqrt(white + flicker + sink + fixed),
 fg = 1 + C_tot/(A0 Cf); white and flicker of the input device from the sweep, CR-RC^2 with
@@ -23,33 +23,33 @@ Chosen by rule 2: no point meets the budget total (330 e) within the current the
 | quantity | chosen | drawn core |
 |---|---|---|
 | L | 0.35 um | 0.35 um |
-| W | 848 um (+37 %) | 620 um |
+| W | 991 um (+60 %) | 620 um |
 | drain current | 106.2 uA (+32 %) | 80.2 uA |
-| current density ID/W | 0.125 uA/um | 0.129 uA/um |
+| current density ID/W | 0.107 uA/um | 0.129 uA/um |
 | gm/ID (inversion level) | 16.5 1/V (moderate inversion) | 16.5 1/V |
 | gm | 1.75 mS | 1.32 mS |
-| Cgg | 1.158 pF | 0.850 pF |
-| C_tot at the input | 11.64 pF | 11.33 pF |
+| Cgg | 1.328 pF | 0.850 pF |
+| C_tot at the input | 11.81 pF | 11.33 pF |
 | finite-gain factor at A0 = 5500 | 1.012 | 1.011 |
-| ENC, the objective | 419 e | 441 e |
+| ENC, the objective | 423 e | 441 e |
 
-The objective is flat there: at 106.2 uA every W from 491 to 1582 um (any L swept) is within 1 % of the least ENC.
+The objective is flat there: at 106.2 uA every W from 491 to 1850 um (any L swept) is within 1 % of the least ENC.
 
 The chosen point is more than 10 % from the drawn core's in W or current: the objective
-puts ENC 441 e at the drawn point and 419 e at the chosen one, 21 e (4.9 %) less.
+puts ENC 441 e at the drawn point and 423 e at the chosen one, 18 e (4.2 %) less.
 The drawn core does not follow in this revision (it is drawn, extracted and signed off); the gain above is what a redrawn input stage would bring by this objective.
-The drawn W is on the flat part at the chosen current (420 e at 620 um and 106.2 uA): the gain is the current's, which the fold sink, its degeneration and its replica set, not the input device's size.
+The drawn W is on the flat part at the chosen current (424 e at 620 um and 106.2 uA): the gain is the current's, which the fold sink, its degeneration and its replica set, not the input device's size.
 
 ## ENC parts, e rms (tt, 10 pF)
 
 | point | W um | I uA | gm/ID | input white | input flicker | fold sink | fixed | fg | total |
 |---|---|---|---|---|---|---|---|---|---|
-| chosen | 848 | 106.2 | 16.5 | 174 | 90 | 180 | 324 | x1.012 | 419 |
-| drawn core | 620 | 80.2 | 16.5 | 196 | 102 | 202 | 324 | x1.011 | 441 |
-| drawn W at the budget's current | 620 | 106.2 | 16.4 | 175 | 100 | 176 | 324 | x1.011 | 420 |
-| least ENC at 82.2 uA (the CSA's bias block in its 140 uA) | 848 | 82.2 | 16.5 | 193 | 92 | 203 | 324 | x1.012 | 438 |
+| chosen | 991 | 106.2 | 16.5 | 174 | 86 | 151 | 344 | x1.012 | 423 |
+| drawn core | 620 | 80.2 | 16.5 | 196 | 102 | 167 | 344 | x1.011 | 441 |
+| drawn W at the budget's current | 620 | 106.2 | 16.4 | 175 | 100 | 146 | 344 | x1.011 | 424 |
+| least ENC at 82.2 uA (the CSA's bias block in its 140 uA) | 916 | 82.2 | 16.5 | 193 | 89 | 169 | 344 | x1.012 | 439 |
 
-Fixed: csa_rest 118, csa_bias 146, int1 160, rc_int2 180, bias 61, pkd 21, disc 24, det 84, bench 2 e (measured), 324 e in quadrature, times fg / fg at the drawn point.
+Fixed: csa_rest 179, csa_bias 138, int1 158, rc_int2 178, bias 52, pkd 21, disc 24, det 84, bench 0 e (measured), 344 e in quadrature, times fg / fg at the drawn point.
 
 This script against the measured run at the drawn point. The script's input-device parts are
 the kit's device through an ideal CR-RC^2, times fg; its leakage part is 2qI through the same
@@ -58,48 +58,48 @@ construction but for the input device's parts, which are the only ones the scrip
 
 | part | this script | measured run |
 |---|---|---|
-| input device, white | 196 e | 194 e |
-| input device, flicker | 102 e | 104 e |
+| input device, white | 196 e | 196 e |
+| input device, flicker | 102 e | 106 e |
 | detector leakage 1 nA, 2qI | 82 e | 84 e |
-| whole chain | 441 e | 440 e |
+| whole chain | 441 e | 442 e |
 
 ## ENC against W at the current the CSA's budget leaves the input device (106.2 uA)
 
 | L um | W um | gm/ID | input white | input flicker | fold sink | total e |
 |---|---|---|---|---|---|---|
-| 0.35 | 20 | 8.0 | 300 | 507 | 332 | 750 |
-| 0.35 | 32 | 9.8 | 270 | 379 | 274 | 630 |
-| 0.35 | 51 | 11.5 | 245 | 288 | 234 | 550 |
-| 0.35 | 82 | 13.0 | 224 | 224 | 207 | 498 |
-| 0.35 | 130 | 14.4 | 206 | 179 | 188 | 463 |
-| 0.35 | 208 | 15.3 | 193 | 147 | 180 | 443 |
-| 0.35 | 332 | 15.9 | 183 | 123 | 175 | 429 |
-| 0.35 | 531 | 16.3 | 176 | 105 | 176 | 422 |
-| 0.35 | 848 | 16.5 | 174 | 90 | 180 | 419 |
-| 0.35 | 1354 | 16.6 | 176 | 78 | 188 | 421 |
-| 0.5 | 20 | 6.9 | 324 | 504 | 389 | 784 |
-| 0.5 | 32 | 8.5 | 290 | 374 | 315 | 654 |
-| 0.5 | 51 | 10.3 | 263 | 280 | 262 | 566 |
-| 0.5 | 82 | 12.1 | 240 | 214 | 224 | 508 |
-| 0.5 | 130 | 13.8 | 221 | 168 | 199 | 471 |
-| 0.5 | 208 | 15.0 | 206 | 137 | 186 | 448 |
-| 0.5 | 332 | 16.1 | 195 | 114 | 177 | 432 |
-| 0.5 | 531 | 16.7 | 188 | 97 | 176 | 425 |
-| 0.5 | 848 | 17.1 | 186 | 85 | 181 | 424 |
-| 0.5 | 1354 | 17.2 | 189 | 76 | 191 | 428 |
-| 1.0 | 37 | 6.7 | 330 | 317 | 403 | 691 |
-| 1.0 | 60 | 8.4 | 299 | 235 | 329 | 598 |
-| 1.0 | 95 | 10.1 | 273 | 177 | 276 | 536 |
-| 1.0 | 152 | 11.9 | 253 | 138 | 240 | 496 |
-| 1.0 | 243 | 13.6 | 239 | 111 | 217 | 471 |
-| 1.0 | 388 | 14.9 | 231 | 94 | 209 | 459 |
-| 1.0 | 620 | 16.0 | 230 | 82 | 210 | 457 |
-| 1.0 | 991 | 16.7 | 237 | 75 | 222 | 465 |
-| 1.0 | 1582 | 17.1 | 256 | 72 | 249 | 488 |
+| 0.35 | 20 | 8.0 | 300 | 507 | 275 | 735 |
+| 0.35 | 32 | 9.8 | 270 | 379 | 227 | 622 |
+| 0.35 | 51 | 11.5 | 245 | 288 | 194 | 547 |
+| 0.35 | 82 | 13.0 | 224 | 224 | 171 | 498 |
+| 0.35 | 130 | 14.4 | 206 | 179 | 156 | 466 |
+| 0.35 | 208 | 15.3 | 193 | 147 | 149 | 447 |
+| 0.35 | 332 | 15.9 | 183 | 123 | 145 | 434 |
+| 0.35 | 531 | 16.3 | 176 | 105 | 145 | 426 |
+| 0.35 | 848 | 16.5 | 174 | 90 | 149 | 423 |
+| 0.35 | 1354 | 16.6 | 176 | 78 | 155 | 424 |
+| 0.5 | 20 | 6.9 | 324 | 504 | 322 | 762 |
+| 0.5 | 32 | 8.5 | 290 | 374 | 260 | 640 |
+| 0.5 | 51 | 10.3 | 263 | 280 | 216 | 559 |
+| 0.5 | 82 | 12.1 | 240 | 214 | 186 | 506 |
+| 0.5 | 130 | 13.8 | 221 | 168 | 165 | 472 |
+| 0.5 | 208 | 15.0 | 206 | 137 | 153 | 451 |
+| 0.5 | 332 | 16.1 | 195 | 114 | 146 | 437 |
+| 0.5 | 531 | 16.7 | 188 | 97 | 146 | 430 |
+| 0.5 | 848 | 17.1 | 186 | 85 | 149 | 427 |
+| 0.5 | 1354 | 17.2 | 189 | 76 | 158 | 431 |
+| 1.0 | 37 | 6.7 | 330 | 317 | 334 | 663 |
+| 1.0 | 60 | 8.4 | 299 | 235 | 272 | 580 |
+| 1.0 | 95 | 10.1 | 273 | 177 | 228 | 526 |
+| 1.0 | 152 | 11.9 | 253 | 138 | 199 | 491 |
+| 1.0 | 243 | 13.6 | 239 | 111 | 180 | 469 |
+| 1.0 | 388 | 14.9 | 231 | 94 | 173 | 459 |
+| 1.0 | 620 | 16.0 | 230 | 82 | 174 | 457 |
+| 1.0 | 991 | 16.7 | 237 | 75 | 184 | 463 |
+| 1.0 | 1582 | 17.1 | 256 | 72 | 206 | 482 |
 
 ## Least current meeting the budget total (330 e) against W
 
-None: no L and W meets it at any current up to 400 uA; the fixed parts alone are 324 e.
+None: no L and W meets it at any current up to 400 uA; the fixed parts alone are 344 e.
 
 ## Device data (per um of width)
 
