@@ -136,8 +136,12 @@ def write_parts(folder, f, params, temp_c):
     import enc_parts as ep
     parts = enc.model_parts(f, params)
     try:
-        commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                                 capture_output=True, text=True).stdout.strip() or "unknown"
+        changed = subprocess.run(["git", "status", "--porcelain", "cells", "layout"], cwd=ROOT,
+                                 capture_output=True, text=True).stdout.strip()
+        if changed:
+            commit += " with uncommitted changes in cells/ or layout/"
     except OSError:
         commit = "unknown"
     corner = os.environ.get("SIGNOFF_CORNER", "?")
