@@ -9,7 +9,7 @@ S_w + K/f^AF and referred to the gate by that transfer squared. Measured parts: 
 design/enc_parts_tt.csv, from the run
 
 > run: command bench model (signoff sim signoff/rasqfe.toml model --corner tt -j 1),
-> corner tt, 2026-12-23 21:47 UTC, core rasqfe_csa extracted by Magic (capacitance), cells at commit c524fb9-dirty
+> corner tt, 2026-12-23 21:48 UTC, core rasqfe_csa extracted by Magic (capacitance), cells at commit f188eda
 
 Method: architecture, "The technique": ENC(W, I) = fg sqrt(white + flicker + sink + fixed),
 fg = 1 + C_tot/(A0 Cf); white and flicker of the input device from the sweep, CR-RC^2 with
