@@ -47,3 +47,23 @@ def test_garbled_or_unknown_input_fails(tmp_path):
         rt.collect(str(p))
     with pytest.raises(ValueError):
         rt.worst([], "max")
+
+
+def test_margins_and_the_worst_table(tmp_path):
+    assert rt.margin_to(440.0, "max", "<= 700") == (260.0, 700.0)
+    assert rt.margin_to(53.1, "min", ">= 45") == pytest.approx((8.1, 45.0))
+    assert rt.margin_to(1.276, (0.75, 1.30), "0.75..1.30") == pytest.approx((0.024, 1.30))
+    assert rt.margin_to(0.76, (0.75, 1.30), "0.75..1.30") == pytest.approx((0.01, 0.75))
+    assert rt.margin_to(1.35, (0.75, 1.30), "0.75..1.30") == pytest.approx((-0.05, 1.30))
+    p = tmp_path / "values.csv"
+    p.write_text("row,where,value,unit,netlist\n"
+                 "enc,tt,440.3,e,schematic\n"
+                 "enc,ff_hot,474.0,e,schematic\n"
+                 "stability_pkd,ss_cold,74.9,deg,schematic\n"
+                 "stability_pkd,ff_hot,71.4,deg,schematic\n"
+                 "flow_violations,tt,0,,schematic\n")
+    out = rt.render_worst(rt.collect_where(str(p)))
+    assert "| ENC, 10 pF, 1 nA (e rms) | <= 700 | 474 | ff_hot | +226 (+32.3 %) |" in out
+    assert "| 71.4 | ff_hot | +26.4 (+58.7 %) |" in out
+    assert "| Sequencer flow: routing and rule violations | 0 | 0 | tt | +0 |" in out
+    assert rt.main(["x", "--worst", str(tmp_path / "missing.csv")]) == 1

@@ -2,9 +2,12 @@
 """The results table of the README and the datasheet, from a signoff run's values.csv.
 
     python3 tools/results_table.py build/signoff/rasqfe/spec/values.csv
+    python3 tools/results_table.py --worst build/signoff/rasqfe/spec/values.csv
 
 Prints a Markdown table: one line per row of the specification (and the project's own), one column
-per corner. Where a row has several values at a corner (one per loop), the worst is shown: the
+per corner. With --worst: one line per row with its worst value over all corners, the corner (and
+condition) that gave it, and its margin to the nearer bound (in the row's unit, and in % of that
+bound where the bound is not zero). Where a row has several values at a corner (one per loop), the worst is shown: the
 smallest for a row bounded below, the largest for one bounded above; for a two-sided row the one
 farthest from the middle of its band. Fails on a missing file, a garbled line or an unknown row.
 """
@@ -59,6 +62,63 @@ def worst(values, bound):
     return max(values, key=lambda v: abs(v - mid))
 
 
+def margin(value, bound):
+    """(margin to the nearer bound, that bound): positive inside the limit, negative outside."""
+    if bound == "min":
+        raise ValueError("a lower bound needs its value: use margin_to")
+    lo, hi = bound
+    return (value - lo, lo) if value - lo < hi - value else (hi - value, hi)
+
+
+def limit_values(limit):
+    """The numbers of a limit text ('<= 700', '>= 45', '0.75..1.30', '0', '-8..8')."""
+    t = limit.replace("<=", "").replace(">=", "").strip()
+    if ".." in t:
+        a, b = t.split("..")
+        return float(a), float(b)
+    return float(t), float(t)
+
+
+def margin_to(value, bound, limit):
+    lo, hi = limit_values(limit)
+    if bound == "min":
+        return value - lo, lo
+    if bound == "max":
+        return hi - value, hi
+    return margin(value, bound)
+
+
+def collect_where(path):
+    """{row: [(value, where)]} of a values table."""
+    table = {}
+    with open(path, newline="") as fh:
+        reader = csv.reader(fh)
+        head = next(reader, None)
+        if head != ["row", "where", "value", "unit", "netlist"]:
+            raise ValueError(f"{path}: not a signoff values table")
+        for rec in reader:
+            if len(rec) != 5:
+                raise ValueError(f"{path}: garbled line {rec}")
+            if rec[0] not in ROWS:
+                raise ValueError(f"{path}: unknown row {rec[0]}")
+            table.setdefault(rec[0], []).append((float(rec[2]), rec[1]))
+    return table
+
+
+def render_worst(table):
+    lines = ["| Row | Limit | Worst | Where | Margin |", "|---|---|---|---|---|"]
+    for row, (words, limit, bound) in ROWS.items():
+        if row not in table:
+            continue
+        vals = [v for v, _ in table[row]]
+        w = worst(vals, bound)
+        where = next(wh for v, wh in table[row] if v == w)
+        m, b = margin_to(w, bound, limit)
+        pct = f" ({100 * m / abs(b):+.1f} %)" if b != 0 else ""
+        lines.append(f"| {words} | {limit} | {w:.4g} | {where} | {m:+.4g}{pct} |")
+    return "\n".join(lines)
+
+
 def collect(path):
     table = {}
     with open(path, newline="") as fh:
@@ -96,11 +156,15 @@ def render(table):
 
 
 def main(argv):
-    if len(argv) != 2:
-        sys.stderr.write("usage: results_table.py VALUES.csv\n")
+    args = argv[1:]
+    worst_mode = bool(args) and args[0] == "--worst"
+    if worst_mode:
+        args = args[1:]
+    if len(args) != 1:
+        sys.stderr.write("usage: results_table.py [--worst] VALUES.csv\n")
         return 2
     try:
-        print(render(collect(argv[1])))
+        print(render_worst(collect_where(args[0])) if worst_mode else render(collect(args[0])))
     except (OSError, ValueError) as exc:
         sys.stderr.write(f"results_table: {exc}\n")
         return 1
