@@ -22,7 +22,10 @@ continuous reset, pole-zero pair of 12 copies; drawn by `layout/rasqfe_csa.py`),
 `rasqfe_shaper` (CR-RC^2 from two single-stage `rasqfe_ota` integrators with followers, res_high_po
 and MIM, and a slow baseline holder that keeps shp at vref2 whatever the leakage), `rasqfe_pkd` (OTA peak detector with track, peak
 and hold modes and an output buffer for the ADC's 4 pF), `rasqfe_disc` (leading-edge comparator) and
-the top `rasqfe`.
+the top `rasqfe`. The sequencer `rtl/rasqfe_seq.sv` runs the handshake and raises err when the ADC
+does not answer or the channel is held silent; it goes through the kit's stock OpenROAD flow
+(`flow/`). A Python model of noise and errors (`model/`) takes its parameters from block simulations
+at each corner and agrees with the transistors' ENC within 1.1 % at every corner.
 
 ## Results
 
@@ -78,8 +81,12 @@ are missing are installed by them):
     make test    # what CI runs: builds the logic, runs the project's tests, `signoff run` on each
                  # configuration in signoff/, and prints signoff/pending
 
-Other targets: `make sizing` (regenerates design/sizing.md), `make review` (the design review's
-runs outside CI, recorded in the design review record), `make crossings`.
+Other targets: `make model-sweep` (the model's records: ENC against detector capacitance from 2 to
+20 pF with the transistors beside it, gain and residual over many charges, noise frames against
+threshold; generated tables and plot in docs/), `make flow` (the sequencer through the stock
+OpenROAD flow), `make enc-parts` and `make sizing` (the model's ENC parts at tt and the input
+device's sizing record, design/sizing.md, generated), `make review` (the design review's runs outside
+CI, recorded in the design review record), `make crossings`.
 
 The project needs `signoff`, the sign-off command installed on this machine, besides ngspice,
 Icarus Verilog and the SKY130 kit. `signoff run` ends with its verdict; only SIGNOFF PASS is signed
@@ -91,5 +98,9 @@ met or not built yet, with the reason for each line.
 `cells/` the blocks (SPICE); `rtl/` the sequencer; `benches/` the ngspice benches, their bench
 models in `benches/lib/` and the logic benches in `benches/logic/`; `design/` the input device's
 sizing and its record; `signoff/` the configuration, the locked limits and the pending list;
-`layout/` the drawn core's klayout.db script; `review/` the crossings configuration (`make crossings`); `tests/` the project's own tests; `tools/` the plot of `make run`; `docs/` the datasheet, the design
-review record and the design failures.
+`layout/` the drawn core's klayout.db script; `model/` the model of noise and errors (its equations,
+its block simulations, its command bench and `make model-sweep`); `flow/` the sequencer's stock-flow
+script, constraints and report reader; `review/` the crossings configuration (`make crossings`);
+`tests/` the project's own tests, their cases and the planted faults; `tools/` the results table,
+the plots, the threshold tool and the area count; `docs/` the datasheet, the use notes ("Using the
+channel"), the model's records, the design review record and the design failures.

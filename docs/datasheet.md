@@ -15,7 +15,7 @@ block bench of a designer rather than from the project's benches, it says so.
 | Pin | Direction | Function |
 |---|---|---|
 | in | input | detector anode (the detector's cathode is tied to vdd through 10 kohm and decoupled to vdd by 1 nF); a virtual ground at vdd - VSG of the input device |
-| vth | input | discriminator threshold, analog; set below the shaper's baseline by half the smallest charge to be measured |
+| vth | input | discriminator threshold, analog; set by a threshold scan 3.3 to 5.7 mV below the shaper's resting level (Use limits, Threshold) |
 | out | output | tracked, then held peak voltage for the ADC; falls from the baseline by about 10 mV/fC |
 | trig | output | discriminator: high while shp is below vth |
 | clk | input | sequencer clock, 10 MHz |
@@ -32,7 +32,7 @@ block bench of a designer rather than from the project's benches, it says so.
    the lowest value), and the sequencer releases it (pd_rst low) after its two-flop synchroniser.
 3. 16 clocks (1.6 us) after the synchronised trig, hold rises: the held value is frozen.
 4. The next clock, ready rises if done is low. The ADC samples `out` (4 pF through a transmission
-   gate, at least 1 us after ready), converts and raises done.
+   gate) for at least 1.0 us (Use limits, Sampling), converts and raises done.
 5. On done's synchronised rise, ready and hold fall and the peak detector tracks again (pd_rst
    high), climbing back from the held value at its 1 uA track current.
 6. Re-arm once trig and done have both been low for 24 clocks (2.4 us) in a row; a trig in that
@@ -57,8 +57,8 @@ made by `python3 tools/results_table.py build/signoff/rasqfe/spec/values.csv`, t
 from the settle bench's log (at ss_hot and ff_hot the bench prints no figure because csa_out is
 still off the servo's target at its end: open). The hold error is the 30-sample mismatch run's
 mean - 3 sigma / mean + 3 sigma at tt; the pole-zero rows are the worst of 30 samples at tt. The
-droop row is at 85 C for each process corner. The power is the analog supply alone; the sequencer's
-own power comes from its flow, which is not built yet. Outside the locked corners, two crossings of
+droop row is at 85 C for each process corner. The power row is the analog supply alone; with the
+sequencer's 0.0255 mW from its flow (below) the channel draws 0.457 mW at tt. Outside the locked corners, two crossings of
 the specification's ranges miss the peaking window and two miss late_event (design review record,
 section Crossings).
 
@@ -107,8 +107,56 @@ section Crossings).
 | Peaking; frames | ff, 1.62 V, 85 C (fast and hot at low supply) | 0.821 us; 4 of 4 |
 | shp's rms noise; its zero-crossing rate (noise bench, run A) | tt / ss_cold / ss_hot / ff_hot | 0.688 / 0.547 / 0.641 / 0.836 mV; 3.65 / 3.28 / 3.80 / 3.94 MHz |
 | ENC by block at tt (noise bench, run A) | tt | CSA 352, INT1 with R1 160, RC with INT2 and holder 180, bias 61, peak detector 21, discriminator 24, detector 84 e |
-| shp - vref2 under mismatch, 30 samples: mean, sigma (rest bench, sim) | tt / ss_cold / ff_hot | -3.55, 3.86 / -1.62, 5.82 / -5.77, 4.22 mV |
+| shp - vref2 under mismatch, 30 samples: mean, sigma (rest bench, 2026-12-23) | tt / ss_cold / ss_hot / ff_hot | -3.19, 3.94 / -1.97, 5.47 / -3.73, 4.57 / -5.34, 4.41 mV |
 | 150 fC overload: trig's fall after the charge; csa_out at its floor after that (settle bench, run A) | tt / ss_cold / ss_hot / ff_hot | 5.2 / 6.0 / 6.9 / 4.6 us; 293 / 238 / 250 / 51 us |
+
+## The model of noise and errors
+
+A Python model (model/) whose parameters come from block simulations at each corner on the same
+netlist: the CSA with its bias and the detector, its input device's gate parted for AC (open-loop
+gain A, the feedback's and the pole-zero pair's admittances, the admittance on `in`, each device's
+input-referred noise), the shaper's transfer and its own noise with the peak detector and the
+discriminator, and the peak detector's static transfer. Its equations (model/enc.py): ENC from the
+series (white and flicker), parallel, pole-zero and shaper noise through the measured chain, the
+finite-gain factor (1 + C_tot/(A0 C_f)), the gain at shp and at out, the tail and the pole-zero
+mismatch. Run: `signoff sim signoff/rasqfe.toml model` at the four corners, 2026-12-23, extracted
+core (the model bench; row model_enc).
+
+| Figure (model unless marked) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| ENC, model (e rms) | 442.4 | 402.1 | 471.8 | 475.6 |
+| ENC, transistors (whole chain's .noise) | 440.3 | 398.2 | 466.7 | 474.0 |
+| model against transistors (%, row model_enc <= 15) | 0.48 | 1.00 | 1.09 | 0.33 |
+| series / parallel / pole-zero / shaper parts (e) | 348 / 127 / 28 / 240 | 296 / 139 / 30 / 232 | 350 / 145 / 32 / 280 | 388 / 114 / 25 / 250 |
+| gain at shp; at out (mV/fC) | 9.88; 9.85 | 8.70; 8.68 | 8.59; 8.57 | 11.12; 11.09 |
+| peaking (us) | 1.00 | 1.21 | 1.28 | 0.81 |
+| tail after the peak (% of peak) | 0.22 | 0.51 | 0.12 | 0.17 |
+| pole-zero mismatch, (g_pz/C_pz)/(g_f/C_f) - 1 (%) | +1.8 | +1.1 | +2.0 | +2.4 |
+| finite-gain factor; A0 at 1 kHz | 1.015; 3980 | 1.016; 3374 | 1.027; 1941 | 1.017; 3821 |
+| C_tot on `in` (pF); C_f with its parallel parts (fF); reset time constant (us) | 12.04; 204; 33.7 | 12.06; 228; 27.6 | 11.89; 229; 44.8 | 12.03; 180; 39.2 |
+| shp's noise (mV rms); crossings in one direction (MHz) | 0.700; 3.57 | 0.560; 3.19 | 0.649; 3.74 | 0.847; 3.86 |
+
+The model's records (`make model-sweep`, 2026-12-23, extracted core; generated tables in "The
+model's records"): ENC against detector capacitance from 2 to 20 pF at each corner, within 2.1 % of
+the transistors at 2, 10 and 20 pF (plot below); at 20 pF the ENC is 694 / 606 / 705 / 757 e
+(transistors); the largest detector that keeps 700 e at every corner is about 17 pF (model: 618 /
+544 / 642 / 675 e at 17 pF, ff_hot 705 e at 18 pF). Gain and residual over 100 charges
+from 0.5 to 40 fC: the model carries only the peak detector's static transfer as a large-signal
+term (residual 0.002..0.011 %); the transistors' residual (0.17..0.51 %, linearity bench) comes from
+dynamic terms the model does not hold. A planted circuit fault (INT2's C2 drawn with C1's side)
+moves the model's peaking from 1.00 to 1.31 us and its gain at shp from 9.88 to 6.04 mV/fC at tt,
+and the peaking row catches it.
+
+## The sequencer and its flow
+
+rtl/rasqfe_seq.sv through the kit's stock OpenROAD flow on sky130hd by one script (flow/run.sh;
+`signoff sim signoff/rasqfe.toml flow`, 2026-12-23): 172 standard cells, 2,023 um2 of cells in a
+58.9 x 59.8 um core (70 x 70 um die), routed with no violation (router DRC and antenna). Timing on
+the routed database with its extracted parasitics, 10 MHz, a 5 % derate, one Liberty corner at a
+time: setup slack 76.20 ns at slow (ss, 1.60 V, 100 C) and 78.44 ns at fast (ff, 1.95 V, -40 C);
+hold slack 0.765 ns at slow and 0.098 ns at fast. Power 25.5 uW at typical (10 MHz clock, inputs
+toggling 0.1 a clock, 38 % of it in the clock tree). The flow's router check and check_antennas are
+its only rule checks: no KLayout or Magic DRC and no LVS of the sequencer's GDS were run.
 
 ## Use limits
 
@@ -119,15 +167,41 @@ section Crossings).
   more than about 60 fC drive csa_out below its floor at the slow corners (measured: 40 fC after
   68 fC of smaller charges at 20 us spacing read 6 % low at ss_cold: the linearity bench with charges
   20 us apart, schematic, one shaper revision before this one).
-- Threshold: vth at most half the smallest charge's signal below the baseline (2.5 mV for 0.5 fC).
-  The discriminator's hysteresis is 0.14..0.16 mV (its designer's block bench, schematic); its
-  offset under mismatch has a mean of -0.74..-1.20 mV and a sigma of 1.41..1.52 mV at the four
-  corners (disc_offset bench, 30 samples, sim, schematic, before the shaper's last revision).
-  An event whose peak lies within about 6 % of vth crosses it less than the discriminator's delay
-  (about 0.1 us) before its peak and is held high: at 94 % the error is under 1.2 mV at every corner,
-  at 97 % it is +9 mV at tt and +17 mV at ff_hot (late bench, schematic, an earlier revision). At 94 %
-  run A reads -0.45..-1.32 mV at the four corners; at two slow, low-passive crossings it misses
-  (+9.95 mV at 85 C, not read at -40 C; design review record, Crossings).
+- Threshold (the use notes "Using the channel", sections 1 to 3; noise, disc_offset and rest
+  benches at the four corners, 30 mismatch samples, 2026-12-23, extracted core). shp's noise is
+  0.688 / 0.547 / 0.641 / 0.836 mV rms (tt / ss_cold / ss_hot / ff_hot), crossing its mean 3.3 to
+  3.9 million times a second in one direction; by Rice's formula a threshold 3.0..4.6 mV below the
+  resting level gives 1 noise frame a second and 3.7..5.7 mV 1 frame an hour (the model's own
+  figures agree within 0.1 mV: the model's records, `make model-sweep`). The discriminator's offset
+  is -0.74..-1.20 mV mean with a sigma of 1.41..1.52 mV; its hysteresis is only 0.03..0.05 mV (the
+  plan asked for a few mV: open, design failures record). shp's resting level under mismatch is
+  vref2 -2.0..-5.3 mV with a sigma of 3.9..5.5 mV, and it moves by -0.96 mV/K and +33 mV/V. A fixed
+  threshold cannot serve every part: set vth by a scan. With no charge expected, lower vth from the
+  baseline in steps, count frames over 1 s at each, find the step where the count falls below 100,
+  and set vth 0.8 mV beyond it for 1 noise frame a second (1.9 mV for 1 an hour), plus one step of
+  the DAC. The trip point then lies 3.3..5.7 mV below the resting level, and every charge from
+  0.57..0.66 fC (0.70..0.79 fC for 1 frame an hour) is caught, with 3 sigma of noise. Repeat the scan
+  after about 1 K of temperature change. An event whose peak lies within about 6 % of the trip point
+  crosses it less than the discriminator's delay (about 0.1 us) before its peak and is held high:
+  at 94 % the error is -0.45..-1.32 mV at the four corners (late bench, run A); at two slow,
+  low-passive crossings it misses (design review record, Crossings).
+- Sampling (use notes, section 4; sampling bench, 2026-12-23, extracted core): out settles after the
+  ADC's switch closes within 1 mV in 0.31..0.80 us and within 0.1 mV in 0.44..1.01 us (slowest: a
+  small charge at ss_cold, where the 4 pF starts 0.45 V away). Sample for at least 1.0 us; the bench
+  ADC's 0.8 us reads up to 1.05 mV low there.
+- Droop against the delay from ready to sampling (use notes, section 5; droop_delay bench to 1 ms,
+  2026-12-23, extracted core): a step of at most 0.27 mV within the first 5 us of hold, then at most
+  1.1 mV/ms at 85 C (ff_hot, 2 fC) and 0.2 mV/ms at 27 C. Sample within 0.39 ms of ready for 1 LSB
+  of a 12-bit ADC at 1.8 V, 0.88 ms for 1 mV (ss_cold not run to 1 ms).
+- Detector (use notes, section 6): its reverse bias is only vdd - in, 0.88 / 1.03 / 0.79 / 0.75 V
+  (tt / ss_cold / ss_hot / ff_hot, noise bench's operating point). The 10 pF is the detector's
+  capacitance at that bias: choose the diode by its capacitance at 0.75 V (a PIN diode of 10 pF at
+  5 V has about twice that at 0.75 V, abrupt-junction estimate), or bias its cathode from a quieter,
+  higher supply outside the IP.
+- Rates (use notes, section 7; a logic bench of the sequencer with the bench ADC, Icarus): a frame's
+  dead time is max(7.06 us, trig's width + 2.56 us) with an ADC that gives done 2.0 us after ready:
+  7.1 us for most charges, 7.8 us for 40 fC at ss_hot; 13,000 events a second lose 10 %. Large
+  charges are limited by the CSA's reset instead (below).
 - After power-up the channel needs 1.5 ms (tt) and 1.7 ms (ss_cold) before shp is within 1 mV of its
   resting level (run A, settle bench: supply ramps of 1 us and 1 ms from 0 V; the start-up mode's
   power-on window sets the reset from a replica and the slow servo finishes). At ss_hot and ff_hot
@@ -146,8 +220,13 @@ The other blocks, device area from the netlists (`python3 tools/area.py`, 2026-1
 MOS gate, MIM plate and poly resistor areas, not a layout (wiring, spacing, wells and guard rings
 come on top; a layout is typically 2 to 4 times this): CSA leaf rasqfe_csa_bias 27957, shaper 46050
 (two OTAs of 2730 each inside, and the holder's 40 pF), bias 3241, peak detector 2305,
-discriminator 549 um2; the core's own device area is 7511 um2 of the 25,106 drawn. The sequencer's
-area comes from its flow (not built yet).
+discriminator 549 um2; the core's own device area is 7511 um2 of the 25,106 drawn. The sequencer:
+2,023 um2 of standard cells in a 3,523 um2 core (its flow, above).
+
+## Power (information)
+
+The analog channel 0.431 mW idle at tt (power row, run A) and the sequencer 0.0255 mW at tt (its
+flow's estimate, 10 MHz): 0.457 mW in all, against the specification's 0.5 mW.
 
 ## Plots
 
@@ -160,3 +239,12 @@ revision's `make run` (2026-12-23, schematic, the two-stage shaper), not remade 
 ![held amplitude and its residual against charge](linearity_corners.png)
 
 ![the frame bench at tt: shp, out, trig, ready](frame_tt.png)
+
+ENC against detector capacitance, the model at each corner with the transistors at 2, 10 and 20 pF
+(`make model-sweep`, 2026-12-23, extracted core):
+
+![ENC against detector capacitance](enc_cdet.png)
+
+The drawn core's layout (layout/rasqfe_csa.py, drawn by its klayout.db script):
+
+![the drawn core](csa_layout.png)

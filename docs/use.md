@@ -1,6 +1,7 @@
-# Draft: using the channel (threshold, sampling, droop, rates)
+# Using the channel: threshold, sampling, droop, detector bias, rates
 
-Draft section for the datasheet (design review E2 and its closing notes "Also for the datasheet").
+The detail behind the datasheet's use limits (design review E2 and its closing notes "Also for the
+datasheet").
 Every figure here comes from `signoff sim signoff/rasqfe.toml BENCH --corner C -j 1` on 2026-12-23,
 at this revision's cells, with the charge amplifier's drawn core extracted (rasqfe_csa,
 capacitance only) and every other block as schematic ("extracted core"), unless a line says
@@ -50,9 +51,8 @@ Thresholds for a stated noise-frame rate (mV below the baseline; fC at that corn
 | 1 frame/hour | 4.70; 0.482 | 3.73; 0.434 | 4.38; 0.511 | 5.71; 0.519 |
 
 The rates rise steeply: at ff_hot each 0.5 mV nearer the baseline multiplies them by 10 to 30. At
-the 2.5 mV that the datasheet's use limits now name (half of 0.5 fC), the noise alone makes about
-5,000 frames/s at tt and 45,000/s at ff_hot, which keeps the channel busy (section 7): that line
-must change.
+2.5 mV (half of 0.5 fC, the rule an earlier datasheet gave), the noise alone makes about 5,000
+frames/s at tt and 45,000/s at ff_hot, which keeps the channel busy (section 7).
 
 f0 is an upper bound for frames. It is set by the spectrum's tail up to the bench's 100 MHz: cut at
 3 MHz (`--fmax 3e6`, about the discriminator's bandwidth) the same spectra give f0 = 0.46..0.62 MHz
@@ -77,17 +77,16 @@ about 0.02 mV to that.
 | ss_hot | -0.861, 1.471, -4.007, +2.278 | +0.036, 0.002, +0.034, +0.039 |
 | ff_hot | -0.742, 1.411, -3.859, +2.294 | +0.028, 0.001, +0.026, +0.030 |
 
-The offsets are the same as those the datasheet already gives (same cell, same seeds). The hysteresis
-is 0.03..0.05 mV, not the 0.14..0.16 mV that the datasheet quotes from the discriminator's designer's
+The offsets are the same as an earlier run's (same cell, same seeds). The hysteresis is 0.03..0.05
+mV, not the 0.14..0.16 mV that an earlier datasheet quoted from the discriminator's designer's
 bench. The cell's own header says it has no intentional hysteresis, while the architecture asks for
 "a few mV". With about 0.03 mV, a noise crossing can toggle trig several times. The sequencer takes
 the first toggle as the frame and restarts its reset count on each later one, so this costs dead
 time, not extra frames.
 
 shp's resting level under mismatch (`signoff sim signoff/rasqfe.toml rest --corner C -j 1 --samples
-30`, whole channel, 1 nA, no charge). All four corners were run at this revision: ss_hot is new,
-and tt, ss_cold and ff_hot were run again. Their figures differ slightly from the earlier run that
-the datasheet gives (tt -3.55 / 3.86 there), so the table below replaces them.
+30`, whole channel, 1 nA, no charge). All four corners were run at this revision (an
+earlier run gave tt -3.55 / 3.86).
 
 | Corner | shp - vref2 (mV): mean, sigma, least, greatest | shp (V): least..greatest, sigma | vref2 (V): sigma |
 |---|---|---|---|
@@ -185,7 +184,7 @@ end value.
 The worst case is a small charge at ss_cold. Out sits near 1.26 V there and the 4 pF starts from
 0.81 V, so the buffer first slews (5 uA into 4 pF) and then settles. The ADC needs a sampling
 time of at least 0.80 us for 1 mV and 1.01 us for 0.1 mV. The bench ADC's 0.8 us window reads 0.9
-to 1.05 mV low at ss_cold for 0.5..2 fC (about 2 LSB of a 12-bit ADC at 1.8 V). For the datasheet:
+to 1.05 mV low at ss_cold for 0.5..2 fC (about 2 LSB of a 12-bit ADC at 1.8 V). The reader must
 sample for at least 1.0 us. Or precharge the sampling capacitor nearer out's range, which makes the
 kick smaller (not simulated).
 
@@ -264,23 +263,9 @@ ss_hot. For 10 % of events lost to dead time, the event rate is about 0.1 / 7.8 
 events/s.
 
 The sequencer is not the limit for large charges; the CSA's PMOS reset is. After 40 fC, csa_out took
-100 to 250 us to come back (earlier revision, schematic: datasheet, Use limits). The gain and
+100 to 250 us to come back (an earlier revision, schematic). The gain and
 linearity rows are met with charges 200 us apart (5,000/s of full-scale charges). Two 40 fC charges
 100 us apart read -0.45 % at ss_cold. Charges 20 us apart that add to more than about 60 fC drive
 csa_out to its floor at the slow corners. A 150 fC overload blinds the channel for 51 to 293 us
 after trig's fall. No run here measures the rate at which a spectrum of charges starts to read low.
 That needs a pile-up run with a stated charge spectrum.
-
-## Changes for the datasheet that follow from this
-
-- Pins, vth, and Use limits, Threshold: "half the smallest charge below the baseline (2.5 mV for
-  0.5 fC)" is inside the noise (5,000 to 45,000 frames/s). Replace it with the threshold scan
-  (section 3): a trip point 3.3..5.7 mV below the baseline, and charges caught from about 0.6 to
-  0.8 fC.
-- Hysteresis 0.14..0.16 mV: measured 0.03..0.05 mV on the project's bench (section 2).
-- Sampling: at least 1.0 us (section 4). The bench ADC's 0.8 us reads up to 1.05 mV low at ss_cold
-  for small charges.
-- Droop: the steady rate is at most 1.1 mV/ms at 85 C, plus a step of at most 0.27 mV in the first
-  5 us. Sample within 0.39 ms of ready for 1 LSB (section 5).
-- Detector: 10 pF at 0.75..1.03 V reverse bias (section 6).
-- Rate: dead time 7.1..7.8 us, 13,000 events/s for 10 % dead time (section 7).
