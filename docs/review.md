@@ -11,7 +11,9 @@ and the review of the first landed channel (E1..E11). Words used below:
 - "review": `make review`, the design review's runs outside CI, 2026-12-23, this revision (lines in
   build/review.txt);
 - "crossings": `make crossings` (section Crossings below);
-- "sim": `signoff sim signoff/rasqfe.toml BENCH --corner C`, one bench at one corner while building.
+- "sim": `signoff sim signoff/rasqfe.toml BENCH --corner C`, one bench at one corner while building;
+- "model bench": `signoff sim signoff/rasqfe.toml model` at the four corners (the model of noise and
+  errors against the transistors, row model_enc), 2026-12-23, this revision.
 
 Corners are written tt / ss_cold / ss_hot / ff_hot. Every figure of the whole channel is from the
 schematic with the CSA's drawn core extracted (capacitance by Magic, "extracted core"); runs marked
@@ -30,7 +32,7 @@ schematic with the CSA's drawn core extracted (capacitance by Magic, "extracted 
 | D9 the peak detector caught the previous tail | the detector tracks until re-armed; frames 2, 40, 2, 20 fC | rows function_tt and function (frame bench) | met: 4 of 4 frames at every corner | run A, 2026-12-23 |
 | D10 sequencer edges and exits | synchronisers, a four-phase handshake, the reset state is the re-arm state | logic bench (row logic_bench: done high at the frame's start, done never, a done glitch shorter than a clock, rst_n released with trig high, a trig during the reset) and reset test (row logic_reset) | met: 0 failures, 0 unknown outputs | run A, 2026-12-23 |
 | D11 the peak detector's loop had no operating point | the track loop biased by 20 nA and 2 uA into the hold node, the buffer with 4 pF | rows stability_pkd (loop_pkd bench) | met: least phase margin 73.7 / 74.9 / 75.6 / 71.4 deg | run A, 2026-12-23 |
-| D12 the ENC budget | the input device from the sizing record (L = 0.35 um, W = 620 um, 81 uA) | `make sizing`; rows enc and enc_typ (noise bench, whole-chain .noise) | ENC 440.3 / 398.2 / 466.7 / 474.0 e (row 700 e; stretch 450 e at tt met); at tt the CSA's part is 352 e; the sizing record was not re-run in this revision (E11) | run A, 2026-12-23 |
+| D12 the ENC budget | the input device at W = 620 um, L = 0.35 um, 80 uA (drawn); the sizing record, remade with measured parts (E11), now chooses W 991 um at 106.2 uA (423 e by its objective against 441 e at the drawn point); the drawn core does not follow (it is drawn, extracted and signed off; the gain is the current's, not the width's) | rows enc and enc_typ (noise bench, whole-chain .noise); `make enc-parts`, `make sizing` | ENC 440.3 / 398.2 / 466.7 / 474.0 e (row 700 e; stretch 450 e at tt met); the model of noise and errors agrees within 0.3..1.1 % (row model_enc) | run A; sizing and model bench, 2026-12-23 |
 | R1 hysteresis keeps trig high | 0.14..0.16 mV of hysteresis; re-arm only after trig and done low for 24 clocks; the linearity row runs 0.5, 1, 2 fC in a row with vth at half of 0.5 fC | rows gain and inl (linearity bench), logic_bench | met: gain and INL at every corner with 0.5, 1, 2 fC in a row; logic_bench 0 failures. The hysteresis figure (0.14..0.16 mV) is from the discriminator's designer's bench, not a project bench | run A, 2026-12-23 |
 | R2 timeout aborts without done | the timeout only raises err; ready, hold and the held value stay until done; err clears on done | logic bench's "done never" case against the reference model (row logic_bench) | met: 0 failures, the "done never" case among them | run A, 2026-12-23 |
 | R3 late release reads low | the peak detector enters peak mode on trig through its own gates | row late_event (late bench, event at 94 % of its peak), planted fault pkd_trig_unwired | met at 94 %: -0.86 / -0.45 / -1.00 / -1.32 mV; the planted fault caught. Open: at 97 % (the discriminator's delay, stated in the datasheet) and at the slow low-passive crossings (+9.95 mV at 85 C, not read at -40 C; section Crossings) | run A; crossings, 2026-12-23 |
@@ -38,7 +40,7 @@ schematic with the CSA's drawn core extracted (capacitance by Magic, "extracted 
 | R5 the vref replica carries the shaper's signal current | Cp returns to vss; vref carries no DC load (the baseline holder replaced the divider) | rows gain, inl, undershoot; loop_refs | met: gain, INL and undershoot rows at every corner; vref replica phase margin 81.6..93.1 deg (loop_refs, sim) | run A; sim, 2026-12-23 |
 | R6 no check of the drawn core | rasqfe_csa drawn (layout/rasqfe_csa.py), configuration of kind analog | run B: DRC, LVS, csa_loop at four corners, planted layout fault | SIGNOFF PASS: DRC zero (KLayout and Magic), LVS match, csa_loop 84.9 / 83.5 / 89.0 / 88.4 deg, the planted layout fault caught by LVS | run B, 2026-12-23 |
 | E1 leakage moves shp's level past a fixed threshold | a nA baseline holder on INT2's + input (40 pF) keeps shp at vref2 | row leak_frames (frame_leak bench: threshold fixed from the 1 nA level, leakage 0.3 and 2 nA); pulse bench at 0.1..2 nA | met: 4 of 4 frames at 0.3 and at 2 nA at every corner; shp's baseline 1.2071 V at 0.1, 1 and 2 nA (tt) | run A; review, 2026-12-23 |
-| E2 threshold inside the noise and offset spread | the noise bench prints shp's rms noise and zero-crossing rate; disc_offset bench; rest bench | noise bench; disc_offset and rest, 30 samples | shp noise 0.688 / 0.547 / 0.641 / 0.836 mV rms, zero-crossing rate 3.65 / 3.28 / 3.80 / 3.94 MHz (run A); discriminator offset mean -0.84 / -1.20 / -0.86 / -0.74 mV, sigma 1.45 / 1.52 / 1.47 / 1.41 mV (sim, 30 samples, before the shaper merge); shp - vref2 under mismatch in section Mismatch. The noise-frame rate against threshold comes with the model (not built yet) | run A; sim, 2026-12-23 |
+| E2 threshold inside the noise and offset spread | the noise bench prints shp's rms noise and its crossing rate; disc_offset and rest benches; a threshold scan replaces the fixed rule (datasheet, Use limits, Threshold) | noise bench; disc_offset and rest, 30 samples at the four corners; tools/threshold.py; the model's Rice table (`make model-sweep`) | shp noise 0.688 / 0.547 / 0.641 / 0.836 mV rms, crossing rate 3.65 / 3.28 / 3.80 / 3.94 MHz; 1 noise frame a second at 3.78 / 3.00 / 3.53 / 4.61 mV below the resting level (model 3.85 / 3.07 / 3.57 / 4.67); offset mean -0.84 / -1.20 / -0.86 / -0.74 mV, sigma 1.45 / 1.52 / 1.47 / 1.41 mV; shp - vref2 sigma 3.9..5.5 mV, drift -0.96 mV/K: a fixed threshold cannot serve every part, the scan sets the trip point 3.3..5.7 mV below the resting level and catches every charge from 0.57..0.66 fC. The discriminator's hysteresis is 0.03..0.05 mV, not a few mV: open (departures) | sim and `make model-sweep`, 2026-12-23 |
 | E3 re-arm while the peak detector is low | track currents 1 uA; re-arm after 24 clocks with trig and done low | row rearm (40 fC, then 5 fC at 5.5, 6, 6.5, 7, 8 us); planted fault seq_rearm_on_trig | met: 5 of 5 at every corner; the planted fault seq_rearm_on_trig caught | run A, 2026-12-23 |
 | E4 power-up and overload recovery | a power-on window (about 3 ms at tt) ties the reset gates to a diode-connected replica of Mf at about 1 nA; off afterwards | row settle_ms (settle bench: ramps of 1 us and 1 ms from 0 V with no operating point; 150 fC overload) | settling 1.47 ms (tt) and 1.73 ms (ss_cold), met; at ss_hot and ff_hot no figure: csa_out is still 27 and 58 mV above the servo's target at the deck's end (shp within 1 mV after 2.05 and 2.89 ms): open, on signoff/pending. 150 fC to trig's fall 5.2 / 6.0 / 6.9 / 4.6 us; csa_out then stays at its floor for 293 / 238 / 250 / 51 us more | run A, 2026-12-23 |
 | E5 vref's load spoils the pole-zero ratio | no DC load on vref | rows undershoot_2fc (four corners), pz_mismatch_40fc and pz_mismatch_2fc (30 samples, tt) | met: after 2 fC 0.23 / 0.19 / 0.22 / 0.16 %; under mismatch (30 samples, tt) at most 0.18 % (40 fC) and 0.51 % (2 fC) | run A, 2026-12-23 |
@@ -47,7 +49,7 @@ schematic with the CSA's drawn core extracted (capacitance by Magic, "extracted 
 | E8 CI timed out on a busy machine | bench clocks as PULSE windows with pulse counts; ngspice's KLU solver in the hold, frame, frame_leak, late, rearm and tail decks; the hold deck ends after the ADC's sampling | CPU time of the long benches at tt (`/usr/bin/time signoff sim ...`); run A's and CI's wall time | CPU s at tt a run, before / after the solver change (machine shared): hold 100 / 78 a sample, tail 44 / 34, late 228 / 186, frame 580 / 467, rearm 711 / 738, linearity 1007 (unchanged); run A's spec check took 2878 s on 8 cores (make review beside it for its first 40 minutes), the last CI 3243 s whole; the clean-clone CI of this revision 44 min whole, the long benches' wall time a corner there linearity 18..19, frame_leak 12..13, rearm 9..11, frame 8, settle 1..6 min (limits 60, 40, 30, 30, 20). The aim of 30 minutes is not reached | sim; run A, 2026-12-23 |
 | E9 loops with no stability figure | loop benches for the reset servo, vref replica, vref2 follower, baseline holder and the drawn core | loop_servo (0.1, 1, 2 nA), loop_refs, loop_shaper (holder), csa_loop | servo 80.2 / 88.2 / 88.7 deg at tt (0.1 / 1 / 2 nA; least 73.3 deg over corners and crossings); vref replica 81.6..93.1; vref2 follower 65.2..71.4; holder 89.2..89.6 deg; csa_loop 84.9 / 83.5 / 89.0 / 88.4 deg | sim; run A; run B, 2026-12-23 |
 | E10 garbled review rows | this record rewritten from the runs, one table | this file | done: every row above names its run | 2026-12-23 |
-| E11 sizing record not physical in weak inversion | not changed in this revision | none | open: comes with the model of noise and errors (not built yet) | not run |
+| E11 sizing record not physical in weak inversion | device noise read where the device's gain is flat (drain current noise through a CCVS below f_T/10, flat band found per point); the objective takes its other parts from the model's block simulations at tt (design/enc_parts_tt.csv, generated by the model bench) | `make enc-parts`, `make sizing`; tests: white e_n^2 W falls as the current density rises at L 0.35 and 1 um, K_f steps under 2x between neighbours | white e_n^2 W from 8.2e-13 to 2.6e-16 V^2 um/Hz as I/W rises from 0.55 nA/um to 12.6 uA/um (L 0.35 um), gamma 0.49..1.05; chosen point moves more than 10 % (W 991 um, 106.2 uA against 620 um, 80.2 uA); the drawn core does not follow (D12) | sizing, 2026-12-23 |
 
 Long benches, CPU time at tt (single thread, `/usr/bin/time signoff sim ... --corner tt`, 2026-12-23,
 extracted core, the machine shared with other runs): linearity 1007 s, frame 580 s, rearm 711 s,
@@ -78,6 +80,9 @@ could not hold. Each point's evidence is in the design failures record.
 | Peak detector | ports shp out hold pd_rst ib_pkd | adds `trig`: peak mode starts on trig itself; track currents 1 uA | the second review's R3; E3 |
 | Sequencer | a timeout aborts the frame and resets the peak detector | the timeout only raises err; the frame waits for done; re-arm after 24 clocks | the second review's R2; E3 |
 | Currents | CSA <= 140 uA, OTAs <= 12 uA each, 0.43 mW | CSA with its leaf 138 uA, OTAs 25.5 uA each, 0.431 mW at tt | noise and loop gain; the power row (0.5 mW) holds |
+| Sequencer status | err: a ready with no done (timeout) | err also rises with ready low after 1024 clocks in the re-arm state without re-arming (a trig or done that never falls), and clears on re-arming | a channel held silent must be visible to the microcontroller |
+| Discriminator | a few mV of hysteresis | 0.03..0.05 mV (disc_offset bench, 30 samples, four corners); the cell has no intentional hysteresis | not mended: a noise crossing can toggle trig several times, which the sequencer takes as one frame with a longer reset count (dead time, not extra frames); open |
+| Sizing | the chosen point of the sizing record | the drawn point (620 um, 80.2 uA); the record, remade with measured parts, chooses 991 um at 106.2 uA (4 % less ENC by its objective) | the core was drawn and signed off before the record was remade (E11) |
 
 ## Crossings
 
