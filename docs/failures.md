@@ -474,3 +474,47 @@ row at the end.
   separated (the holder's slow correction after the first charge is the likely one). Neither has a
   row; both stand in the datasheet. Open.
 
+
+## The model of noise and errors (model/, the model bench)
+
+- First run under signoff: model ENC 1898 e against 440 e at tt (331 %), its shaper part 1862 e and
+  its gain 7.5 mV/fC. Cause: the shaper block's operating point converged to a wrong state (shp 248
+  mV below vref2; gmin and source stepping failed) under signoff's ngspice settings
+  (ngbehavior=hsa), with vth set from vref2 less 10 mV. Outside signoff the same deck converged.
+  Fix: vth follows shp less 10 mV through a closed bench switch, as the chain's benches set it
+  before their charges; the operating point then converges at once at every corner.
+- First ENC by parts: the CSA's rest and its bias block came out 2x the chain's (200 and 208 e
+  against 92 and 78 e). Cause: ngspice names a resistor's parts onoise_r...rbody_thermal and
+  ..._1overf (an underscore, where a MOS part has a dot), so each resistor counted three times.
+  Fix: the reader drops names ending in _thermal and _1overf; a test holds both forms.
+- Gain 10 % high (10.67 against 9.75 mV/fC) and peaking 0.92 us: the open-loop gain was taken as
+  v(csa_out)/v(gate), negative for the inverting amplifier, where the closed-loop equation wants the
+  inverting gain positive, so the finite-gain factor raised the gain. Fix: A = -v(csa_out)/v(gate).
+- The AC break's choke of 1e9 H let the input's DC path show as -25 pF at 1 Hz; 1e15 H with a 1 kF
+  coupling capacitor moves it far below the band.
+- A planted pole-zero fault (one Mpz unit left out) was the first choice for the fault that moves a
+  figure of the model. The model shows why it would not be caught: the reset's time constant (28 to
+  45 us) is 70 to 100 times the shaper's, so an 8 % pole-zero mismatch leaves a tail of 0.3 % of the
+  peak (model: 0.31 % against 0.22 % with all 12), far inside the undershoot rows' 2 %; a Cpz unit
+  left out moves the gain by -8 % (only the linearity bench, 18 minutes a corner, would catch it).
+  The planted fault is INT2's C2 drawn with C1's side, which moves the model's peaking and gain and
+  fails the peaking row (pulse bench).
+- The model carries the peak detector's static transfer as its only large-signal term: its residual
+  over 0.5..40 fC is 0.002..0.011 % against the transistors' 0.17..0.51 % (linearity bench). The
+  rest of the transistors' residual is dynamic (the peak detector's tracking of the pulse, the
+  OTAs' slewing); not modelled.
+
+## Using the channel (threshold, sampling, droop)
+
+- The discriminator's hysteresis is 0.03..0.05 mV at the four corners (disc_offset bench, 30 samples,
+  2026-12-23), against the architecture's "a few mV" and the 0.14..0.16 mV that an earlier datasheet
+  quoted from the discriminator's designer's bench. Cause: the cell has no intentional hysteresis.
+  Effect: a noise crossing can toggle trig several times; the sequencer takes the first as the frame
+  and restarts its re-arm count on the others (dead time, not extra frames). Open, not mended.
+- The bench ADC's 0.8 us sampling window is short at ss_cold for small charges: the 4 pF starts 0.45 V
+  from out and the peak detector's buffer slews (5 uA into 4 pF); it reads 0.91 mV low at 2 fC and
+  1.05 mV low at 0.5 fC (sampling bench). The datasheet asks the reader for 1.0 us. The rows keep the
+  bench ADC's timing; not changed.
+- The old threshold rule (half of 0.5 fC, 2.5 mV below the baseline) sat inside the noise: 5,000
+  noise frames a second at tt and 45,000 at ff_hot by Rice's formula. Replaced by a threshold scan
+  (datasheet, Use limits).
