@@ -106,6 +106,9 @@ row at the end.
   the budget's 330 e at any current up to 400 uA; the record then takes the least ENC at the most
   current the CSA's 140 uA line leaves the input device (106.2 uA; 82.2 uA if the CSA's bias block
   counted in it): W 848 um, ENC 419 against 441 e at the drawn point (-4.9 %; 438 e at 82.2 uA).
+  Remade with the parts from the model's block simulations at tt (`make enc-parts`: the fold sink
+  167, the CSA's rest with the reset and the pole-zero copies 179, the CSA's bias 138 e): W 991 um
+  at 106.2 uA, 423 against 441 e (-4.2 %); the same conclusion.
   Not followed by the drawn core in this revision (drawn, extracted and signed off). Its W is on the
   flat part (620 um gives 420 e at 106.2 uA): the gain is the current's, set by the fold sink, its
   degeneration and its replica, and would cost about 47 uW at tt (26 uA more through the sink). The
