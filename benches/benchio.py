@@ -8,3 +8,23 @@ def read_or_fail(path, error):
             return fh.read()
     except OSError as exc:
         raise error(f"cannot read {path}: {exc}")
+
+
+def one_figure(text, name, error, where="", sep="="):
+    """The one finite value of the line `name = X` in text (sep "=": spaces around it allowed; sep
+    None: the name and the value apart by spaces or tabs, as a report table writes them). Absent,
+    doubled, garbled or not finite raises error (the caller's exception), naming `where`."""
+    import math
+    import re
+    mid = r"\s*=\s*" if sep == "=" else r"[ \t]+"
+    hits = re.findall(r"^\s*" + re.escape(name) + mid + r"(\S+)[ \t]*$", text, re.M)
+    at = f"{where}: " if where else ""
+    if len(hits) != 1:
+        raise error(f"{at}{name} found {len(hits)} times")
+    try:
+        value = float(hits[0])
+    except ValueError:
+        raise error(f"{at}garbled {name} {hits[0]!r}")
+    if not math.isfinite(value):
+        raise error(f"{at}{name} is {hits[0]}")
+    return value

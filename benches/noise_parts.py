@@ -24,7 +24,7 @@ import os
 import re
 import sys
 
-from benchio import read_or_fail
+from benchio import one_figure, read_or_fail
 
 # (block, instance-path prefixes); the first match wins, so the INT1 entries come before the
 # shaper's rest. Paths are ngspice's, without the element letter: xdut is the channel, xdet the
@@ -50,14 +50,8 @@ def read_text(path):
 
 
 def parse_vpe(text):
-    hits = re.findall(r"^\s*noise_vpe\s*=\s*(\S+)\s*$", text, re.M)
-    if len(hits) != 1:
-        raise PartsError(f"noise_vpe found {len(hits)} times in run.log")
-    try:
-        vpe = float(hits[0])
-    except ValueError:
-        raise PartsError(f"garbled noise_vpe {hits[0]!r}")
-    if not (math.isfinite(vpe) and vpe > 0):
+    vpe = one_figure(text, "noise_vpe", PartsError, "run.log")
+    if not vpe > 0:
         raise PartsError(f"noise_vpe {vpe} is not a positive signal")
     return vpe
 

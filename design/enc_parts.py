@@ -32,6 +32,7 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 import noise_parts as npt  # noqa: E402
+from benchio import read_or_fail  # noqa: E402
 
 CSA_PREFIX = "xdut.xcsa."
 CSA_BIAS_PREFIX = "xdut.xcsab."
@@ -57,11 +58,7 @@ class EncPartsError(Exception):
 
 
 def read_text(path):
-    try:
-        with open(path) as fh:
-            return fh.read()
-    except OSError as exc:
-        raise EncPartsError(f"cannot read {path}: {exc}")
+    return read_or_fail(path, EncPartsError)
 
 
 def csa_roles(cells_text):

@@ -23,7 +23,7 @@ import re
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
-from benchio import read_or_fail  # noqa: E402
+from benchio import one_figure, read_or_fail  # noqa: E402
 
 
 class ReportError(Exception):
@@ -50,16 +50,7 @@ def route_violations(text):
 
 
 def _number(text, key):
-    hits = re.findall(rf"^{re.escape(key)}[ \t]+(\S+)[ \t]*$", text, re.M)
-    if len(hits) != 1:
-        raise ReportError(f"{key} found {len(hits)} times")
-    try:
-        value = float(hits[0])
-    except ValueError:
-        raise ReportError(f"garbled {key}: {hits[0]!r}")
-    if not math.isfinite(value):
-        raise ReportError(f"{key} is {hits[0]} (no constrained path?)")
-    return value
+    return one_figure(text, key, ReportError, "report (no constrained path?)", sep=None)
 
 
 def sta_report(text, corner):

@@ -50,14 +50,8 @@ def chain_noise_deck(header, netlist_path):
 
 
 def parse_echo(text, name):
-    hits = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
-    if len(hits) != 1:
-        raise ModelError(f"{name} printed {len(hits)} times by the chain's noise run")
-    try:
-        v = float(hits[0])
-    except ValueError:
-        raise ModelError(f"garbled {name} {hits[0]!r}")
-    if not (math.isfinite(v) and v > 0):
+    v = blocks.one_figure(text, name, ModelError, "the chain's noise run")
+    if not v > 0:
         raise ModelError(f"{name} = {v}")
     return v
 

@@ -42,6 +42,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import loop  # noqa: E402  (the netlist helpers: continuations, subckt spans, device nets)
+from benchio import one_figure, read_or_fail  # noqa: E402,F401
 
 import enc  # noqa: E402
 from enc import ModelError, parallel_density, pz_density  # noqa: E402
@@ -53,11 +54,7 @@ RES = "sky130_fd_pr__res_high_po"
 
 
 def read(path):
-    try:
-        with open(path) as fh:
-            return fh.read()
-    except OSError as exc:
-        raise ModelError(f"cannot read {path}: {exc}")
+    return read_or_fail(path, ModelError)
 
 
 # ----------------------------------------------------------------------------- netlist edits

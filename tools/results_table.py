@@ -120,20 +120,11 @@ def render_worst(table):
 
 
 def collect(path):
+    """{row: {corner: [values]}} of a values table."""
     table = {}
-    with open(path, newline="") as fh:
-        reader = csv.reader(fh)
-        head = next(reader, None)
-        if head != ["row", "where", "value", "unit", "netlist"]:
-            raise ValueError(f"{path}: not a signoff values table")
-        for rec in reader:
-            if len(rec) != 5:
-                raise ValueError(f"{path}: garbled line {rec}")
-            row, where, value = rec[0], rec[1], float(rec[2])
-            if row not in ROWS:
-                raise ValueError(f"{path}: unknown row {row}")
-            corner = where.split()[0].rstrip(",")
-            table.setdefault(row, {}).setdefault(corner, []).append(value)
+    for row, recs in collect_where(path).items():
+        for value, where in recs:
+            table.setdefault(row, {}).setdefault(where.split()[0].rstrip(","), []).append(value)
     return table
 
 

@@ -38,6 +38,7 @@ import statistics
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+from benchio import one_figure, read_or_fail  # noqa: E402
 from noise_parts import PartsError, parse_spectrum, rice_rate  # noqa: E402
 
 Q_E = 1.602176634e-19
@@ -56,25 +57,12 @@ class InputError(Exception):
 
 
 def read(path):
-    try:
-        with open(path) as fh:
-            return fh.read()
-    except OSError as exc:
-        raise InputError(f"cannot read {path}: {exc}")
+    return read_or_fail(path, InputError)
 
 
 def figure(text, name, where):
     """The one value of `name = X` in text; absent, doubled or garbled raises InputError."""
-    hits = re.findall(r"^\s*" + re.escape(name) + r"\s*=\s*(\S+)\s*$", text, re.M)
-    if len(hits) != 1:
-        raise InputError(f"{where}: {name} found {len(hits)} times")
-    try:
-        v = float(hits[0])
-    except ValueError:
-        raise InputError(f"{where}: garbled {name} {hits[0]!r}")
-    if not math.isfinite(v):
-        raise InputError(f"{where}: {name} is {v}")
-    return v
+    return one_figure(text, name, InputError, where)
 
 
 def read_noise(folder, fmax=None):
