@@ -19,8 +19,9 @@
 * Slow servo: a one-stage nA OTA integrating on the reset gates drives vgf (down to turn the reset
 * on) so that csa_out = x, i.e. VSD(Mf) = 2 UT (1.01..1.14 x 2 UT over corners and 0.1..2 nA).
 * Noise: bias lines RC-filtered (1 Mohm/20 pF, 0.5 Mohm/10 pF, 0.5 Mohm/5 pF).
-* Start-up mode (design review E4): a power-on window of about 3 ms at tt sets vgf from a replica of
-* Mf; it draws nothing once the window has closed (below, "start-up mode").
+* Start-up mode (design review E4): a power-on window (about 2.2 ms at tt); in its first part vgf is
+* set from a replica of Mf, in its last part the servo runs with a tail about 20 times its own; it
+* draws nothing once the window has closed (below, "start-up mode").
 * Supply current at tt: 24 uA (bias branches 7, replica 14, servo < 0.1, and the incoming ib_csa and
 * v2ut, 2.9 uA, counted in rasqfe_bias).
 
@@ -138,19 +139,28 @@ xcg vgf vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * From a supply ramp the reset gates start where the gate capacitances put them (about 0.29 V, the
 * divider of Mf/Mpz's 4 pF to in against xcg), 0.4 V below their level at tt: the reset is then far
 * too strong, the CSA oscillates through it and the 0.26 nA servo needs tens of ms. During the
-* window, vgf is tied to vrep, the gate of a diode-connected copy of the reset (8 units of Mf, source
-* and n-well at vref = in) carrying 8 x 1.25 nA: the VSG at which one Mf carries its saturation
-* current for about 1 nA, i.e. the gate level for VSD = 2 UT at 1 nA (1.16 x I_leak). Set from no
-* feedback of the CSA, so the channel's loops see no extra path; the servo trims the rest after the
-* window. After the window the switch is off (gate at vss, both sides above 0.16 V), the replica's
-* sink and the timer's current are off: no static current and no small-signal path into vgf
-* (only the switch's 1 um2 of junction and overlap).
+* window, vgf is tied to vrep, the gate of a diode-connected copy of the reset (8 units of Mf,
+* source and n-well at vref = in) carrying 8 x 1.25 nA: the VSG at which one Mf carries its
+* saturation current for about 1 nA, i.e. the gate level for VSD = 2 UT at 1 nA (1.16 x I_leak). Set
+* from no feedback of the CSA, so the channel's loops see no extra path. The replica's current
+* follows the nA reference (0.9..2.5 nA a unit over the corners), so it leaves vgf 10..95 mV from
+* the servo's level (ff_hot the worst), each mV of which moves csa_out about 3 mV: the window's last
+* part (from the early inverter's threshold to the first inverter's) releases vgf from the replica
+* and adds xbt to the servo's tail, and the servo trims the rest there in a fraction of a ms instead
+* of the several ms of its own tail at the hot corners (0.11 nA at ss_hot). After the window the
+* switch is off (gate at vss, both sides above 0.16 V), the replica's sink, the boost and the
+* timer's current are off: no static current and no small-signal path into vgf (only the switch's
+* 1 um2 of junction and overlap); the boost's off branch leaks about 1 pA into the tail (0.3..1.5 % of
+* it; vgf's level moves < 0.01 mV).
 * Timer: a stack of four 0.42/15 pfets on nr1, the servo tail's own unit (0.26 nA at tt, 0.72 nA
 * ss_cold, 0.29 nA ff_hot), charges the 0.75 pF MIM xcpw from the moment the nA reference runs (after
-* the bias core has started); the window ends when pwc crosses the first inverter, near vdd/2: about
-* 3 ms at tt (1 pF gave 3.9 ms) and 0.9 ms at ss_cold. On a 1 ms ramp the bias starts only near
-* the ramp's middle, so the window closes after the supply is up. xpwf then latches pwc at vdd. If vdd falls, pwc
-* follows it through the stack's drain junction (n-well at vdd): a later power-up gets its window.
+* the bias core has started); the window ends when pwc crosses the first inverter (0.60..0.73 V).
+* From a 1 us ramp (transient of the settle deck's channel A, enr and en at 0.8 V) the replica's
+* part ends and the window closes at 1.51 and 2.23 ms (tt), 0.81 and 0.96 ms (ss_cold), 2.85 and
+* 4.59 ms (ss_hot, where the stack's current is least, 0.11 nA) and 1.06 and 1.89 ms (ff_hot);
+* 1 pF gave windows about 1.3 times as long. On a 1 ms ramp the bias starts only near the ramp's
+* middle, so the window closes after the supply is up. xpwf then latches pwc at vdd. If vdd falls,
+* pwc follows it through the stack's drain junction (n-well at vdd): a later power-up gets its window.
 * (A single 0.5/1 copy of xpn, about 2 nA at tt, gave windows of 0.13 ms at ff_hot and 0.7 ms at tt,
 * shorter than a 1 ms ramp: the reset gates froze at a level set from a supply still rising.)
 xpt1 pt1 nr1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.4 ps=1.4
@@ -178,8 +188,27 @@ xnr3 rqd enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 p
 * 8 units, not one, so that it pulls vgf down (10 nA into the 14 pF of xcg, the reset gates and its
 * own 11 pF) at about 0.4 V/ms; upwards it sources as much as vgf's error asks
 xrep vrep vrep vref vref sky130_fd_pr__pfet_01v8_lvt w=320 l=4 nf=64 ad=46.4 as=46.4 pd=338.6 ps=338.6
-* the switch: nfet 1/1, on with en at vdd (VGS 0.7 V or more at 1.62 V and vgf up to 0.9 V, ff_hot)
-xsw vgf en vrep vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the switch: nfet 1/1, on with enr at vdd (VGS 0.7 V or more at 1.62 V and vgf up to 0.9 V, ff_hot)
+* during the window's first part only
+xsw vgf enr vrep vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* early inverter: enr = 1 while pwc is below its threshold, 0.40..0.50 V over the corners (DC sweep:
+*      0.47 tt, 0.50 ss_cold, 0.40 ss_hot, 0.44 ff_hot), against 0.60..0.73 V for the first inverter,
+*      so the replica holds vgf for the first 55..85 % of the window. Strong nfet (8/0.5) against a
+*      weak pfet (0.42/16): the threshold sits near the nfet's VT, and the crossing current is the
+*      weak pfet's (peak 0.03..0.42 uA over the corners, DC sweep, once while pwc passes); after
+*      the window pwc = vdd turns the pfet off (2..4 pA of leakage)
+xpi3 enr pwc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xni3 enr pwc vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* servo boost for the whole window: xbt (0.42/2 on nr1) adds 4.7 nA (tt; 3.3 ss_hot, 5.7
+*      ss_cold, 6.0 ff_hot; operating points with the window held on) to the 0.11..0.6 nA tail,
+*      through the switch xbs (on while enb = 0): vgf slews at about 0.4 V/ms on its 14 pF (ff_hot)
+*      and is at its level within 0.5 ms of the replica's release, while the servo's crossover
+*      (about 2 kHz at tt from gm/C and the reset's gain, an estimate, not a loop run) stays below
+*      the reset's pole at 1 nA (5 kHz). While the replica holds vgf the boosted servo only shifts
+*      vgf by 4..6 mV towards its level. xbs on the source side: after the window the node bs, off,
+*      leaks about 1 pA (its junctions) through xbt into the tail
+xbs bs enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xbt st nr1 bs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 * ---- degeneration and level resistors (res_high_po w = 0.35: 4 um units 3.7 kohm, 22 um units
 *      20 kohm); R_cp = 4 units in series ----

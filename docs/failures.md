@@ -437,6 +437,36 @@ row at the end.
   servo's 0.3 nA tail trims vgf at about 20 mV/ms. Open (attempt 1 of the row): a replica current
   that follows the leakage's range rather than the nA reference, or a faster servo tail during the
   window's last part.
+- Attempt 1's cause, separated (2026-12-23; operating points of the channel at 1 nA with the window
+  held on and off, and the settle bench's waveforms at ss_hot): the nA reference does not grow at
+  ss_hot (51 nA against 61 at tt; 94 at ff_hot), and there the replica (11.0 nA, 1.37 nA a unit) put
+  vgf only 12 mV below the servo's level (0.732 against 0.744 V). The failure there was the time:
+  the timer's stack gives about 0.11 nA at ss_hot, so the window held vgf at the replica's level
+  until about 4.7 ms, and the servo's own tail (about 0.11 nA there) then raised vgf at about
+  2 mV/ms, not 20. At ff_hot the replica's 20 nA (2.5 nA a unit) left vgf 94 mV below the servo's
+  level (1.212 against 1.306 V); at tt 12.2 nA, -13 mV; at ss_cold 7.4 nA, +10 mV. Each mV of vgf
+  moves csa_out about 3 mV near the servo's point, and the bench asks for 20 mV: a replica fed from
+  the nA reference (39..94 nA over the corners) cannot set vgf that closely by itself.
+- Attempt 2 (the fix): the window's last part runs the servo fast. An early inverter (nfet 8/0.5
+  against pfet 0.42/16; threshold 0.40..0.50 V against the first inverter's 0.60..0.73 V, DC sweep)
+  opens the replica's switch at 55..85 % of the window, and for the whole window a 0.42/2 copy on
+  nr1 behind a source switch adds 3.3..6.0 nA to the servo's tail (0.11..0.6 nA): vgf is trimmed in
+  a fraction of a ms (ff_hot: at its level within 0.5 ms of the replica's release). The replica's part ends and the window closes
+  at 1.51 / 2.23 ms (tt), 0.81 / 0.96 (ss_cold), 2.85 / 4.59 (ss_hot), 1.06 / 1.89 ms (ff_hot) from
+  the 1 us ramp. After the window the boost branch is off; its node leaks about 1 pA into the tail
+  (0.4 % of it at tt, 1.5 % at ss_hot; vgf's level moves less than 0.01 mV). Settle bench
+  (`signoff sim signoff/rasqfe.toml settle --corner C -j 1`, extracted core): settle_ms met at every
+  corner: tt 1.763 ms (1 us ramp 1.763, 1 ms ramp 1.081), ss_cold 1.763 (1.763, 1.510), ss_hot
+  2.208 (2.208, 0.400), ff_hot 2.301 (2.301, 1.470); csa_out less x at the ends 2.9, -1.8, 5.7 and
+  6.1 mV (channel A), drift of shp at most 0.06 mV. tt is later than before (1.47 ms): shp's last
+  mV is the small step when the boosted servo trims vgf (10 mV at 1.5 ms). The 150 fC overload:
+  trig's fall 5.2 / 6.0 / 6.5 / 4.4 us, csa_out at its floor 313 / 237 / 422 / 294 us. Unchanged
+  in operation (same commands, tt unless named): startup 0.5772 / 0.8317 / 0.7777 / 0.4631 us at
+  tt / ss_cold / ss_hot / ff_hot; power 0.43136 mW (239.65 uA); ENC 440.32 e (440.31 before); loop_servo 80.19 /
+  88.19 / 88.72 deg at tt and 76.91 / 87.37 / 88.12 at ff_hot (0.1 / 1 / 2 nA; 80.22 / 88.20 / 88.72
+  and 76.98 / 87.38 / 88.13 before); loop_refs 83.31 and 65.02 deg at tt, 82.61 and 65.74 at ff_hot
+  (as before). The pulse bench's peaking moved from 1.0006 to 0.9963 us at tt: its 10 ns time step
+  on a flat peak; with a 1 ns step both netlists give 1.0012 us.
 - A whole run of the configuration on a machine loaded about three times over (load 13..22 on 8
   cores, helpers' benches beside it; 2026-12-23) timed out linearity (40 min), frame (20 min) and
   rearm (30 min) at every corner. The clean-clone CI on the quiet machine took 18..19, 8 and 9..11 min
