@@ -467,6 +467,15 @@ row at the end.
   and 76.98 / 87.38 / 88.13 before); loop_refs 83.31 and 65.02 deg at tt, 82.61 and 65.74 at ff_hot
   (as before). The pulse bench's peaking moved from 1.0006 to 0.9963 us at tt: its 10 ns time step
   on a flat peak; with a 1 ns step both netlists give 1.0012 us.
+- Attempt 2 at other leakage (information, not a row; the settle deck's channel A alone, 1 us ramp,
+  ileak 0.1 and 2 nA, tt and ss_hot): shp within 1 mV after 2.55 ms (tt, 0.1 nA), 1.76 ms (tt,
+  2 nA), 4.91 ms (ss_hot, 0.1 nA) and 4.59 ms (ss_hot, 2 nA), against 1.76 and 2.21 ms at 1 nA. At
+  0.1 nA the replica leaves vgf about 90 mV below the servo's level (tt: 0.765 against 0.857 V) and
+  the boosted part (0.71 ms at tt) does not finish: at tt csa_out is still 7.2 mV above x at 6 ms
+  and moving (1.7 mV over the last 0.5 ms). At ss_hot and 2 nA shp's last mV is the small step when
+  the boost ends (4.59 ms). No ringing seen in vgf at either leakage. Cause: the window is 4.6 ms at
+  ss_hot (the timer's stack, 0.11 nA there) against 1.0..2.2 ms elsewhere. Open: a timer current
+  from units of one geometry (tracking ib_csa), so that the window is about 2 ms at every corner.
 - A whole run of the configuration on a machine loaded about three times over (load 13..22 on 8
   cores, helpers' benches beside it; 2026-12-23) timed out linearity (40 min), frame (20 min) and
   rearm (30 min) at every corner. The clean-clone CI on the quiet machine took 18..19, 8 and 9..11 min
