@@ -20,7 +20,7 @@
 * on) so that csa_out = x, i.e. VSD(Mf) = 2 UT (1.01..1.14 x 2 UT over corners and 0.1..2 nA).
 * Noise: bias lines RC-filtered (1 Mohm/20 pF, 0.5 Mohm/10 pF, 0.5 Mohm/5 pF).
 * Start-up mode (design review E4): a power-on window (about 2.2 ms at tt); in its first part vgf is
-* set from a replica of Mf, in its last part the servo runs with a tail about 20 times its own; it
+* set from a replica of Mf, in its last part the servo runs with a tail 10..30 times its own; it
 * draws nothing once the window has closed (below, "start-up mode").
 * Supply current at tt: 24 uA (bias branches 7, replica 14, servo < 0.1, and the incoming ib_csa and
 * v2ut, 2.9 uA, counted in rasqfe_bias).
@@ -150,8 +150,8 @@ xcg vgf vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * of the several ms of its own tail at the hot corners (0.11 nA at ss_hot). After the window the
 * switch is off (gate at vss, both sides above 0.16 V), the replica's sink, the boost and the
 * timer's current are off: no static current and no small-signal path into vgf (only the switch's
-* 1 um2 of junction and overlap); the boost's off branch leaks about 1 pA into the tail (0.3..1.5 % of
-* it; vgf's level moves < 0.01 mV).
+* 1 um2 of junction and overlap); the boost's off branch leaks about 1 pA into the tail (0.2 % of it at
+* tt, 1 % at ss_hot; vgf's level moves < 0.01 mV).
 * Timer: a stack of four 0.42/15 pfets on nr1, the servo tail's own unit (0.26 nA at tt, 0.72 nA
 * ss_cold, 0.29 nA ff_hot), charges the 0.75 pF MIM xcpw from the moment the nA reference runs (after
 * the bias core has started); the window ends when pwc crosses the first inverter (0.60..0.73 V).

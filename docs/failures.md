@@ -454,7 +454,7 @@ row at the end.
   a fraction of a ms (ff_hot: at its level within 0.5 ms of the replica's release). The replica's part ends and the window closes
   at 1.51 / 2.23 ms (tt), 0.81 / 0.96 (ss_cold), 2.85 / 4.59 (ss_hot), 1.06 / 1.89 ms (ff_hot) from
   the 1 us ramp. After the window the boost branch is off; its node leaks about 1 pA into the tail
-  (0.4 % of it at tt, 1.5 % at ss_hot; vgf's level moves less than 0.01 mV). Settle bench
+  (0.2 % of it at tt, 1 % at ss_hot; vgf's level moves less than 0.01 mV). Settle bench
   (`signoff sim signoff/rasqfe.toml settle --corner C -j 1`, extracted core): settle_ms met at every
   corner: tt 1.763 ms (1 us ramp 1.763, 1 ms ramp 1.081), ss_cold 1.763 (1.763, 1.510), ss_hot
   2.208 (2.208, 0.400), ff_hot 2.301 (2.301, 1.470); csa_out less x at the ends 2.9, -1.8, 5.7 and
