@@ -108,7 +108,7 @@ section Crossings).
 | shp's rms noise; its zero-crossing rate (noise bench, run A) | tt / ss_cold / ss_hot / ff_hot | 0.688 / 0.547 / 0.641 / 0.836 mV; 3.65 / 3.28 / 3.80 / 3.94 MHz |
 | ENC by block at tt (noise bench, run A) | tt | CSA 352, INT1 with R1 160, RC with INT2 and holder 180, bias 61, peak detector 21, discriminator 24, detector 84 e |
 | shp - vref2 under mismatch, 30 samples: mean, sigma (rest bench, 2026-12-23) | tt / ss_cold / ss_hot / ff_hot | -3.19, 3.94 / -1.97, 5.47 / -3.73, 4.57 / -5.34, 4.41 mV |
-| 150 fC overload: trig's fall after the charge; csa_out at its floor after that (settle bench, run A) | tt / ss_cold / ss_hot / ff_hot | 5.2 / 6.0 / 6.9 / 4.6 us; 293 / 238 / 250 / 51 us |
+| 150 fC overload: trig's fall after the charge; csa_out at its floor after that (settle bench, sim at this revision) | tt / ss_cold / ss_hot / ff_hot | 5.2 / 6.0 / 6.5 / 4.4 us; 313 / 237 / 422 / 294 us |
 
 ## The model of noise and errors
 
@@ -202,15 +202,17 @@ its only rule checks: no KLayout or Magic DRC and no LVS of the sequencer's GDS 
   dead time is max(7.06 us, trig's width + 2.56 us) with an ADC that gives done 2.0 us after ready:
   7.1 us for most charges, 7.8 us for 40 fC at ss_hot; 13,000 events a second lose 10 %. Large
   charges are limited by the CSA's reset instead (below).
-- After power-up the channel needs 1.5 ms (tt) and 1.7 ms (ss_cold) before shp is within 1 mV of its
-  resting level (run A, settle bench: supply ramps of 1 us and 1 ms from 0 V; the start-up mode's
-  power-on window sets the reset from a replica and the slow servo finishes). At ss_hot and ff_hot
-  shp is within 1 mV after 2.1 and 2.9 ms, but csa_out is still 27 and 58 mV off its target at the
-  bench's end (the reset too strong): not yet settled, open. After rst_n alone the sequencer re-arms 24
-  clocks later, with the peak detector tracking.
-- After an overload (150 fC, beyond csa_out's room) trig falls 4.6 to 6.9 us after the charge, but
-  csa_out stays at its floor and the channel is blind for 51 to 293 us more while the reset brings it
-  back (run A, settle bench).
+- After power-up the channel needs 1.8 / 1.8 / 2.2 / 2.3 ms (tt / ss_cold / ss_hot / ff_hot) before
+  shp is within 1 mV of its resting level and csa_out is on the servo's target (settle bench, the
+  worse of supply ramps of 1 us and 1 ms from 0 V, 2026-12-23 sim at this revision, extracted core;
+  project row settle_ms, at most 5 ms). The start-up mode's power-on window first sets the reset
+  from a replica of Mf and, in its last part, runs the servo about 10 times faster; then it draws
+  nothing. At a leakage of 0.1 nA the same start takes 2.6 ms at tt and 4.9 ms at ss_hot (its
+  window is longest there): the leakage's low end is near the 5 ms row. After rst_n alone the
+  sequencer re-arms 24 clocks later, with the peak detector tracking.
+- After an overload (150 fC, beyond csa_out's room) trig falls 4.4 to 6.5 us after the charge, but
+  csa_out stays at its floor and the channel is blind for 237 to 422 us more while the reset brings
+  it back (settle bench, 2026-12-23 sim at this revision, extracted core).
 - The reader's sampling switch must pass out's whole range at 1.62 V and -40 C (see Operation).
 
 ## Area (information)

@@ -42,7 +42,7 @@ schematic with the CSA's drawn core extracted (capacitance by Magic, "extracted 
 | E1 leakage moves shp's level past a fixed threshold | a nA baseline holder on INT2's + input (40 pF) keeps shp at vref2 | row leak_frames (frame_leak bench: threshold fixed from the 1 nA level, leakage 0.3 and 2 nA); pulse bench at 0.1..2 nA | met: 4 of 4 frames at 0.3 and at 2 nA at every corner; shp's baseline 1.2071 V at 0.1, 1 and 2 nA (tt) | run A; review, 2026-12-23 |
 | E2 threshold inside the noise and offset spread | the noise bench prints shp's rms noise and its crossing rate; disc_offset and rest benches; a threshold scan replaces the fixed rule (datasheet, Use limits, Threshold) | noise bench; disc_offset and rest, 30 samples at the four corners; tools/threshold.py; the model's Rice table (`make model-sweep`) | shp noise 0.688 / 0.547 / 0.641 / 0.836 mV rms, crossing rate 3.65 / 3.28 / 3.80 / 3.94 MHz; 1 noise frame a second at 3.78 / 3.00 / 3.53 / 4.61 mV below the resting level (model 3.85 / 3.07 / 3.57 / 4.67); offset mean -0.84 / -1.20 / -0.86 / -0.74 mV, sigma 1.45 / 1.52 / 1.47 / 1.41 mV; shp - vref2 sigma 3.9..5.5 mV, drift -0.96 mV/K: a fixed threshold cannot serve every part, the scan sets the trip point 3.3..5.7 mV below the resting level and catches every charge from 0.57..0.66 fC. The discriminator's hysteresis is 0.03..0.05 mV, not a few mV: open (departures) | sim and `make model-sweep`, 2026-12-23 |
 | E3 re-arm while the peak detector is low | track currents 1 uA; re-arm after 24 clocks with trig and done low | row rearm (40 fC, then 5 fC at 5.5, 6, 6.5, 7, 8 us); planted fault seq_rearm_on_trig | met: 5 of 5 at every corner; the planted fault seq_rearm_on_trig caught | run A, 2026-12-23 |
-| E4 power-up and overload recovery | a power-on window (about 3 ms at tt) ties the reset gates to a diode-connected replica of Mf at about 1 nA; off afterwards | row settle_ms (settle bench: ramps of 1 us and 1 ms from 0 V with no operating point; 150 fC overload) | settling 1.47 ms (tt) and 1.73 ms (ss_cold), met; at ss_hot and ff_hot no figure: csa_out is still 27 and 58 mV above the servo's target at the deck's end (shp within 1 mV after 2.05 and 2.89 ms): open, on signoff/pending. 150 fC to trig's fall 5.2 / 6.0 / 6.9 / 4.6 us; csa_out then stays at its floor for 293 / 238 / 250 / 51 us more | run A, 2026-12-23 |
+| E4 power-up and overload recovery | a power-on window ties the reset gates to a diode-connected replica of Mf at about 1 nA, then, in its last part, lets the replica go and runs the servo about 10 times faster (3.3..6 nA added to its tail); off afterwards | row settle_ms (settle bench: ramps of 1 us and 1 ms from 0 V with no operating point; 150 fC overload) | met at every corner: 1.76 / 1.76 / 2.21 / 2.30 ms (attempt 2; attempt 1 gave no figure at ss_hot and ff_hot); at 0.1 nA 2.55 ms (tt) and 4.91 ms (ss_hot), near the row (not a row). 150 fC to trig's fall 5.2 / 6.0 / 6.5 / 4.4 us; csa_out then stays at its floor for 313 / 237 / 422 / 294 us | sim at this revision, 2026-12-23 |
 | E5 vref's load spoils the pole-zero ratio | no DC load on vref | rows undershoot_2fc (four corners), pz_mismatch_40fc and pz_mismatch_2fc (30 samples, tt) | met: after 2 fC 0.23 / 0.19 / 0.22 / 0.16 %; under mismatch (30 samples, tt) at most 0.18 % (40 fC) and 0.51 % (2 fC) | run A, 2026-12-23 |
 | E6 two-stage OTAs | rasqfe_ota is one gain stage with a follower for the resistive load | row stability_shaper (loop_shaper: INT1, INT2, holder); rows gain, power | met: INT1, INT2 and holder least 55.8 / 59.5 / 56.1 / 53.1 deg; gain met; power 0.431 mW at tt (aim 0.45); each OTA draws 25.5 uA against the plan's 12 uA | run A, 2026-12-23 |
 | E7 the shaper's noise | noise bench prints the ENC's parts by block; the detector bench's cathode resistor noiseless (its share stated in the datasheet) | row enc, enc_typ | ENC 440.3 / 398.2 / 466.7 / 474.0 e; parts at tt: CSA 352, INT1 with R1 160, RC with INT2 and holder 180, bias 61, peak detector 21, discriminator 24, detector 84 e. The aim of 420 e is not reached: C1 = 1.2 pF gave 420 e but INL 2.1 % at ff_hot | run A, 2026-12-23 |
