@@ -58,20 +58,20 @@ xcc1 h1 vss sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
 * R2 are drawn as series segments (4 and 8), so that the kit's substrate capacitance, lumped at each
 * instance's ends, falls along the line as in the drawn resistor (R2's, 0.28 pF in all, takes about
 * 0.28 / 6 pF from C2 when spread along it). At tt each segment is 325.3 ohm/um + 380 ohm.
-XR1a i1 r1a vss sky130_fd_pr__res_high_po w=1 l=207.25
-XR1b r1a r1b vss sky130_fd_pr__res_high_po w=1 l=207.25
-XR1c r1b r1c vss sky130_fd_pr__res_high_po w=1 l=207.25
-XR1d r1c pz vss sky130_fd_pr__res_high_po w=1 l=207.25
+XR1a i1 r1a vss sky130_fd_pr__res_high_po w=1.4 l=285.38
+XR1b r1a r1b vss sky130_fd_pr__res_high_po w=1.4 l=285.38
+XR1c r1b r1c vss sky130_fd_pr__res_high_po w=1.4 l=285.38
+XR1d r1c pz vss sky130_fd_pr__res_high_po w=1.4 l=285.38
 * C1 = 1.5 pF: i1 rises about 0.24 V at 40 fC (tt), 0.27 V at ff_hot with cap low. With 1.2 pF
 * (0.30 / 0.34 V) INT1's follower gate left the OTA's output pfet too little room at ff_hot: 40 fC
 * read 3 % (1.4 pF: 1.8 %) below twice 20 fC; 1.5 pF: 1.4 %, at 14 e more ENC at tt than 1.2 pF.
-XC1 i1 pz sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25
+XC1 i1 pz sky130_fd_pr__cap_mim_m3_1 w=27.51 l=27.51
 
 * ======== passive RC ========
 * taup = (Rp || R_in2) Cp. Rp 49 kohm against R_in2 117 kohm: a larger R_in2 lowers both its own
 * current noise into INT2's summing node and INT2's noise gain above the passive pole (1 + Z2/R_in2);
 * R_in2 = 30 kohm with Rp = 140 kohm gave 479 e against 438 e at tt.
-XRp i1 x vss sky130_fd_pr__res_high_po w=1 l=148.23
+XRp i1 x vss sky130_fd_pr__res_high_po w=1.4 l=204.22
 * Cp = 11.9 pF, one plate to vss.
 XCp x vss sky130_fd_pr__cap_mim_m3_1 w=76.67 l=76.67
 
@@ -95,17 +95,17 @@ xcp2 pf2 vdd sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 * own): crossover 4.9 MHz, 65 deg at tt with shp's 1 pF
 xcc2 h2 vss sky130_fd_pr__cap_mim_m3_1 w=34.5 l=34.5
 * R_in2 = 117 kohm.
-XRin2 x n2 vss sky130_fd_pr__res_high_po w=1 l=357.58
+XRin2 x n2 vss sky130_fd_pr__res_high_po w=1.4 l=492.1
 * R2 = 862 kohm (G2 = 5.2), set for the gain; C2 = 0.50 pF.
-XR2a shp r2a vss sky130_fd_pr__res_high_po w=1 l=327.81
-XR2b r2a r2b vss sky130_fd_pr__res_high_po w=1 l=327.81
-XR2c r2b r2c vss sky130_fd_pr__res_high_po w=1 l=327.81
-XR2d r2c r2d vss sky130_fd_pr__res_high_po w=1 l=327.81
-XR2e r2d r2e vss sky130_fd_pr__res_high_po w=1 l=327.81
-XR2f r2e r2f vss sky130_fd_pr__res_high_po w=1 l=327.81
-XR2g r2f r2g vss sky130_fd_pr__res_high_po w=1 l=327.81
-XR2h r2g n2 vss sky130_fd_pr__res_high_po w=1 l=327.81
-XC2 shp n2 sky130_fd_pr__cap_mim_m3_1 w=16.22 l=16.22
+XR2a shp r2a vss sky130_fd_pr__res_high_po w=1.4 l=451.17
+XR2b r2a r2b vss sky130_fd_pr__res_high_po w=1.4 l=451.17
+XR2c r2b r2c vss sky130_fd_pr__res_high_po w=1.4 l=451.17
+XR2d r2c r2d vss sky130_fd_pr__res_high_po w=1.4 l=451.17
+XR2e r2d r2e vss sky130_fd_pr__res_high_po w=1.4 l=451.17
+XR2f r2e r2f vss sky130_fd_pr__res_high_po w=1.4 l=451.17
+XR2g r2f r2g vss sky130_fd_pr__res_high_po w=1.4 l=451.17
+XR2h r2g n2 vss sky130_fd_pr__res_high_po w=1.4 l=451.17
+XC2 shp n2 sky130_fd_pr__cap_mim_m3_1 w=16.88 l=16.88
 
 * Cs = 1 pF at shp: the noise that the follower, the peak detector's and the discriminator's inputs
 * put on shp above INT2's crossover (ENC at tt 442 -> 438 e; its 0.5 pF pole stays far above)
