@@ -1,4 +1,4 @@
-* rasqfe_shaper: CR-RC^2 shaper, tau1 = taup = tau2 = 0.42 us (res_high_po x MIM), two single-stage
+* rasqfe_shaper: CR-RC^2 shaper, tau1 = taup = tau2 = 0.40 us (res_high_po x MIM), two single-stage
 * rasqfe_ota integrators, each driving its resistive load through a source follower on the OTA's
 * high-impedance node (as the CSA does), and a slow baseline holder that keeps shp's resting level at
 * vref2 (design review E1, E5, E6, E7).
@@ -21,12 +21,16 @@
 * of 1.6 us / tau_h; a large pulse saturates the holder, whose output current is at most its tail of
 * about 0.8 nA). Its crossover sits near the bottom of the noise bench's band (100 Hz), so its own
 * noise, integrated on C_h, adds little (C_h = 40 pF: half the noise power of 20 pF).
-* Time-constant resistors are res_high_po at w = 0.35 um (995 ohm/um + 964 ohm of heads at tt),
-* capacitors cap_mim_m3_1 plates (2.02 fF/um2 with the edge). The RC is set so that the peaking
-* window holds at ss_hot (1.273 us) and at ff with low passives at -40 C (0.773 us). Two crossings of
-* the specification's ranges outside the locked corners miss it (ss with res and cap low at -40 C,
-* 0.738 us; ff with res and cap high at 85 C, 1.333 us): in the kit's model these resistors' width
-* follows the transistor corner and adds to the sheet corner there (design review record, Crossings).
+* Time-constant resistors (R1, Rp, R_in2, R2) are res_high_po at w = 1.4 um (232.3 ohm/um + 280 ohm
+* a segment at tt), capacitors cap_mim_m3_1 plates (2.02 fF/um2 with the edge). Peaking over the
+* specification's ranges spans 1.71 : 1 against the window's 1.30 / 0.75 = 1.73 (the sheet and MIM
+* corners, 1.34 x 1.26, and the body's +514 ppm/K, less the parts that do not scale): the RC is
+* centred so that the longest case (ff or ss, res and cap high, 85 C: 1.29 us) and the shortest (ss
+* or ff, res and cap low, -40 C: 0.753..0.759 us) sit equally inside it. In the kit's model the
+* body's width moves +-0.011 um with the transistor corner: +-0.8 % of R at 1.4 um, against +-3.4 %
+* at the first 0.35 um, which added to the sheet corner where the two corners cross (fast devices
+* with res high, slow with res low). At 1.4 um the fast devices' longer R matches their faster
+* OTAs, so the fast and slow extremes come out equal (design review record, Crossings).
 * Ports: pz INT1's input (virtual ground, from the CSA's Cpz || Mpz); i1 INT1's output; shp the shaper
 * output; vref the CSA's input-level replica; vref2 shp's baseline; ib_int1, ib_int2 1 uA bias
 * currents sourced into the block; vdd, vss.
@@ -51,28 +55,28 @@ xcn1 nf1 vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 * compensation of h1 (0.53 pF): INT1's feedback factor is about 0.35 (C1 against Cpz and pz's
 * wiring): crossover 5.6 MHz, 53 deg at tt (60 deg with C1 = 1.2 pF)
 xcc1 h1 vss sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
-* R1 = 273 kohm = tau / C1: as large as C1 allows, since its current noise at pz is referred to N Q.
-* Time-constant resistors (R1, Rp, R_in2, R2) are res_high_po at w = 1 um: in the kit's model the
-* body's width moves +-0.011 um with the transistor corner, +-1.1 % of R at w = 1 (+-3.4 % at
-* 0.35 um, which added to the sheet corner at two crossings of the specification's ranges). R1 and
-* R2 are drawn as series segments (4 and 8), so that the kit's substrate capacitance, lumped at each
-* instance's ends, falls along the line as in the drawn resistor (R2's, 0.28 pF in all, takes about
-* 0.28 / 6 pF from C2 when spread along it). At tt each segment is 325.3 ohm/um + 380 ohm.
+* R1 = 266 kohm = tau / C1: as large as C1 allows, since its current noise at pz is referred to N Q.
+* R1 and R2 are drawn as series segments (4 and 8), so that the kit's substrate capacitance, lumped
+* at each instance's ends, falls along the line as in the drawn resistor: a line of capacitance C
+* along R passes, between its driven ends, the current of R less that of C / 6, so it takes C / 6
+* from the capacitor beside it (R2's 0.54 pF: 0.09 pF of C2; lumped at the ends, as one instance,
+* the model showed none). C1 and C2 are drawn larger by that much.
 XR1a i1 r1a vss sky130_fd_pr__res_high_po w=1.4 l=285.38
 XR1b r1a r1b vss sky130_fd_pr__res_high_po w=1.4 l=285.38
 XR1c r1b r1c vss sky130_fd_pr__res_high_po w=1.4 l=285.38
 XR1d r1c pz vss sky130_fd_pr__res_high_po w=1.4 l=285.38
-* C1 = 1.5 pF: i1 rises about 0.24 V at 40 fC (tt), 0.27 V at ff_hot with cap low. With 1.2 pF
-* (0.30 / 0.34 V) INT1's follower gate left the OTA's output pfet too little room at ff_hot: 40 fC
-* read 3 % (1.4 pF: 1.8 %) below twice 20 fC; 1.5 pF: 1.4 %, at 14 e more ENC at tt than 1.2 pF.
+* C1 = 1.5 pF (1.53 pF drawn, less R1's 0.17 / 6 pF): i1 rises about 0.24 V at 40 fC (tt), 0.27 V
+* at ff_hot with cap low. With 1.2 pF (0.30 / 0.34 V) INT1's follower gate left the OTA's output
+* pfet too little room at ff_hot: 40 fC read 3 % (1.4 pF: 1.8 %) below twice 20 fC; 1.5 pF: 1.4 %,
+* at 14 e more ENC at tt than 1.2 pF.
 XC1 i1 pz sky130_fd_pr__cap_mim_m3_1 w=27.51 l=27.51
 
 * ======== passive RC ========
-* taup = (Rp || R_in2) Cp. Rp 49 kohm against R_in2 117 kohm: a larger R_in2 lowers both its own
+* taup = (Rp || R_in2) Cp. Rp 47.7 kohm against R_in2 115 kohm: a larger R_in2 lowers both its own
 * current noise into INT2's summing node and INT2's noise gain above the passive pole (1 + Z2/R_in2);
 * R_in2 = 30 kohm with Rp = 140 kohm gave 479 e against 438 e at tt.
 XRp i1 x vss sky130_fd_pr__res_high_po w=1.4 l=204.22
-* Cp = 11.9 pF, one plate to vss.
+* Cp = 11.8 pF, one plate to vss.
 XCp x vss sky130_fd_pr__cap_mim_m3_1 w=76.67 l=76.67
 
 * ======== INT2, the second integration with gain G2 ========
@@ -94,9 +98,9 @@ xcp2 pf2 vdd sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 * compensation of h2 (2.4 pF): INT2's feedback factor is about 0.6 above its band (C2 against n2's
 * own): crossover 4.9 MHz, 65 deg at tt with shp's 1 pF
 xcc2 h2 vss sky130_fd_pr__cap_mim_m3_1 w=34.5 l=34.5
-* R_in2 = 117 kohm.
+* R_in2 = 115 kohm.
 XRin2 x n2 vss sky130_fd_pr__res_high_po w=1.4 l=492.1
-* R2 = 862 kohm (G2 = 5.2), set for the gain; C2 = 0.50 pF.
+* R2 = 841 kohm (G2 = 5.2), set for the gain; C2 = 0.49 pF (0.58 pF drawn, less R2's 0.54 / 6 pF).
 XR2a shp r2a vss sky130_fd_pr__res_high_po w=1.4 l=451.17
 XR2b r2a r2b vss sky130_fd_pr__res_high_po w=1.4 l=451.17
 XR2c r2b r2c vss sky130_fd_pr__res_high_po w=1.4 l=451.17

@@ -144,7 +144,7 @@ section Crossings).
 The drawn core rasqfe_csa: 25,106 um2 from its layout (`signoff run signoff/rasqfe_csa.toml`).
 The other blocks, device area from the netlists (`python3 tools/area.py`, 2026-12-23): the sum of
 MOS gate, MIM plate and poly resistor areas, not a layout (wiring, spacing, wells and guard rings
-come on top; a layout is typically 2 to 4 times this): CSA leaf rasqfe_csa_bias 27957, shaper 46050
+come on top; a layout is typically 2 to 4 times this): CSA leaf rasqfe_csa_bias 27957, shaper 53279
 (two OTAs of 2730 each inside, and the holder's 40 pF), bias 3241, peak detector 2305,
 discriminator 549 um2; the core's own device area is 7511 um2 of the 25,106 drawn. The sequencer's
 area comes from its flow (not built yet).

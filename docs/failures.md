@@ -382,7 +382,38 @@ row at the end.
   resistors remove most of the width term, but the estimate from these figures puts the extremes at
   about 0.754 and 1.308 us with w = 2 um (spread 1.735), still the window's whole width, so the
   temperature (1.333 against 1.273 us from -40 to 85 C at the same corner) or the capacitors' spread
-  must give some too. Open.
+  must give some too. Mended, with little margin, by the third attempt below.
+- Peaking at the crossings, three attempts on the shaper's cell (pulse bench, schematic of the
+  other blocks and the CSA's extracted core, 2026-12-23). Before them, at this revision: 0.746 us
+  at ss, res and cap low, 1.62 V, -40 C and 1.334 us at ff, res and cap high, 1.98 V, 85 C (ff with
+  res and cap low at -40 C, the row peaking_cold: 0.775 us).
+  1. Time-constant resistors (R1, Rp, R_in2, R2) at w = 1 um, lengths for the same resistance at
+     tt; R1 and R2 drawn as 4 and 8 series segments. Missed: 0.744 us at ff_hot, -40 C (row
+     peaking_cold) and 0.749 us at ss with low passives, -40 C; longest 1.276 us (ff, high, 85 C).
+     Causes: the segments showed what a single instance hides. The kit lumps a resistor's substrate
+     capacitance (0.106 fF/um2, 0.28 pF for R2 at w = 1) at its two ends; spread along the line it
+     takes C / 6 from the capacitor beside it, so C2 was in effect 9 % smaller: at tt peaking 0.985
+     against 1.005 us and gain at shp 10.12 against 9.77 mV/fC with R2 as one instance. And the
+     fast devices' R, 2.2 % above the slow ones' at w = 1 (7 % at 0.35 um), no longer outweighs
+     their faster OTAs, so ff with low passives at -40 C became the shortest case.
+  2. C2 drawn larger by R2's C / 6 (16.22 um), the four resistors 0.8 % shorter. Missed: 1.304 us
+     at ff, res and cap high, 85 C; shortest 0.7546 us (ss, low, -40 C) and 0.7554 us (ff_hot at
+     -40 C). The spread, 1.728, is within the window's 1.733 by 0.3 %. The bench's time points are
+     10 ns apart at the peak and its figure is the lowest point, so each figure carries up to
+     +-5 ns; a parabola through the lowest points put these at 1.301 and 0.754 us (scratch fit,
+     not a bench). The fast extremes (1.301 / 0.759 = 1.714) and the slow ones (1.290 / 0.754 =
+     1.710) are each narrower than the two together: the fast devices' longest against the slow
+     devices' shortest.
+  3. Kept. Resistors at w = 1.4 um (width term +-0.8 %), where the fast devices' longer R matches
+     their faster OTAs and the fast and slow extremes come out equal; C1 and C2 drawn larger by R1's
+     and R2's C / 6 (27.51 and 16.88 um); then the four resistors re-centred. Its first run (0.989
+     of the old resistance) read 0.768..1.311 us (missed at ff, high, 85 C); the second, at 0.974
+     (R1 266, Rp 47.7, R_in2 115, R2 841 kohm), met at the four corners and six crossings:
+     0.753 us (ss, low, 1.62 V, -40 C) to 1.292 us (ss_hot); row peaking_cold 0.759 us at ff_hot,
+     -40 C. Margins are 3 and 8 ns, about the bench's own step: the spread (1.71) leaves the window
+     1.3 % in all. More margin needs less spread from the passives or the temperature, which no
+     resistor or capacitor here gives (every resistor of the kit but res_xhigh_po, which the project
+     does not use, has a positive coefficient; the MIM has none in the model).
 - late_event at the slow, low-passive crossings: +9.95 mV at 85 C (row: within 3 mV), and at -40 C
   the second event was not read at all (the bench's measure of the second sample found nothing).
   Likely cause, not confirmed by a waveform (the bench saves only the nodes its figures need): these
@@ -391,6 +422,15 @@ row at the end.
   about 0.49 tp (0.36 us here, 0.49 us at tt) and crosses about 0.18 us before the peak, which the
   slow corner's discriminator and trig path do not leave room for. Not mended here (the
   discriminator's or the shaper's cell). Open.
+- late_event with the third attempt's shaper (late bench, crossings, --samples 0): met at four
+  crossings (-0.45..-0.86 mV) and at ss with low passives, 85 C: -1.13 mV (this revision before the
+  change: +9.61 mV; peaking there 0.797 against 0.779 us). At ss with low passives, -40 C still no
+  reading, before and after. Cause, from the bench's deck run again with more nodes saved (scratch):
+  the second event's shp amplitude is 295 mV against the first's 320 mV (-7.8 %), so the threshold
+  at 94 % of the first never meets it and no frame starts. csa_out has not come back between the
+  events (0.526 V before the first, 0.397 V 20 us after it) and the second step, down to 0.253 V,
+  is 143 mV against 155 mV: the CSA's output range at slow devices, -40 C, 1.62 V, not the
+  discriminator's delay. Open (the CSA's cell).
 - The first `make crossings` ran the tail bench's 30-sample rows at each crossing, eight simulations
   at a time (signoff sim takes every core unless told): stopped. Fix: the target runs each bench
   with `-j 1 --samples 0`, two at a time.
