@@ -124,28 +124,29 @@ core (the model bench; row model_enc).
 
 | Figure (model unless marked) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| ENC, model (e rms) | 442.4 | 402.1 | 471.8 | 475.6 |
-| ENC, transistors (whole chain's .noise) | 440.3 | 398.2 | 466.7 | 474.0 |
-| model against transistors (%, row model_enc <= 15) | 0.48 | 1.00 | 1.09 | 0.33 |
-| series / parallel / pole-zero / shaper parts (e) | 348 / 127 / 28 / 240 | 296 / 139 / 30 / 232 | 350 / 145 / 32 / 280 | 388 / 114 / 25 / 250 |
-| gain at shp; at out (mV/fC) | 9.88; 9.85 | 8.70; 8.68 | 8.59; 8.57 | 11.12; 11.09 |
-| peaking (us) | 1.00 | 1.21 | 1.28 | 0.81 |
-| tail after the peak (% of peak) | 0.22 | 0.51 | 0.12 | 0.17 |
+| ENC, model (e rms) | 443.1 | 401.6 | 471.6 | 480.5 |
+| ENC, transistors (whole chain's .noise) | 441.8 | 397.4 | 466.2 | 478.8 |
+| model against transistors (%, row model_enc <= 15) | 0.29 | 1.07 | 1.16 | 0.37 |
+| series / parallel / pole-zero / shaper parts (e) | 350 / 125 / 27 / 240 | 296 / 138 / 30 / 232 | 350 / 144 / 32 / 279 | 393 / 111 / 24 / 252 |
+| gain at shp; at out (mV/fC) | 9.94; 9.91 | 8.81; 8.79 | 8.69; 8.67 | 11.09; 11.07 |
+| peaking (us) | 0.99 | 1.23 | 1.29 | 0.79 |
+| tail after the peak (% of peak) | 0.22 | 0.50 | 0.12 | 0.17 |
 | pole-zero mismatch, (g_pz/C_pz)/(g_f/C_f) - 1 (%) | +1.8 | +1.1 | +2.0 | +2.4 |
-| finite-gain factor; A0 at 1 kHz | 1.015; 3980 | 1.016; 3374 | 1.027; 1941 | 1.017; 3821 |
-| C_tot on `in` (pF); C_f with its parallel parts (fF); reset time constant (us) | 12.04; 204; 33.7 | 12.06; 228; 27.6 | 11.89; 229; 44.8 | 12.03; 180; 39.2 |
-| shp's noise (mV rms); crossings in one direction (MHz) | 0.700; 3.57 | 0.560; 3.19 | 0.649; 3.74 | 0.847; 3.86 |
+| finite-gain factor; A0 at 1 kHz | 1.015; 3980 | 1.016; 3374 | 1.027; 1943 | 1.017; 3821 |
+| C_tot on `in` (pF); C_f with its parallel parts (fF); reset time constant (us) | 12.04; 204; 33.7 | 12.06; 228; 27.6 | 12.08; 229; 44.9 | 12.03; 180; 39.2 |
+| shp's noise (mV rms), model; transistors | 0.705; 0.694 | 0.567; 0.554 | 0.656; 0.647 | 0.854; 0.842 |
+| shp's crossings in one direction (MHz), model | 3.42 | 3.04 | 3.56 | 3.69 |
 
 The model's records (`make model-sweep`, 2026-12-23, extracted core; generated tables in "The
-model's records"): ENC against detector capacitance from 2 to 20 pF at each corner, within 2.1 % of
-the transistors at 2, 10 and 20 pF (plot below); at 20 pF the ENC is 694 / 606 / 705 / 757 e
-(transistors); the largest detector that keeps 700 e at every corner is about 17 pF (model: 618 /
-544 / 642 / 675 e at 17 pF, ff_hot 705 e at 18 pF). Gain and residual over 100 charges
-from 0.5 to 40 fC: the model carries only the peak detector's static transfer as a large-signal
-term (residual 0.002..0.011 %); the transistors' residual (0.17..0.51 %, linearity bench) comes from
-dynamic terms the model does not hold. A planted circuit fault (INT2's C2 drawn with C1's side)
-moves the model's peaking from 1.00 to 1.31 us and its gain at shp from 9.88 to 6.04 mV/fC at tt,
-and the peaking row catches it.
+model's records"): ENC against detector capacitance from 2 to 20 pF at each corner, within 2.2 % of
+the transistors at 2, 10 and 20 pF (plot below); at 20 pF the ENC is 697 / 605 / 704 / 766 e
+(transistors); the largest detector that keeps 700 e at every corner is about 17 pF (model: 620 /
+543 / 642 / 683 e at 17 pF, ff_hot 713 e at 18 pF). Gain and residual over 100 charges from 0.5 to
+40 fC: the model carries only the peak detector's static transfer as a large-signal term (residual
+0.002..0.011 %); the transistors' residual (linearity bench) comes from dynamic terms the model
+does not hold. A planted circuit fault (INT2's C2 drawn with C1's side) moves the model's peaking
+from 0.99 to 1.28 us and its gain at shp from 9.94 to 6.18 mV/fC at tt, and the peaking row catches
+it (1.58 and 1.67 us at ss_cold and ss_hot).
 
 ## The sequencer and its flow
 

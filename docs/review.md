@@ -22,7 +22,7 @@ schematic with the CSA's drawn core extracted (capacitance by Magic, "extracted 
 | Finding | What the design does now | Run or test | Result | Run, date |
 |---|---|---|---|---|
 | D1 reset current below the leakage | the reset Mf is held at VSD = 2 UT by a slow servo, so its current follows the leakage | pulse bench at leakage 0.1, 1 and 2 nA, tt and ss_cold | vref - csa_out 51.0 / 51.4 / 51.6 mV at 0.1 / 1 / 2 nA (tt; 2 UT = 51.7 mV), 41.3 / 41.9 / 42.1 mV (ss_cold; 40.1 mV); gain at shp 9.75 / 9.74 / 9.73 mV/fC and peaking 1.001..1.006 us (tt), 8.57 / 8.57 / 8.56 mV/fC and 1.210..1.218 us (ss_cold); shp's baseline 1.2071 V at all three leakages (tt) and 1.2726 V (ss_cold), held by the baseline holder (E1): closed | review, 2026-12-23 |
-| D2 peaking spread of the RC | tau set so that the window holds at ss_hot and at ff with low passives at -40 C | rows peaking (four corners) and peaking_cold | met: 1.001 / 1.211 / 1.276 / 0.820 us; peaking_cold 0.775 us. At the crossings two miss: 0.738 us (ss, res and cap low, 1.62 V, -40 C) and 1.333 us (ff, res and cap high, 1.98 V, 85 C): open, on signoff/pending (section Crossings) | run A; crossings, 2026-12-23 |
+| D2 peaking spread of the RC | time-constant resistors at w = 1.4 um (the width term of the kit's model cut to +-0.8 %), C1 and C2 drawn larger by R1's and R2's distributed substrate capacitance, resistors re-centred so that the fast and slow extremes sit equally inside the window | rows peaking (four corners) and peaking_cold; the pulse bench at the six crossings | met at the four corners (0.991 / 1.232 / 1.292 / 0.795 us, peaking_cold 0.759 us) and at the six crossings (0.753..1.289 us), with margins of 3 to 9 ns, about the pulse bench's own 10 ns step; three attempts in the design failures record | sim at this revision, 2026-12-23 |
 | D3 Mpz on a virtual ground | Mpz and Cpz end on INT1's virtual ground; undershoot at 2 fC as well as 40 fC | rows inl, undershoot, undershoot_2fc | met: INL 0.20 / 0.17 / 0.41 / 0.51 % FS; undershoot after 40 fC 0.11 / 0.41 / 0.06 / 0.09 %, after 2 fC 0.23 / 0.19 / 0.22 / 0.16 % | run A, 2026-12-23 |
 | D4 readers' input range | the peak detector and discriminator take [vref2 - 0.5, vref2 + 0.05] V | rows gain, inl, function at ss_cold; readers bench at ss_cold and ff_hot | met: gain, INL and frames at ss_cold (run A); readers bench: peak detector tracking error at most 1.70 mV (ss_cold) and 1.60 mV (ff_hot), no wrong discriminator decision over the range (review) | run A; review, 2026-12-23 |
 | D5 INT1's room at ff_hot | C1 = 1.5 pF, INT1 with an nfet follower | row inl at ff_hot; INT1's rise printed by the pulse bench | met: INL 0.51 % FS at ff_hot; INT1 rises 146 mV at 20 fC at ff_hot (pulse bench) | run A, 2026-12-23 |
@@ -76,7 +76,7 @@ could not hold. Each point's evidence is in the design failures record.
 | Reset device | long-channel PMOS | pfet_01v8_lvt, 40/4 um, its n-well on its own source (`in` for Mf, pz for each Mpz) | a pfet_01v8's gate would sit below vss at ss_cold |
 | CSA cell | one cell with the servo and vref | the drawn core (amplifier, Cf, Mf, 12 Cpz and Mpz) and a schematic leaf rasqfe_csa_bias (bias lines, vref replica, 2 UT target, servo, start-up mode) | the core is what matching and parasitics decide; the leaf holds the slow circuits |
 | Levels | in 0.77 V (ss_cold) to 1.5 V (ff_hot) | in 0.59 V (ss_cold) to 1.23 V (ff_hot) | the input device at its sizing point; INT1 has the room at these levels |
-| Shaper | tau 0.45 us, C1 2.4 pF, C2 >= 1 pF, INT2's + input on a divider | tau 0.42 us, C1 1.5 pF, C2 0.50 pF, Cp to vss, INT2's + input from the baseline holder | noise (more gain in INT1), INL at ff_hot, the second review's R5, E1 |
+| Shaper | tau 0.45 us, C1 2.4 pF, C2 >= 1 pF, INT2's + input on a divider | tau about 0.42 us, C1 1.5 pF, C2 0.58 pF, time-constant resistors at w = 1.4 um, Cp to vss, INT2's + input from the baseline holder | noise (more gain in INT1), INL at ff_hot, the second review's R5, E1, the crossings' peaking |
 | Peak detector | ports shp out hold pd_rst ib_pkd | adds `trig`: peak mode starts on trig itself; track currents 1 uA | the second review's R3; E3 |
 | Sequencer | a timeout aborts the frame and resets the peak detector | the timeout only raises err; the frame waits for done; re-arm after 24 clocks | the second review's R2; E3 |
 | Currents | CSA <= 140 uA, OTAs <= 12 uA each, 0.43 mW | CSA with its leaf 138 uA, OTAs 25.5 uA each, 0.431 mW at tt | noise and loop gain; the power row (0.5 mW) holds |
@@ -120,22 +120,20 @@ Not run at the crossings: mismatch samples (the tail bench's 30-sample rows are 
 the longer or review-only benches (linearity, hold, power, droop, rearm, frame_leak, disc_offset,
 pileup, supply, readers).
 
-Missed, both open and not mended here (the shaper's and the discriminator's cells; design
-failures, "Crossings of the specification's ranges and shp's resting level"):
-- peaking, 0.738 us at slow devices with res and cap low, 1.62 V, -40 C, and 1.333 us at fast devices
-  with res and cap high, 1.98 V, 85 C. Cause: the time-constant resistors (res_high_po, w = 0.35 um)
-  take their width from the transistors' corner in the kit's model (sw_polycd +5.5 nm at ss, -5.5 nm
-  at ff: R -3.3 / +3.5 %); on the locked corners it offsets the sheet corner, at these crossings it
-  adds (R1 x1.178 at ff with res high, x0.825 at ss with res low, against x1.101 and x0.882 on the
-  locked corners). Measured: fast devices peak 7.0 % later than slow ones at equal passives, supply
-  and temperature (1.273 against 1.190 us). The spread, 1.333 / 0.738 = 1.81, is wider than the
-  window's 1.73, so no centring holds both; wider resistors alone leave it at about the window's
-  width (estimate 0.754..1.308 us). The project's row peaking_cold says that fast devices with low
-  passives at -40 C give the shortest peaking; slow devices with low passives at -40 C are shorter.
-- late_event, +9.95 mV at slow devices with res and cap low, 1.62 V, 85 C; at -40 C the second event
-  was not read at all (no value). Likely cause, not confirmed by a waveform: the shortest peaking
-  (0.779, 0.738 us) with the slow corner's discriminator: at 94 % of its peak the event stays past
-  the threshold for about 0.36 us and crosses about 0.18 us before the peak.
+The table above is from the shaper before its time-constant resistors were widened. After that
+change (pulse and late benches at the six crossings, `--samples 0`, sim, 2026-12-23; design
+failures, "Crossings of the specification's ranges and shp's resting level", attempts 1 to 3):
+- peaking 1.204 / 0.805 / 0.753 / 0.797 / 1.234 / 1.289 us (the six crossings in the table's
+  order), all met; at the four corners 0.991 / 1.232 / 1.292 / 0.795 us and peaking_cold 0.759 us.
+  The spread, about 1.71, leaves the window 1.3 % in all: margins of 3 ns (slow devices, res and
+  cap low, 1.62 V, -40 C) and 8 ns (ss_hot), about the pulse bench's 10 ns step at the peak.
+- late_event -0.548 / -0.862 / no value / -1.134 / -0.450 / -0.846 mV: met but at slow devices with
+  res and cap low, 1.62 V, -40 C, where the second event is still not read. Cause (the bench's deck
+  run again with more nodes saved): csa_out has not come back 20 us after the first event (0.397
+  against 0.526 V), the second step is compressed (143 against 155 mV) and the second pulse at shp
+  is 7.8 % smaller, so the threshold set at 94 % of the first is never crossed: the CSA's output
+  range at that crossing, not the discriminator. Open (the CSA's cell), on signoff/pending.
+- The other benches of the table were not run again after the change.
 
 ## Mismatch
 
