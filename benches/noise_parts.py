@@ -31,7 +31,8 @@ from benchio import one_figure, read_or_fail
 # detector; anything else is the bench's own (threshold resistor, ADC network, controls).
 BLOCKS = [
     ("csa", ("xdut.xcsa.", "xdut.xcsab.")),
-    ("int1", ("xdut.xshp.xa1.", "xdut.xshp.xr1.")),
+    ("int1", ("xdut.xshp.xa1.", "xdut.xshp.xr1.", "xdut.xshp.xr1a.", "xdut.xshp.xr1b.",
+              "xdut.xshp.xr1c.", "xdut.xshp.xr1d.")),   # R1 as one device or in four segments
     ("rc_int2", ("xdut.xshp.",)),
     ("bias", ("xdut.xbias.",)),
     ("pkd", ("xdut.xpkd.",)),

@@ -434,7 +434,8 @@ def measure(folder, header, netlist_text, temp_c):
                                and p[1] in ("xshp", "xpkd", "xdisc"))
 
     def int1(p):             # INT1: its OTA and R1 (as the noise bench's parts)
-        return p[0] == "xdut" and len(p) > 2 and p[1] == "xshp" and p[2] in ("xa1", "xr1")
+        return (p[0] == "xdut" and len(p) > 2 and p[1] == "xshp"
+                and re.fullmatch(r"xa1|xr1[a-d]?", p[2]) is not None)   # R1 whole or in segments
 
     s_int1, _ = group_density(scols, int1)
     s_rc2, _ = group_density(scols, lambda p: p[0] == "xdut" and len(p) > 2 and p[1] == "xshp"

@@ -9,7 +9,7 @@ S_w + K/f^AF and referred to the gate by that transfer squared. Measured parts: 
 design/enc_parts_tt.csv, from the run
 
 > run: command bench model (signoff sim signoff/rasqfe.toml model --corner tt -j 1),
-> corner tt, 2026-12-23 21:48 UTC, core rasqfe_csa extracted by Magic (capacitance), cells at commit f188eda
+> corner tt, 2026-12-23 22:29 UTC, core rasqfe_csa extracted by Magic (capacitance), cells at commit d0f3e04
 
 Method: architecture, "The technique": ENC(W, I) = fg sqrt(white + flicker + sink + fixed),
 fg = 1 + C_tot/(A0 Cf); white and flicker of the input device from the sweep, CR-RC^2 with
@@ -36,7 +36,7 @@ Chosen by rule 2: no point meets the budget total (330 e) within the current the
 The objective is flat there: at 106.2 uA every W from 491 to 1850 um (any L swept) is within 1 % of the least ENC.
 
 The chosen point is more than 10 % from the drawn core's in W or current: the objective
-puts ENC 441 e at the drawn point and 423 e at the chosen one, 18 e (4.2 %) less.
+puts ENC 441 e at the drawn point and 423 e at the chosen one, 19 e (4.2 %) less.
 The drawn core does not follow in this revision (it is drawn, extracted and signed off); the gain above is what a redrawn input stage would bring by this objective.
 The drawn W is on the flat part at the chosen current (424 e at 620 um and 106.2 uA): the gain is the current's, which the fold sink, its degeneration and its replica set, not the input device's size.
 
@@ -44,12 +44,12 @@ The drawn W is on the flat part at the chosen current (424 e at 620 um and 106.2
 
 | point | W um | I uA | gm/ID | input white | input flicker | fold sink | fixed | fg | total |
 |---|---|---|---|---|---|---|---|---|---|
-| chosen | 991 | 106.2 | 16.5 | 174 | 86 | 151 | 344 | x1.012 | 423 |
-| drawn core | 620 | 80.2 | 16.5 | 196 | 102 | 167 | 344 | x1.011 | 441 |
-| drawn W at the budget's current | 620 | 106.2 | 16.4 | 175 | 100 | 146 | 344 | x1.011 | 424 |
-| least ENC at 82.2 uA (the CSA's bias block in its 140 uA) | 916 | 82.2 | 16.5 | 193 | 89 | 169 | 344 | x1.012 | 439 |
+| chosen | 991 | 106.2 | 16.5 | 174 | 86 | 152 | 344 | x1.012 | 423 |
+| drawn core | 620 | 80.2 | 16.5 | 196 | 102 | 168 | 343 | x1.011 | 441 |
+| drawn W at the budget's current | 620 | 106.2 | 16.4 | 175 | 100 | 147 | 343 | x1.011 | 424 |
+| least ENC at 82.2 uA (the CSA's bias block in its 140 uA) | 916 | 82.2 | 16.5 | 193 | 89 | 170 | 343 | x1.012 | 439 |
 
-Fixed: csa_rest 179, csa_bias 138, int1 158, rc_int2 178, bias 52, pkd 21, disc 24, det 84, bench 0 e (measured), 344 e in quadrature, times fg / fg at the drawn point.
+Fixed: csa_rest 179, csa_bias 136, int1 159, rc_int2 178, bias 51, pkd 19, disc 22, det 82, bench 0 e (measured), 343 e in quadrature, times fg / fg at the drawn point.
 
 This script against the measured run at the drawn point. The script's input-device parts are
 the kit's device through an ideal CR-RC^2, times fg; its leakage part is 2qI through the same
@@ -58,44 +58,44 @@ construction but for the input device's parts, which are the only ones the scrip
 
 | part | this script | measured run |
 |---|---|---|
-| input device, white | 196 e | 196 e |
+| input device, white | 196 e | 198 e |
 | input device, flicker | 102 e | 106 e |
-| detector leakage 1 nA, 2qI | 82 e | 84 e |
-| whole chain | 441 e | 442 e |
+| detector leakage 1 nA, 2qI | 82 e | 82 e |
+| whole chain | 441 e | 443 e |
 
 ## ENC against W at the current the CSA's budget leaves the input device (106.2 uA)
 
 | L um | W um | gm/ID | input white | input flicker | fold sink | total e |
 |---|---|---|---|---|---|---|
-| 0.35 | 20 | 8.0 | 300 | 507 | 275 | 735 |
-| 0.35 | 32 | 9.8 | 270 | 379 | 227 | 622 |
-| 0.35 | 51 | 11.5 | 245 | 288 | 194 | 547 |
-| 0.35 | 82 | 13.0 | 224 | 224 | 171 | 498 |
-| 0.35 | 130 | 14.4 | 206 | 179 | 156 | 466 |
-| 0.35 | 208 | 15.3 | 193 | 147 | 149 | 447 |
-| 0.35 | 332 | 15.9 | 183 | 123 | 145 | 434 |
-| 0.35 | 531 | 16.3 | 176 | 105 | 145 | 426 |
-| 0.35 | 848 | 16.5 | 174 | 90 | 149 | 423 |
-| 0.35 | 1354 | 16.6 | 176 | 78 | 155 | 424 |
-| 0.5 | 20 | 6.9 | 324 | 504 | 322 | 762 |
-| 0.5 | 32 | 8.5 | 290 | 374 | 260 | 640 |
-| 0.5 | 51 | 10.3 | 263 | 280 | 216 | 559 |
-| 0.5 | 82 | 12.1 | 240 | 214 | 186 | 506 |
-| 0.5 | 130 | 13.8 | 221 | 168 | 165 | 472 |
-| 0.5 | 208 | 15.0 | 206 | 137 | 153 | 451 |
-| 0.5 | 332 | 16.1 | 195 | 114 | 146 | 437 |
-| 0.5 | 531 | 16.7 | 188 | 97 | 146 | 430 |
-| 0.5 | 848 | 17.1 | 186 | 85 | 149 | 427 |
-| 0.5 | 1354 | 17.2 | 189 | 76 | 158 | 431 |
-| 1.0 | 37 | 6.7 | 330 | 317 | 334 | 663 |
-| 1.0 | 60 | 8.4 | 299 | 235 | 272 | 580 |
-| 1.0 | 95 | 10.1 | 273 | 177 | 228 | 526 |
-| 1.0 | 152 | 11.9 | 253 | 138 | 199 | 491 |
-| 1.0 | 243 | 13.6 | 239 | 111 | 180 | 469 |
-| 1.0 | 388 | 14.9 | 231 | 94 | 173 | 459 |
-| 1.0 | 620 | 16.0 | 230 | 82 | 174 | 457 |
-| 1.0 | 991 | 16.7 | 237 | 75 | 184 | 463 |
-| 1.0 | 1582 | 17.1 | 256 | 72 | 206 | 482 |
+| 0.35 | 20 | 8.0 | 300 | 507 | 277 | 736 |
+| 0.35 | 32 | 9.8 | 270 | 379 | 229 | 622 |
+| 0.35 | 51 | 11.5 | 245 | 288 | 195 | 547 |
+| 0.35 | 82 | 13.0 | 224 | 224 | 173 | 498 |
+| 0.35 | 130 | 14.4 | 206 | 179 | 157 | 466 |
+| 0.35 | 208 | 15.3 | 193 | 147 | 150 | 446 |
+| 0.35 | 332 | 15.9 | 183 | 123 | 146 | 433 |
+| 0.35 | 531 | 16.3 | 176 | 105 | 147 | 426 |
+| 0.35 | 848 | 16.5 | 174 | 90 | 150 | 423 |
+| 0.35 | 1354 | 16.6 | 176 | 78 | 157 | 424 |
+| 0.5 | 20 | 6.9 | 324 | 504 | 325 | 763 |
+| 0.5 | 32 | 8.5 | 290 | 374 | 263 | 641 |
+| 0.5 | 51 | 10.3 | 263 | 280 | 218 | 559 |
+| 0.5 | 82 | 12.1 | 240 | 214 | 187 | 506 |
+| 0.5 | 130 | 13.8 | 221 | 168 | 166 | 471 |
+| 0.5 | 208 | 15.0 | 206 | 137 | 155 | 450 |
+| 0.5 | 332 | 16.1 | 195 | 114 | 148 | 436 |
+| 0.5 | 531 | 16.7 | 188 | 97 | 147 | 429 |
+| 0.5 | 848 | 17.1 | 186 | 85 | 151 | 427 |
+| 0.5 | 1354 | 17.2 | 189 | 76 | 160 | 430 |
+| 1.0 | 37 | 6.7 | 330 | 317 | 337 | 664 |
+| 1.0 | 60 | 8.4 | 299 | 235 | 274 | 581 |
+| 1.0 | 95 | 10.1 | 273 | 177 | 230 | 526 |
+| 1.0 | 152 | 11.9 | 253 | 138 | 201 | 491 |
+| 1.0 | 243 | 13.6 | 239 | 111 | 181 | 469 |
+| 1.0 | 388 | 14.9 | 231 | 94 | 174 | 459 |
+| 1.0 | 620 | 16.0 | 230 | 82 | 175 | 457 |
+| 1.0 | 991 | 16.7 | 237 | 75 | 185 | 463 |
+| 1.0 | 1582 | 17.1 | 256 | 72 | 207 | 482 |
 
 ## Least current meeting the budget total (330 e) against W
 
