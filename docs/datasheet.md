@@ -105,9 +105,9 @@ section Crossings).
 | Readers' input range [vref2 - 0.5 V, vref2 + 0.05 V]: peak detector tracking error, discriminator wrong decisions at +-5 mV | ss_cold; ff_hot | 1.70 mV, none; 1.60 mV, none |
 | Peaking, ff with res and cap low at -40 C | ff, 1.98 V, -40 C | 0.775 us |
 | Peaking; frames | ff, 1.62 V, 85 C (fast and hot at low supply) | 0.821 us; 4 of 4 |
-| shp's rms noise; its zero-crossing rate (noise bench, run A) | tt / ss_cold / ss_hot / ff_hot | 0.688 / 0.547 / 0.641 / 0.836 mV; 3.65 / 3.28 / 3.80 / 3.94 MHz |
-| ENC by block at tt (noise bench, run A) | tt | CSA 352, INT1 with R1 160, RC with INT2 and holder 180, bias 61, peak detector 21, discriminator 24, detector 84 e |
-| shp - vref2 under mismatch, 30 samples: mean, sigma (rest bench, 2026-12-23) | tt / ss_cold / ss_hot / ff_hot | -3.19, 3.94 / -1.97, 5.47 / -3.73, 4.57 / -5.34, 4.41 mV |
+| shp's rms noise; its crossing rate in one direction (noise bench, 2026-12-23, this revision) | tt / ss_cold / ss_hot / ff_hot | 0.694 / 0.554 / 0.647 / 0.842 mV; 3.49 / 3.13 / 3.62 / 3.76 MHz |
+| ENC by block at tt (noise bench, 2026-12-23, this revision) | tt | CSA 354, INT1 with R1 161, RC with INT2 and holder 180, bias 61, peak detector 20, discriminator 22, detector 82 e |
+| shp - vref2 under mismatch, 30 samples: mean, sigma (rest bench, 2026-12-23, this revision) | tt / ss_cold / ss_hot / ff_hot | -4.60, 3.87 / -3.21, 4.82 / -5.30, 4.40 / -6.87, 4.26 mV |
 | 150 fC overload: trig's fall after the charge; csa_out at its floor after that (settle bench, sim at this revision) | tt / ss_cold / ss_hot / ff_hot | 5.2 / 6.0 / 6.5 / 4.4 us; 313 / 237 / 422 / 294 us |
 
 ## The model of noise and errors
@@ -170,18 +170,19 @@ its only rule checks: no KLayout or Magic DRC and no LVS of the sequencer's GDS 
   20 us apart, schematic, one shaper revision before this one).
 - Threshold (the use notes "Using the channel", sections 1 to 3; noise, disc_offset and rest
   benches at the four corners, 30 mismatch samples, 2026-12-23, extracted core). shp's noise is
-  0.688 / 0.547 / 0.641 / 0.836 mV rms (tt / ss_cold / ss_hot / ff_hot), crossing its mean 3.3 to
-  3.9 million times a second in one direction; by Rice's formula a threshold 3.0..4.6 mV below the
-  resting level gives 1 noise frame a second and 3.7..5.7 mV 1 frame an hour (the model's own
+  0.694 / 0.554 / 0.647 / 0.842 mV rms (tt / ss_cold / ss_hot / ff_hot), crossing its mean 3.1 to
+  3.8 million times a second in one direction; by Rice's formula a threshold 3.0..4.6 mV below the
+  resting level gives 1 noise frame a second and 3.8..5.8 mV 1 frame an hour (the model's own
   figures agree within 0.1 mV: the model's records, `make model-sweep`). The discriminator's offset
   is -0.74..-1.20 mV mean with a sigma of 1.41..1.52 mV; its hysteresis is only 0.03..0.05 mV (the
   plan asked for a few mV: open, design failures record). shp's resting level under mismatch is
-  vref2 -2.0..-5.3 mV with a sigma of 3.9..5.5 mV, and it moves by -0.96 mV/K and +33 mV/V. A fixed
+  vref2 -3.2..-6.9 mV (mean) with a sigma of 3.9..4.8 mV, and it moves by -0.96 mV/K and +33 mV/V
+  (the shaper before its last revision). A fixed
   threshold cannot serve every part: set vth by a scan. With no charge expected, lower vth from the
   baseline in steps, count frames over 1 s at each, find the step where the count falls below 100,
   and set vth 0.8 mV beyond it for 1 noise frame a second (1.9 mV for 1 an hour), plus one step of
-  the DAC. The trip point then lies 3.3..5.7 mV below the resting level, and every charge from
-  0.57..0.66 fC (0.70..0.79 fC for 1 frame an hour) is caught, with 3 sigma of noise. Repeat the scan
+  the DAC. The trip point then lies 3.3..5.8 mV below the resting level, and every charge from
+  0.57..0.66 fC (0.70..0.78 fC for 1 frame an hour) is caught, with 3 sigma of noise. Repeat the scan
   after about 1 K of temperature change. An event whose peak lies within about 6 % of the trip point
   crosses it less than the discriminator's delay (about 0.1 us) before its peak and is held high:
   at 94 % the error is -0.45..-1.32 mV at the four corners (late bench, run A); at two slow,

@@ -3,7 +3,9 @@
 The detail behind the datasheet's use limits (design review E2 and its closing notes "Also for the
 datasheet").
 Every figure here comes from `signoff sim signoff/rasqfe.toml BENCH --corner C -j 1` on 2026-12-23,
-at this revision's cells, with the charge amplifier's drawn core extracted (rasqfe_csa,
+at this revision's cells (sections 1 to 3; sections 4 to 7 and the lines marked so ran before the
+shaper's time-constant resistors were widened, which does not touch the peak detector or the
+sequencer), with the charge amplifier's drawn core extracted (rasqfe_csa,
 capacitance only) and every other block as schematic ("extracted core"), unless a line says
 otherwise. The discriminator's offset bench holds the bias and the discriminator alone (schematic).
 Corners: tt 1.8 V, 27 C; ss_cold 1.62 V, -40 C; ss_hot 1.62 V, 85 C; ff_hot 1.98 V, 85 C (res and
@@ -26,36 +28,37 @@ same run's 10 fC transient.
 
 | Corner | shp noise (mV rms) | f0, one direction (MHz) | gain at shp (mV/fC) |
 |---|---|---|---|
-| tt | 0.6878 | 3.654 | 9.75 |
-| ss_cold | 0.5474 | 3.28 | 8.581 |
-| ss_hot | 0.6408 | 3.8 | 8.569 |
-| ff_hot | 0.8357 | 3.939 | 11 |
+| tt | 0.6942 | 3.487 | 9.807 |
+| ss_cold | 0.5535 | 3.131 | 8.694 |
+| ss_hot | 0.6475 | 3.62 | 8.669 |
+| ff_hot | 0.842 | 3.763 | 10.98 |
 
 | Threshold below baseline (mV) | tt: fC; frames/s | ss_cold: fC; frames/s | ss_hot: fC; frames/s | ff_hot: fC; frames/s |
 |---|---|---|---|---|
-| 2.0 | 0.205; 5.33e+04 | 0.233; 4.14e+03 | 0.233; 2.91e+04 | 0.182; 2.25e+05 |
-| 2.5 | 0.256; 4.94e+03 | 0.291; 97 | 0.292; 1.88e+03 | 0.227; 4.49e+04 |
-| 3.0 | 0.308; 270 | 0.350; 0.986 | 0.350; 66 | 0.273; 6.26e+03 |
-| 3.5 | 0.359; 8.72 | 0.408; 4.35e-03 | 0.408; 1.26 | 0.318; 611 |
-| 4.0 | 0.410; 0.166 | 0.466; 8.34e-06 | 0.467; 1.31e-02 | 0.364; 41.7 |
-| 4.5 | 0.462; 1.86e-03 | 0.524; 6.93e-09 | 0.525; 7.41e-05 | 0.409; 1.99 |
-| 5.0 | 0.513; 1.23e-05 | 0.583; 2.50e-12 | 0.584; 2.28e-07 | 0.454; 6.63e-02 |
-| 5.5 | 0.564; 4.77e-08 | 0.641; 3.93e-16 | 0.642; 3.81e-10 | 0.500; 1.55e-03 |
-| 6.0 | 0.615; 1.10e-10 | 0.699; 2.67e-20 | 0.700; 3.47e-13 | 0.545; 2.52e-05 |
+| 2.0 | 0.204; 5.5e+04 | 0.230; 4.58e+03 | 0.231; 3.07e+04 | 0.182; 2.24e+05 |
+| 2.5 | 0.255; 5.33e+03 | 0.288; 117 | 0.288; 2.1e+03 | 0.228; 4.58e+04 |
+| 3.0 | 0.306; 307 | 0.345; 1.31 | 0.346; 78.9 | 0.273; 6.59e+03 |
+| 3.5 | 0.357; 10.5 | 0.403; 6.52e-03 | 0.404; 1.64 | 0.319; 666 |
+| 4.0 | 0.408; 0.215 | 0.460; 1.44e-05 | 0.461; 1.87e-02 | 0.364; 47.3 |
+| 4.5 | 0.459; 2.62e-03 | 0.518; 1.40e-08 | 0.519; 1.17e-04 | 0.410; 2.36 |
+| 5.0 | 0.510; 1.90e-05 | 0.575; 6.01e-12 | 0.577; 4.07e-07 | 0.456; 8.28e-02 |
+| 5.5 | 0.561; 8.18e-08 | 0.633; 1.14e-15 | 0.634; 7.76e-10 | 0.501; 2.04e-03 |
+| 6.0 | 0.612; 2.10e-10 | 0.690; 9.63e-20 | 0.692; 8.16e-13 | 0.547; 3.54e-05 |
 
 Thresholds for a stated noise-frame rate (mV below the baseline; fC at that corner's gain):
 
 | Rate | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| 1 frame/s | 3.78 mV; 0.388 fC | 3.00; 0.349 | 3.53; 0.412 | 4.61; 0.419 |
-| 1 frame/hour | 4.70; 0.482 | 3.73; 0.434 | 4.38; 0.511 | 5.71; 0.519 |
+| 1 frame/s | 3.81 mV; 0.389 fC | 3.03; 0.348 | 3.56; 0.410 | 4.63; 0.422 |
+| 1 frame/hour | 4.73; 0.483 | 3.77; 0.433 | 4.42; 0.510 | 5.75; 0.524 |
 
 The rates rise steeply: at ff_hot each 0.5 mV nearer the baseline multiplies them by 10 to 30. At
 2.5 mV (half of 0.5 fC, the rule an earlier datasheet gave), the noise alone makes about 5,000
-frames/s at tt and 45,000/s at ff_hot, which keeps the channel busy (section 7).
+frames/s at tt and 46,000/s at ff_hot, which keeps the channel busy (section 7).
 
 f0 is an upper bound for frames. It is set by the spectrum's tail up to the bench's 100 MHz: cut at
-3 MHz (`--fmax 3e6`, about the discriminator's bandwidth) the same spectra give f0 = 0.46..0.62 MHz
+3 MHz (`--fmax 3e6`, about the discriminator's bandwidth; the noise runs before the shaper's last
+revision) the spectra gave f0 = 0.46..0.62 MHz
 and sigma 1.4..2 % lower, and the thresholds for 1 frame/s and 1 frame/hour come out 0.21..0.37 mV
 lower (tt 3.47 and 4.42 mV, ff_hot 4.23 and 5.38 mV). A wiggle that crosses a few times within the
 discriminator's delay makes one frame, not several. The tables keep the bench's f0 (the
@@ -85,24 +88,26 @@ the first toggle as the frame and restarts its reset count on each later one, so
 time, not extra frames.
 
 shp's resting level under mismatch (`signoff sim signoff/rasqfe.toml rest --corner C -j 1 --samples
-30`, whole channel, 1 nA, no charge). All four corners were run at this revision (an
-earlier run gave tt -3.55 / 3.86).
+30`, whole channel, 1 nA, no charge), all four corners at this revision, after the shaper's
+time-constant resistors were widened (before it: tt -3.19 / 3.94 mV; the segmented resistors draw
+their mismatch anew).
 
-| Corner | shp - vref2 (mV): mean, sigma, least, greatest | shp (V): least..greatest, sigma | vref2 (V): sigma |
-|---|---|---|---|
-| tt | -3.186, 3.942, -13.187, +2.595 | 1.1820..1.2248, 0.0099 | 0.0079 |
-| ss_cold | -1.965, 5.469, -11.676, +9.093 | 1.2484..1.2918, 0.0103 | 0.0079 |
-| ss_hot | -3.727, 4.569, -15.564, +2.987 | 1.1249..1.1710, 0.0104 | 0.0080 |
-| ff_hot | -5.338, 4.408, -16.725, +1.007 | 1.1290..1.1745, 0.0103 | 0.0080 |
+| Corner | shp_minus_vref2_mv: mean, sigma, least, greatest (mV) | samples |
+|---|---|---|
+| tt | -4.600, 3.873, -12.160, +2.520 | 30 |
+| ss_cold | -3.205, 4.818, -11.735, +4.847 | 30 |
+| ss_hot | -5.299, 4.399, -14.080, +2.971 | 30 |
+| ff_hot | -6.871, 4.263, -15.310, +1.108 | 30 |
 
-shp's baseline against temperature and supply (rest bench, tt devices, no mismatch, `--at
+shp's baseline against temperature and supply (rest bench before the shaper's last revision, tt
+devices, no mismatch, `--at
 temp=-40,0,27,50,85` and `--at vdd=1.62,1.8,1.98`): 1.2725 / 1.2330 / 1.2071 / 1.1854 / 1.1531 V,
 -0.96 mV/K; 1.2009 / 1.2071 / 1.2129 V, +33 mV/V.
 
 ## 3. Usable threshold range and how to set it
 
 The trip point lies d = (shp's rest - vth) - disc_offset below shp's resting level. The chip has no
-pin for vref2 or shp. Across the corners the baseline spans 1.125..1.292 V, with sigma 10 mV within
+pin for vref2 or shp. Across the corners the baseline spans about 1.12..1.29 V, with sigma 10 mV within
 a corner, and it moves by -0.96 mV/K. A fixed vth from the microcontroller therefore cannot be right
 for every part. The threshold is set per part, by a scan.
 
@@ -111,10 +116,10 @@ vref2, as an on-chip threshold DAC referred to vref2 would do. To keep every par
 rate at every corner with 3 sigma of the baseline holder's shp - vref2 and of the discriminator's
 offset (independent, added in quadrature), it needs
 V = max over corners of (u_R - mean(shp - vref2) + mean(offset) + 3 sqrt(sb^2 + so^2)):
-`tools/threshold.py` gives V = 23.1 mV for 1 frame/s and 24.2 mV for 1 frame/hour (set by ff_hot:
-the holder's mean of -5.3 mV and the largest noise). The trip point then spreads over 4.6..39.4 mV
-(1 frame/s; 5.7..40.5 mV for 1 frame/hour), and the smallest charge held
-right everywhere is 3.1 to 5.0 fC (the spread's far end, divided by 0.94 and the gain). That is far
+`tools/threshold.py` gives V = 24.2 mV for 1 frame/s and 25.4 mV for 1 frame/hour (set by ff_hot:
+the holder's mean of -6.9 mV and the largest noise). The trip point then spreads over 4.6..37.4 mV
+(1 frame/s; 5.8..38.5 mV for 1 frame/hour), and the smallest charge held
+right everywhere is 3.1 to 4.7 fC (the spread's far end, divided by 0.94 and the gain). That is far
 from the 0.5 fC at which the gain row starts. The spread, not the noise, is the limit.
 
 **Threshold scan (the procedure).** With no charge expected (or at the background rate only), the
@@ -126,29 +131,29 @@ the margin beyond the 100 frames/s edge is:
 
 | Corner | edge at 100 frames/s (mV below baseline) | margin for 1 frame/s (mV) | margin for 1 frame/hour (mV) |
 |---|---|---|---|
-| tt | 3.153 | 0.628 | 1.542 |
-| ss_cold | 2.496 | 0.502 | 1.232 |
-| ss_hot | 2.943 | 0.584 | 1.435 |
-| ff_hot | 3.844 | 0.761 | 1.869 |
+| tt | 3.175 | 0.635 | 1.559 |
+| ss_cold | 2.519 | 0.509 | 1.248 |
+| ss_hot | 2.967 | 0.592 | 1.452 |
+| ff_hot | 3.865 | 0.768 | 1.886 |
 
 The microcontroller does not know its corner, so it takes the largest margin: 0.8 mV for 1 frame/s
 and 1.9 mV for 1 frame/hour, plus one step of its DAC. The result at each corner:
 
 | Rate aimed at | corner | trip below baseline (mV) | noise frames/s | smallest charge (fC): at the trip point (caught half the time); held right (peak beyond the trip point by 6 %); caught with 3 sigma of noise |
 |---|---|---|---|---|
-| 1 /s | tt | 3.91 | 0.34 | 0.401; 0.427; 0.613 |
-| 1 /s | ss_cold | 3.26 | 0.067 | 0.380; 0.404; 0.571 |
-| 1 /s | ss_hot | 3.70 | 0.21 | 0.432; 0.460; 0.657 |
-| 1 /s | ff_hot | 4.61 | 1 | 0.419; 0.445; 0.646 |
-| 1 /h | tt | 5.02 | 9.7e-06 | 0.515; 0.548; 0.727 |
-| 1 /h | ss_cold | 4.37 | 5.1e-08 | 0.509; 0.541; 0.700 |
-| 1 /h | ss_hot | 4.81 | 2.2e-06 | 0.562; 0.597; 0.786 |
-| 1 /h | ff_hot | 5.71 | 2.8e-04 | 0.519; 0.552; 0.747 |
+| 1 /s | tt | 3.94 | 0.343 | 0.402; 0.428; 0.614 |
+| 1 /s | ss_cold | 3.29 | 6.90e-02 | 0.378; 0.402; 0.569 |
+| 1 /s | ss_hot | 3.73 | 0.215 | 0.431; 0.458; 0.655 |
+| 1 /s | ff_hot | 4.63 | 1 | 0.422; 0.449; 0.652 |
+| 1 /h | tt | 5.06 | 9.99e-06 | 0.516; 0.549; 0.728 |
+| 1 /h | ss_cold | 4.41 | 5.55e-08 | 0.507; 0.539; 0.698 |
+| 1 /h | ss_hot | 4.85 | 2.29e-06 | 0.560; 0.596; 0.784 |
+| 1 /h | ff_hot | 5.75 | 2.78e-04 | 0.524; 0.557; 0.754 |
 
 "Held right" uses the late bench's finding: an event whose peak lies within about 6 % of the trip
 point crosses it less than the discriminator's delay before its peak, and is held high. "Caught with
 3 sigma" adds 3 sigma of shp's noise to the trip point. The usable range is then a trip point of
-3.3..5.7 mV below the baseline. Every charge from 0.57..0.66 fC (1 frame/s) or 0.70..0.79 fC (1 frame/hour)
+3.3..5.8 mV below the baseline. Every charge from 0.57..0.66 fC (1 frame/s) or 0.70..0.78 fC (1 frame/hour)
 up is caught. Charges of 0.4..0.6 fC are caught only part of the time.
 
 **Temperature after the scan.** The baseline moves by -0.96 mV/K (tt) and vth does not. Warming by
