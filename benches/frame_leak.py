@@ -96,19 +96,50 @@ def baseline_deck(header, netlist):
             + read(os.path.join(ROOT, "benches", "lib", "rasqfe_track.spice")) + "\n"
             "iq cath in 0\n"
             ".control\nset num_threads=1\nop\nlet vb = v(xdut.shp)\necho \"vb_op = $&vb\"\n"
+            "print all > frame_leak_base_op.txt\n"
             ".endc\n.end\n")
 
 
-def frame_deck(header, netlist, ileak, vth, vb):
+# the channel's own nets that both decks share at the same level (vth differs: 1 V in the baseline
+# deck; trig is set low on its own)
+CHANNEL_NETS = {"in", "cath", "out"}
+
+
+def nodesets(op_text):
+    """.nodeset lines for the channel's nodes from the 1 nA operating point (`print all` of the
+    baseline deck): every node under xdut and the channel's pins; device-internal nodes and branch
+    currents are left out. Fails on a garbled line or when shp is missing."""
+    lines = []
+    for raw in op_text.splitlines():
+        if not raw.strip():
+            continue
+        m = re.match(r"^\s*(\S+)\s*=\s*(\S+)\s*$", raw)
+        if not m:
+            raise LeakError(f"baseline operating point: garbled line {raw!r}")
+        name = m.group(1)
+        if "#" in name or not (name.startswith("xdut.") or name in CHANNEL_NETS):
+            continue
+        try:
+            value = float(m.group(2))
+        except ValueError:
+            raise LeakError(f"baseline operating point: garbled value in {raw!r}")
+        lines.append(f".nodeset v({name})={value:.6g}")
+    if not any(line.startswith(".nodeset v(xdut.shp)=") for line in lines):
+        raise LeakError("baseline operating point: no xdut.shp")
+    return "\n".join(lines)
+
+
+def frame_deck(header, netlist, ileak, vth, vb, start):
     """The frame deck at leakage ileak with the threshold fixed at vth. The operating point starts
-    from shp = vb and trig low (.nodeset, a first guess only): with a fixed threshold 10 mV under
-    shp, the co-simulated logic's input bridge on trig flipped between iterations and the
-    operating point failed at ss_cold and 2 nA."""
+    from the 1 nA operating point (`start`: .nodeset lines for every node of the channel, a first
+    guess only) and trig low: with only shp and trig set, the operating point at ss_cold and 2 nA
+    failed (its Newton steps did not converge, and the co-simulated logic alternated with the
+    analog solution until ngspice gave up)."""
     src, control = frame_parts(read(os.path.join(ROOT, "benches", "frame.sp")))
     logic = read(os.path.join(ROOT, "benches", "lib", "rasqfe_logic.spice")).replace("$ROOT", ROOT)
     return (f"* frame_leak: frames at {ileak} with the threshold from 1 nA (benches/frame_leak.py)\n"
             + channel(header, netlist, ileak, vth) + logic + "\nvclk clksrc 0 pulse(0 {vdd} 0 2n 2n 48n 100n)\n"
-            + f".nodeset v(trig)=0 v(xdut.shp)={vb:.6f}\n"
+            + start + "\n" + ".nodeset v(trig)=0\n"
             + "* KLU, as in the frame bench's deck (design review E8)\n.option klu\n"
             + src + "\n" + control + "\n.end\n")
 
@@ -139,12 +170,13 @@ def main():
         if not (folder and header and netlist):
             raise LeakError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
         vb = figure(run(folder, "frame_leak_base", baseline_deck(header, netlist)), "vb_op")
+        start = nodesets(read(os.path.join(folder, "frame_leak_base_op.txt")))
         if not 0.5 < vb < 1.8:
             raise LeakError(f"shp's resting level {vb} V is not a baseline")
         vth = vb - DVTH
         ok = {}
         for key, ileak in (("lo", LEAK_LO), ("hi", LEAK_HI)):
-            log = run(folder, f"frame_leak_{key}", frame_deck(header, netlist, ileak, vth, vb))
+            log = run(folder, f"frame_leak_{key}", frame_deck(header, netlist, ileak, vth, vb, start))
             ok[key] = figure(log, "frames_ok")
             for line in log.splitlines():
                 if line.startswith("frame_read"):

@@ -56,11 +56,23 @@ def test_no_signoff_environment_fails(monkeypatch):
 
 
 def test_frame_deck_has_the_leakage_the_fixed_threshold_and_no_unresolved_root():
-    deck = fl.frame_deck("/h.spice", "/n.spice", "2n", 1.197, 1.207)
+    start = fl.nodesets("xdut.shp = 1.207\nxdut.xcsa.f = 0.3\nin = 0.9\nvth = 1.0\n"
+                        "vdd#branch = -1e-4\nm.xdut.xa.m1#body = 0.5\nholdsrc = 0\n")
+    assert start == ".nodeset v(xdut.shp)=1.207\n.nodeset v(xdut.xcsa.f)=0.3\n.nodeset v(in)=0.9"
+    deck = fl.frame_deck("/h.spice", "/n.spice", "2n", 1.197, 1.207, start)
     assert ".param ileak = 2n" in deck and ".param ileak = 1n" not in deck
     assert "vthsrc vthsrc 0 1.197000" in deck
-    assert ".nodeset v(trig)=0 v(xdut.shp)=1.207000" in deck
+    assert ".nodeset v(xdut.shp)=1.207" in deck and ".nodeset v(trig)=0" in deck
     assert "$ROOT" not in deck and "bvts" not in deck
     assert deck.count(".control") == 1 and "frames_ok" in deck
     base = fl.baseline_deck("/h.spice", "/n.spice")
     assert ".param ileak = 1n" in base and "vb_op" in base and "d_cosim" not in base
+
+
+def test_nodesets_refuse_garbled_or_missing_shp():
+    with pytest.raises(fl.LeakError):
+        fl.nodesets("xdut.xcsa.f = 0.3\n")
+    with pytest.raises(fl.LeakError):
+        fl.nodesets("xdut.shp = 1.2x\n")
+    with pytest.raises(fl.LeakError):
+        fl.nodesets("xdut.shp 1.2\n")

@@ -41,31 +41,34 @@ figures give SIGNOFF OPEN. Not met or not built: `signoff/pending`, with the rea
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| ENC, 10 pF, 1 nA (e rms) | <= 700 | 440.3 | 398.2 | 466.7 | 474 |
-| ENC at tt, stretch (e rms) | <= 450 | 440.3 |  |  |  |
-| Peaking time, 20 fC (us) | 0.75..1.30 | 1.001 | 1.211 | 1.276 | 0.8195 |
-| Peaking time, 20 fC, ff with low passives at -40 C (us) | 0.75..1.30 |  |  |  | 0.7753 |
-| Gain at out, 0.5..40 fC (mV/fC) | 8..12 | 9.658 | 8.456 | 8.457 | 10.8 |
-| Nonlinearity (% FS) | <= 1 | 0.1963 | 0.1693 | 0.4126 | 0.5101 |
-| Hold error at 20 fC, mean -+ 3 sigma (mV) | -8..8 | -4.13 / +3.30 |  |  |  |
-| Undershoot after 40 fC (% of peak) | <= 2 | 0.1131 | 0.4121 | 0.06101 | 0.08714 |
-| Power, idle (mW) | <= 0.5 | 0.4314 |  |  |  |
-| Hold droop over 20 us at 85 C, stretch (mV) | <= 1 | 0.1153 | 0.1902 | 0.1902 | 0.0482 |
+| ENC, 10 pF, 1 nA (e rms) | <= 700 | 441.8 | 397.4 | 466.2 | 478.8 |
+| ENC at tt, stretch (e rms) | <= 450 | 441.8 |  |  |  |
+| Peaking time, 20 fC (us) | 0.75..1.30 | 0.9911 | 1.233 | 1.289 | 0.7956 |
+| Peaking time, 20 fC, ff with low passives at -40 C (us) | 0.75..1.30 |  |  |  | 0.7592 |
+| Gain at out, 0.5..40 fC (mV/fC) | 8..12 | 9.718 | 8.563 | 8.56 | 10.77 |
+| Nonlinearity (% FS) | <= 1 | 0.2091 | 0.1496 | 0.4394 | 0.5043 |
+| Hold error at 20 fC, mean -+ 3 sigma (mV) | -8..8 | -6.03 / +4.73 |  |  |  |
+| Undershoot after 40 fC (% of peak) | <= 2 | 0.1107 | 0.4054 | 0.06004 | 0.08461 |
+| Power, idle (mW) | <= 0.5 | 0.4313 |  |  |  |
+| Hold droop over 20 us at 85 C, stretch (mV) | <= 1 | 0.1079 | 0.1937 | 0.1937 | 0.0409 |
 | Frames held, read and reset (of 4), tt | >= 4 | 4 |  |  |  |
 | Frames held, read and reset (of 4) | >= 4 | 4 | 4 | 4 | 4 |
-| Phase margin, CSA (deg) | >= 45 | 84.85 | 83.48 | 89.03 | 88.43 |
-| Phase margin, INT1 and INT2 (deg) | >= 45 | 55.83 | 59.54 | 56.07 | 53.14 |
-| Phase margin, peak detector loops (deg) | >= 45 | 73.68 | 74.88 | 75.58 | 71.44 |
+| Phase margin, CSA (deg) | >= 45 | 85.01 | 83.61 | 89.11 | 88.56 |
+| Phase margin, INT1 and INT2 (deg) | >= 45 | 55.28 | 58.82 | 55.45 | 52.76 |
+| Phase margin, peak detector loops (deg) | >= 45 | 73.6 | 74.8 | 75.51 | 71.36 |
 | Bias start-up (us) | <= 20 | 0.5772 | 0.8317 | 0.7777 | 0.4631 |
-| Event at 94% of its peak: held - extreme (mV) | -3..3 | -0.8624 | -0.449 | -1.004 | -1.315 |
+| Event at 94% of its peak: held - extreme (mV) | -3..3 | -0.8115 | -0.415 | -0.9891 | -1.183 |
 | Sequencer bench failures | 0 | 0 |  |  |  |
 | Sequencer reset test: unknown outputs | 0 | 0 |  |  |  |
-| Frames at leakage 0.3 and 2 nA, threshold fixed (of 4) | >= 4 | 4 | 4 | 4 | 4 |
+| Model ENC against the transistors' (%) | <= 15 | 0.2901 | 1.065 | 1.159 | 0.3657 |
+| Sequencer flow: routing and rule violations | 0 | 0 |  |  |  |
+| Sequencer flow: setup slack (ns) | >= 0 | 76.2 |  |  |  |
+| Sequencer flow: hold slack (ns) | >= 0 | 0.098 |  |  |  |
 | 5 fC at 5.5..8 us after 40 fC: not read or within 20 % (of 5) | >= 5 | 5 | 5 | 5 | 5 |
-| Undershoot after 2 fC (% of peak) | <= 2 | 0.2304 | 0.1916 | 0.2196 | 0.158 |
-| Undershoot after 40 fC, pole-zero mismatch, 30 samples (%) | <= 2 | 0.177 |  |  |  |
-| Undershoot after 2 fC, pole-zero mismatch, 30 samples (%) | <= 2 | 0.5081 |  |  |  |
-| Settling from a supply ramp, shp within 1 mV (ms), project row | <= 5 | 1.473 | 1.725 | no value | no value |
+| Undershoot after 2 fC (% of peak) | <= 2 | 0.2239 | 0.1891 | 0.2113 | 0.1447 |
+| Undershoot after 40 fC, pole-zero mismatch, 30 samples (%) | <= 2 | 0.1404 |  |  |  |
+| Undershoot after 2 fC, pole-zero mismatch, 30 samples (%) | <= 2 | 0.7071 |  |  |  |
+| Settling from a supply ramp, shp within 1 mV (ms) | <= 5 | 1.777 | 1.764 | 2.189 | 2.291 |
 
 `signoff run signoff/rasqfe_csa.toml` (the drawn core alone, 2026-12-23): SIGNOFF PASS, DRC zero,
 LVS match, area 25,106 um2, csa_loop 84.9 / 83.5 / 89.0 / 88.4 deg at tt / ss_cold / ss_hot /

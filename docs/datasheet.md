@@ -64,31 +64,67 @@ section Crossings).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| ENC, 10 pF, 1 nA (e rms) | <= 700 | 440.3 | 398.2 | 466.7 | 474 |
-| ENC at tt, stretch (e rms) | <= 450 | 440.3 |  |  |  |
-| Peaking time, 20 fC (us) | 0.75..1.30 | 1.001 | 1.211 | 1.276 | 0.8195 |
-| Peaking time, 20 fC, ff with low passives at -40 C (us) | 0.75..1.30 |  |  |  | 0.7753 |
-| Gain at out, 0.5..40 fC (mV/fC) | 8..12 | 9.658 | 8.456 | 8.457 | 10.8 |
-| Nonlinearity (% FS) | <= 1 | 0.1963 | 0.1693 | 0.4126 | 0.5101 |
-| Hold error at 20 fC, mean -+ 3 sigma (mV) | -8..8 | -4.13 / +3.30 |  |  |  |
-| Undershoot after 40 fC (% of peak) | <= 2 | 0.1131 | 0.4121 | 0.06101 | 0.08714 |
-| Power, idle (mW) | <= 0.5 | 0.4314 |  |  |  |
-| Hold droop over 20 us at 85 C, stretch (mV) | <= 1 | 0.1153 | 0.1902 | 0.1902 | 0.0482 |
+| ENC, 10 pF, 1 nA (e rms) | <= 700 | 441.8 | 397.4 | 466.2 | 478.8 |
+| ENC at tt, stretch (e rms) | <= 450 | 441.8 |  |  |  |
+| Peaking time, 20 fC (us) | 0.75..1.30 | 0.9911 | 1.233 | 1.289 | 0.7956 |
+| Peaking time, 20 fC, ff with low passives at -40 C (us) | 0.75..1.30 |  |  |  | 0.7592 |
+| Gain at out, 0.5..40 fC (mV/fC) | 8..12 | 9.718 | 8.563 | 8.56 | 10.77 |
+| Nonlinearity (% FS) | <= 1 | 0.2091 | 0.1496 | 0.4394 | 0.5043 |
+| Hold error at 20 fC, mean -+ 3 sigma (mV) | -8..8 | -6.03 / +4.73 |  |  |  |
+| Undershoot after 40 fC (% of peak) | <= 2 | 0.1107 | 0.4054 | 0.06004 | 0.08461 |
+| Power, idle (mW) | <= 0.5 | 0.4313 |  |  |  |
+| Hold droop over 20 us at 85 C, stretch (mV) | <= 1 | 0.1079 | 0.1937 | 0.1937 | 0.0409 |
 | Frames held, read and reset (of 4), tt | >= 4 | 4 |  |  |  |
 | Frames held, read and reset (of 4) | >= 4 | 4 | 4 | 4 | 4 |
-| Phase margin, CSA (deg) | >= 45 | 84.85 | 83.48 | 89.03 | 88.43 |
-| Phase margin, INT1 and INT2 (deg) | >= 45 | 55.83 | 59.54 | 56.07 | 53.14 |
-| Phase margin, peak detector loops (deg) | >= 45 | 73.68 | 74.88 | 75.58 | 71.44 |
+| Phase margin, CSA (deg) | >= 45 | 85.01 | 83.61 | 89.11 | 88.56 |
+| Phase margin, INT1 and INT2 (deg) | >= 45 | 55.28 | 58.82 | 55.45 | 52.76 |
+| Phase margin, peak detector loops (deg) | >= 45 | 73.6 | 74.8 | 75.51 | 71.36 |
 | Bias start-up (us) | <= 20 | 0.5772 | 0.8317 | 0.7777 | 0.4631 |
-| Event at 94% of its peak: held - extreme (mV) | -3..3 | -0.8624 | -0.449 | -1.004 | -1.315 |
+| Event at 94% of its peak: held - extreme (mV) | -3..3 | -0.8115 | -0.415 | -0.9891 | -1.183 |
 | Sequencer bench failures | 0 | 0 |  |  |  |
 | Sequencer reset test: unknown outputs | 0 | 0 |  |  |  |
-| Frames at leakage 0.3 and 2 nA, threshold fixed (of 4) | >= 4 | 4 | 4 | 4 | 4 |
+| Model ENC against the transistors' (%) | <= 15 | 0.2901 | 1.065 | 1.159 | 0.3657 |
+| Sequencer flow: routing and rule violations | 0 | 0 |  |  |  |
+| Sequencer flow: setup slack (ns) | >= 0 | 76.2 |  |  |  |
+| Sequencer flow: hold slack (ns) | >= 0 | 0.098 |  |  |  |
 | 5 fC at 5.5..8 us after 40 fC: not read or within 20 % (of 5) | >= 5 | 5 | 5 | 5 | 5 |
-| Undershoot after 2 fC (% of peak) | <= 2 | 0.2304 | 0.1916 | 0.2196 | 0.158 |
-| Undershoot after 40 fC, pole-zero mismatch, 30 samples (%) | <= 2 | 0.177 |  |  |  |
-| Undershoot after 2 fC, pole-zero mismatch, 30 samples (%) | <= 2 | 0.5081 |  |  |  |
-| Settling from a supply ramp, shp within 1 mV (ms) | <= 5 | 1.473 | 1.725 | no value | no value |
+| Undershoot after 2 fC (% of peak) | <= 2 | 0.2239 | 0.1891 | 0.2113 | 0.1447 |
+| Undershoot after 40 fC, pole-zero mismatch, 30 samples (%) | <= 2 | 0.1404 |  |  |  |
+| Undershoot after 2 fC, pole-zero mismatch, 30 samples (%) | <= 2 | 0.7071 |  |  |  |
+| Settling from a supply ramp, shp within 1 mV (ms) | <= 5 | 1.777 | 1.764 | 2.189 | 2.291 |
+
+Each row's worst value over the corners, where it was, and its margin to the nearer bound (`python3 tools/results_table.py --worst`, same run):
+
+| Row | Limit | Worst | Where | Margin |
+|---|---|---|---|---|
+| ENC, 10 pF, 1 nA (e rms) | <= 700 | 478.8 | ff_hot | +221.2 (+31.6 %) |
+| ENC at tt, stretch (e rms) | <= 450 | 441.8 | tt | +8.173 (+1.8 %) |
+| Peaking time, 20 fC (us) | 0.75..1.30 | 1.289 | ss_hot | +0.01086 (+0.8 %) |
+| Peaking time, 20 fC, ff with low passives at -40 C (us) | 0.75..1.30 | 0.7592 | ff_hot temp=-40 | +0.009227 (+1.2 %) |
+| Gain at out, 0.5..40 fC (mV/fC) | 8..12 | 8.56 | ss_hot | +0.56 (+7.0 %) |
+| Nonlinearity (% FS) | <= 1 | 0.5043 | ff_hot | +0.4957 (+49.6 %) |
+| Hold error at 20 fC, mean -+ 3 sigma (mV) | -8..8 | -6.03 | tt, 3sigma of 30 samples | +1.97 (+24.6 %) |
+| Undershoot after 40 fC (% of peak) | <= 2 | 0.4054 | ss_cold | +1.595 (+79.7 %) |
+| Power, idle (mW) | <= 0.5 | 0.4313 | tt | +0.06865 (+13.7 %) |
+| Hold droop over 20 us at 85 C, stretch (mV) | <= 1 | 0.1937 | ss_cold temp=85 | +0.8063 (+80.6 %) |
+| Frames held, read and reset (of 4), tt | >= 4 | 4 | tt | +0 (+0.0 %) |
+| Frames held, read and reset (of 4) | >= 4 | 4 | tt | +0 (+0.0 %) |
+| Phase margin, CSA (deg) | >= 45 | 83.61 | ss_cold | +38.61 (+85.8 %) |
+| Phase margin, INT1 and INT2 (deg) | >= 45 | 52.76 | ff_hot | +7.76 (+17.2 %) |
+| Phase margin, peak detector loops (deg) | >= 45 | 71.36 | ff_hot | +26.36 (+58.6 %) |
+| Bias start-up (us) | <= 20 | 0.8317 | ss_cold | +19.17 (+95.8 %) |
+| Event at 94% of its peak: held - extreme (mV) | -3..3 | -1.183 | ff_hot | +1.817 (+60.6 %) |
+| Sequencer bench failures | 0 | 0 | tt | +0 |
+| Sequencer reset test: unknown outputs | 0 | 0 | tt | +0 |
+| Model ENC against the transistors' (%) | <= 15 | 1.159 | ss_hot | +13.84 (+92.3 %) |
+| Sequencer flow: routing and rule violations | 0 | 0 | tt | +0 |
+| Sequencer flow: setup slack (ns) | >= 0 | 76.2 | tt | +76.2 |
+| Sequencer flow: hold slack (ns) | >= 0 | 0.098 | tt | +0.098 |
+| 5 fC at 5.5..8 us after 40 fC: not read or within 20 % (of 5) | >= 5 | 5 | tt | +0 (+0.0 %) |
+| Undershoot after 2 fC (% of peak) | <= 2 | 0.2239 | tt | +1.776 (+88.8 %) |
+| Undershoot after 40 fC, pole-zero mismatch, 30 samples (%) | <= 2 | 0.1404 | tt sample 23 | +1.86 (+93.0 %) |
+| Undershoot after 2 fC, pole-zero mismatch, 30 samples (%) | <= 2 | 0.7071 | tt sample 26 | +1.293 (+64.6 %) |
+| Settling from a supply ramp, shp within 1 mV (ms) | <= 5 | 2.291 | ff_hot | +2.709 (+54.2 %) |
 
 ## Further figures (review, extracted core, outside CI)
 

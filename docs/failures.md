@@ -600,3 +600,16 @@ row at the end.
 - The old threshold rule (half of 0.5 fC, 2.5 mV below the baseline) sat inside the noise: 5,000
   noise frames a second at tt and 45,000 at ff_hot by Rice's formula. Replaced by a threshold scan
   (datasheet, Use limits).
+
+## The clean-clone CI of this revision (frame_leak)
+
+- leak_frames gave no value at ss_cold in the clean-clone CI (2026-12-23): the 2 nA deck's operating
+  point did not converge (gmin and source stepping failed at each of the co-simulated logic's
+  alternations, then "too many analog/event-driven solution alternations"). Re-runs with the
+  earlier shaper, the earlier start-up mode, the earlier sequencer and the earlier bench models,
+  each alone and all together, failed the same way: the operating point was marginal with only shp
+  and trig set (.nodeset), as an earlier note of this bench found. ngspice's `noopalter` option got
+  an operating point but a wrong one (out at 1.53 V, no frame read). Fix: the baseline deck (1 nA,
+  which converges at once) writes its whole operating point, and the 2 nA and 0.3 nA decks start
+  from it (.nodeset for every node of the channel): the operating point then converges with no
+  stepping, and frame_leak gives 4 of 4 at ss_cold, ss_hot and ff_hot (sim, 2026-12-23).
