@@ -29,15 +29,15 @@ at each corner and agrees with the transistors' ENC within 1.1 % at every corner
 
 ## Results
 
-`signoff run signoff/rasqfe.toml`, 2026-12-23, this revision: every row of the whole channel ran
-with the drawn core extracted (rasqfe_csa: devices and capacitance by Magic, 68 parasitic
-capacitors in the benches' netlist) and every other block as schematic. signoff's own values table
-labels these runs "schematic" (its word for a channel whose other cells have no layout). A cell
-shows the row's worst value at that corner; made by `python3 tools/results_table.py
-build/signoff/rasqfe/spec/values.csv`, the settling line added from the settle bench's log. The
-verdict was SIGNOFF FAIL only because the settle_ms row, then new, was not yet on the pending list;
-it is now (at ss_hot and ff_hot csa_out is still off its target at the deck's end), so the same
-figures give SIGNOFF OPEN. Not met or not built: `signoff/pending`, with the reason for each line.
+The clean-clone CI of this revision (`CI=true bash .ci/run` in a fresh clone of commit 48387ba with
+an empty HOME and ../shared beside it, 2026-12-23): `signoff run signoff/rasqfe.toml` ran every row
+of the whole channel with the drawn core extracted (rasqfe_csa: devices and capacitance by Magic, 68
+parasitic capacitors in the benches' netlist) and every other block as schematic. signoff's own
+values table labels these runs "schematic" (its word for a channel whose other cells have no
+layout). A cell shows the row's worst value at that corner; made by `python3 tools/results_table.py
+build/signoff/rasqfe/spec/values.csv`; the datasheet adds each row's worst corner and margin. The
+logic and flow rows run once (their column is tt). Not met or not built: `signoff/pending`, with the
+reason for each line.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|

@@ -6,7 +6,11 @@ plan and the specification (R1..R6, cases found by reading, nothing simulated by
 and the review of the first landed channel (E1..E11). Words used below:
 
 - "run A": `signoff run signoff/rasqfe.toml`, the whole channel at its four corners, 2026-12-23, at
-  this revision (its figures are those of the results table in the README);
+  the revision before the shaper's time-constant resistors were widened and the start-up mode's
+  second attempt (rows that quote it were not all run again; the figures those changes moved are
+  given from "run C" or "sim" where the row says so);
+- "run C": the clean-clone CI of this revision (`CI=true bash .ci/run`, commit 48387ba,
+  2026-12-23), whose figures are those of the results table in the README and of the datasheet;
 - "run B": `signoff run signoff/rasqfe_csa.toml`, the drawn core alone, 2026-12-23;
 - "review": `make review`, the design review's runs outside CI, 2026-12-23, this revision (lines in
   build/review.txt);
