@@ -25,7 +25,7 @@ and hold modes and an output buffer for the ADC's 4 pF), `rasqfe_disc` (leading-
 the top `rasqfe`. The sequencer `rtl/rasqfe_seq.sv` runs the handshake and raises err when the ADC
 does not answer or the channel is held silent; it goes through the kit's stock OpenROAD flow
 (`flow/`). A Python model of noise and errors (`model/`) takes its parameters from block simulations
-at each corner and agrees with the transistors' ENC within 1.1 % at every corner.
+at each corner and agrees with the transistors' ENC within 1.2 % at every corner.
 
 ## Results
 
@@ -64,6 +64,7 @@ reason for each line.
 | Sequencer flow: routing and rule violations | 0 | 0 |  |  |  |
 | Sequencer flow: setup slack (ns) | >= 0 | 76.2 |  |  |  |
 | Sequencer flow: hold slack (ns) | >= 0 | 0.098 |  |  |  |
+| Frames at leakage 0.3 and 2 nA, threshold fixed (of 4) | >= 4 | 4 | 4 | 4 | 4 |
 | 5 fC at 5.5..8 us after 40 fC: not read or within 20 % (of 5) | >= 5 | 5 | 5 | 5 | 5 |
 | Undershoot after 2 fC (% of peak) | <= 2 | 0.2239 | 0.1891 | 0.2113 | 0.1447 |
 | Undershoot after 40 fC, pole-zero mismatch, 30 samples (%) | <= 2 | 0.1404 |  |  |  |

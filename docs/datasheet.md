@@ -89,6 +89,7 @@ review record, section Crossings).
 | Sequencer flow: routing and rule violations | 0 | 0 |  |  |  |
 | Sequencer flow: setup slack (ns) | >= 0 | 76.2 |  |  |  |
 | Sequencer flow: hold slack (ns) | >= 0 | 0.098 |  |  |  |
+| Frames at leakage 0.3 and 2 nA, threshold fixed (of 4) | >= 4 | 4 | 4 | 4 | 4 |
 | 5 fC at 5.5..8 us after 40 fC: not read or within 20 % (of 5) | >= 5 | 5 | 5 | 5 | 5 |
 | Undershoot after 2 fC (% of peak) | <= 2 | 0.2239 | 0.1891 | 0.2113 | 0.1447 |
 | Undershoot after 40 fC, pole-zero mismatch, 30 samples (%) | <= 2 | 0.1404 |  |  |  |
@@ -122,13 +123,14 @@ Each row's worst value over the corners, where it was, and its margin to the nea
 | Sequencer flow: routing and rule violations | 0 | 0 | tt | +0 |
 | Sequencer flow: setup slack (ns) | >= 0 | 76.2 | tt | +76.2 |
 | Sequencer flow: hold slack (ns) | >= 0 | 0.098 | tt | +0.098 |
+| Frames at leakage 0.3 and 2 nA, threshold fixed (of 4) | >= 4 | 4 | tt | +0 (+0.0 %) |
 | 5 fC at 5.5..8 us after 40 fC: not read or within 20 % (of 5) | >= 5 | 5 | tt | +0 (+0.0 %) |
 | Undershoot after 2 fC (% of peak) | <= 2 | 0.2239 | tt | +1.776 (+88.8 %) |
 | Undershoot after 40 fC, pole-zero mismatch, 30 samples (%) | <= 2 | 0.1404 | tt sample 23 | +1.86 (+93.0 %) |
 | Undershoot after 2 fC, pole-zero mismatch, 30 samples (%) | <= 2 | 0.7071 | tt sample 26 | +1.293 (+64.6 %) |
 | Settling from a supply ramp, shp within 1 mV (ms) | <= 5 | 2.291 | ff_hot | +2.709 (+54.2 %) |
 
-## Further figures (review, extracted core, outside CI)
+## Further figures (extracted core, outside CI; the `make review` rows are from run A's revision)
 
 | What | Where | Figure |
 |---|---|---|
@@ -141,8 +143,8 @@ Each row's worst value over the corners, where it was, and its margin to the nea
 | 1 mV supply step with a 10 ns edge, as input charge | tt, ss_cold, ss_hot, ff_hot | 0.51, 0.53, 0.54, 0.48 fC |
 | 100 uV supply ripple at 0.1 / 1 MHz, as input charge (amplitude) | worst corner | 0.055 / 0.033 fC |
 | Readers' input range [vref2 - 0.5 V, vref2 + 0.05 V]: peak detector tracking error, discriminator wrong decisions at +-5 mV | ss_cold; ff_hot | 1.70 mV, none; 1.60 mV, none |
-| Peaking, ff with res and cap low at -40 C | ff, 1.98 V, -40 C | 0.775 us |
-| Peaking; frames | ff, 1.62 V, 85 C (fast and hot at low supply) | 0.821 us; 4 of 4 |
+| Peaking, ff with res and cap low at -40 C (run C, row peaking_cold) | ff, 1.98 V, -40 C | 0.759 us |
+| Peaking; frames (review, run A's revision; peaking at the crossing ff, res and cap low, 1.62 V, 85 C after the shaper's change: 0.805 us) | ff, 1.62 V, 85 C (fast and hot at low supply) | 0.821 us; 4 of 4 |
 | shp's rms noise; its crossing rate in one direction (noise bench, 2026-12-23, this revision) | tt / ss_cold / ss_hot / ff_hot | 0.694 / 0.554 / 0.647 / 0.842 mV; 3.49 / 3.13 / 3.62 / 3.76 MHz |
 | ENC by block at tt (noise bench, 2026-12-23, this revision) | tt | CSA 354, INT1 with R1 161, RC with INT2 and holder 180, bias 61, peak detector 20, discriminator 22, detector 82 e |
 | shp - vref2 under mismatch, 30 samples: mean, sigma (rest bench, 2026-12-23, this revision) | tt / ss_cold / ss_hot / ff_hot | -4.60, 3.87 / -3.21, 4.82 / -5.30, 4.40 / -6.87, 4.26 mV |
