@@ -28,3 +28,28 @@ def one_figure(text, name, error, where="", sep="="):
     if not math.isfinite(value):
         raise error(f"{at}{name} is {hits[0]}")
     return value
+
+
+def all_figures(text, error, where="", name=r"\S+"):
+    """{name: value} of every line `name = X` in text whose name matches the pattern `name`; a
+    name printed twice, or a value that is garbled or not finite, raises error (the caller's
+    exception), naming `where`."""
+    import math
+    import re
+    at = f"{where}: " if where else ""
+    found = {}
+    for line in text.splitlines():
+        m = re.match(r"^\s*(" + name + r")\s*=\s*(\S+)\s*$", line)
+        if not m:
+            continue
+        key = m.group(1)
+        if key in found:
+            raise error(f"{at}{key} printed twice")
+        try:
+            value = float(m.group(2))
+        except ValueError:
+            raise error(f"{at}{key}: garbled number {m.group(2)!r}")
+        if not math.isfinite(value):
+            raise error(f"{at}{key}: not a finite number")
+        found[key] = value
+    return found

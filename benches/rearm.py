@@ -13,11 +13,13 @@ tracked before the 40 fC, and nothing else was read. Prints, for each case, `rea
 in ns; then `rearm_ok = N`, the number of cases that pass. Exits non-zero, printing no rearm_ok,
 when a simulation fails or a figure is missing or garbled.
 """
-import math
+
 import os
 import re
 import subprocess
 import sys
+
+from benchio import all_figures
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DELAYS_US = (5.5, 6.0, 6.5, 7.0, 8.0)
@@ -62,19 +64,7 @@ def case_deck(template, header, netlist, root, delay_us):
 
 def parse(log):
     """{name: value} of the figures a case printed; every figure once, a finite number."""
-    found = {}
-    for line in log.splitlines():
-        m = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
-        if m and m.group(1) in FIGURES:
-            if m.group(1) in found:
-                raise RearmError(f"{m.group(1)} printed twice")
-            try:
-                value = float(m.group(2))
-            except ValueError:
-                raise RearmError(f"{m.group(1)}: garbled number {m.group(2)!r}")
-            if not math.isfinite(value):
-                raise RearmError(f"{m.group(1)}: not a finite number")
-            found[m.group(1)] = value
+    found = all_figures(log, RearmError, name="|".join(re.escape(f) for f in FIGURES))
     missing = [f for f in FIGURES if f not in found]
     if missing:
         raise RearmError(f"missing {', '.join(missing)}")

@@ -42,7 +42,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import loop  # noqa: E402  (the netlist helpers: continuations, subckt spans, device nets)
-from benchio import one_figure, read_or_fail  # noqa: E402,F401
+from benchio import all_figures, one_figure, read_or_fail  # noqa: E402,F401
 
 import enc  # noqa: E402
 from enc import ModelError, parallel_density, pz_density  # noqa: E402
@@ -310,20 +310,8 @@ def noise_columns(path):
 
 
 def read_op(path):
-    """{name: value} from `print` lines (name = value) of op.txt."""
-    vals = {}
-    for line in read(path).splitlines():
-        m = re.match(r"^\s*(\S+)\s*=\s*(\S+)\s*$", line)
-        if not m:
-            continue
-        try:
-            v = float(m.group(2))
-        except ValueError:
-            raise ModelError(f"{path}: garbled {line!r}")
-        if not math.isfinite(v):
-            raise ModelError(f"{path}: {m.group(1)} is not finite")
-        vals[m.group(1).lower()] = v
-    return vals
+    """{name: value} (names in lower case) from `print` lines (name = value) of op.txt."""
+    return {k.lower(): v for k, v in all_figures(read(path), ModelError, path).items()}
 
 
 PARTS = {"id", "1overf", "thermal", "rbpb", "rbpd", "rbps", "rbdb", "rbsb", "rd", "rs", "rg",

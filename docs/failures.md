@@ -613,3 +613,15 @@ row at the end.
   which converges at once) writes its whole operating point, and the 2 nA and 0.3 nA decks start
   from it (.nodeset for every node of the channel): the operating point then converges with no
   stepping, and frame_leak gives 4 of 4 at ss_cold, ss_hot and ff_hot (sim, 2026-12-23).
+
+## The sequencer's flow and its status (flow/, rtl/rasqfe_seq.sv)
+
+- The first die (60 x 60 um) was 84 % full once the held-silent count was added; the flow's placement
+  had no room to repair. Fix: a 70 x 70 um die (core 58.9 x 59.8 um, 57 % filled).
+- Reading the timing: OpenROAD's check_setup returns 1 when it finds nothing wrong, and
+  sta::worst_slack_cmd returns seconds. A report reader that took either at face value would have
+  failed a clean run or printed slack a billion times too small. Fix: flow/timing.tcl converts with
+  sta::time_sta_ui and reads check_setup's report; flow/report.py's tests hold known reports.
+- The planted logic fault (re-arm on trig's level) applied to the new sequencer only with fuzz 2,
+  which would have changed what it plants. Fix: the patch rewritten on the re-arm condition's new
+  line; applied to a copy, the logic bench gives 7460 failures.
