@@ -25,7 +25,7 @@
 * Supply current at tt: 24 uA (bias branches 7, replica 14, servo < 0.1, and the incoming ib_csa and
 * v2ut, 2.9 uA, counted in rasqfe_bias).
 
-.subckt rasqfe_csa_bias csa_out vref v2ut ib_csa vgf nbf vbpf vcp vcnf vdd vss
+.subckt rasqfe_csa_bias csa_out vref v2ut ib_csa vgf vgr nbf vbpf vcp vcnf vdd vss
 
 * ======== bias ========
 * xnd: termination of ib_csa; same L as the fold sink; every device on nbf except xms has its source
@@ -218,4 +218,6 @@ xrcp2 rcp1 rcp2 vss sky130_fd_pr__res_high_po w=0.35 l=22
 xrcp3 rcp2 rcp3 vss sky130_fd_pr__res_high_po w=0.35 l=22
 xrcp4 rcp3 scp vss sky130_fd_pr__res_high_po w=0.35 l=22
 
+* placeholder until the recovery driver: the recovery gates held at vdd (off)
+xvgroff vgr vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 .ends rasqfe_csa_bias
