@@ -8,8 +8,8 @@
 * own extracted wiring (csa_out's run to the pole-zero pair is inside it).
 .subckt rasqfe in vth out trig hold pd_rst vdd vss
 xbias vdd vss ib_csa ib_int1 ib_int2 ib_pkd ib_disc v2ut vref2 rasqfe_bias
-xcsa in csa_out pz vgf vgr nbf vbpf vcp vcnf vdd vss rasqfe_csa
-xcsab csa_out vref v2ut ib_csa vgf vgr nbf vbpf vcp vcnf vdd vss rasqfe_csa_bias
+xcsa in csa_out pz vgf vgr vbr nbf vbpf vcp vcnf vdd vss rasqfe_csa
+xcsab csa_out vref v2ut ib_csa vgf vgr vbr nbf vbpf vcp vcnf vdd vss rasqfe_csa_bias
 xshp pz i1 shp vref vref2 ib_int1 ib_int2 vdd vss rasqfe_shaper
 xpkd shp out hold pd_rst trig ib_pkd vdd vss rasqfe_pkd
 xdisc shp vth trig ib_disc vdd vss rasqfe_disc

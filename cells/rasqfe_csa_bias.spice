@@ -1,23 +1,27 @@
-* rasqfe_csa_bias: bias lines, vref replica, 2 UT target and reset servo of the charge amplifier
+* rasqfe_csa_bias: bias lines, vref replica, 1 UT target, reset servo and recovery driver of the charge amplifier
 * rasqfe_csa (leaf block, schematic; the drawn core is rasqfe_csa alone). SKY130 1.8 V devices.
 *
 * Ports
 *   csa_out  the CSA's output, sensed by the servo
-*   vref     replica of the DC level of in; vref - in = -1.8..-2.4 mV with no load over the corners
-*            (output resistance 4.8..6.3 kohm); 4 pF MIM decoupling inside
+*   vref     replica of the DC level of in, trimmed so that pz (vref plus the first integrator's
+*            offset) sits within 1.8 mV of in over the corners; 4 pF MIM decoupling inside
 *   v2ut     2 UT reference: a PTAT current I_2ut (0.60 uA at tt) SOURCED by rasqfe_bias, equal to
 *            half the bias core current V_Rb/R_b. It ends in an nfet diode here; a 3:2 copy sinks
-*            through R2 (3 units of res_high_po w = 0.35 l = 20, the same units as the bias's R_b) hung
-*            from vref, so node x = vref - (3/4) V_Rb = vref - 2.05 UT. The servo forces csa_out = x.
+*            through R2 (1.5 units of res_high_po w = 0.35 l = 20, the same units as the bias's R_b) hung
+*            from vref, so node x = vref - (3/8) V_Rb = vref - 1.02 UT. The servo forces csa_out = x.
 *   ib_csa   2 uA (tt) sourced by rasqfe_bias; ends in the nfet diode xnd
 *   vgf      the reset gate (Mf and the 12 Mpz in rasqfe_csa), driven by the servo
+*   vgr      the recovery pair's steering gate (high: the sinks draw from in and pz)
+*   vbr      the recovery pair's bias line (the gate of its long nfet stacks)
 *   nbf      filtered nfet mirror line: the CSA's fold sink xms (its degeneration R_s sits with it in
 *            rasqfe_csa and matches R_d here: equal drops) and follower sink xsfs
 *   vbpf     filtered pfet load line; vcp the pfet cascode gate; vcnf the filtered nfet cascode gate
 *   vdd vss  supply
 *
 * Slow servo: a one-stage nA OTA integrating on the reset gates drives vgf (down to turn the reset
-* on) so that csa_out = x, i.e. VSD(Mf) = 2 UT (1.01..1.14 x 2 UT over corners and 0.1..2 nA).
+* on) so that csa_out = x, i.e. VSD(Mf) = 1 UT; it stops while the recovery pair acts.
+* Recovery driver: a comparator on the servo's own inputs (csa_out against x) turns the recovery pair
+* on while csa_out is more than about 20 mV below x; the pair's bounded current returns csa_out.
 * Noise: bias lines RC-filtered (1 Mohm/20 pF, 0.5 Mohm/10 pF, 0.5 Mohm/5 pF).
 * Start-up mode (design review E4): a power-on window (about 2.2 ms at tt); in its first part vgf is
 * set from a replica of Mf, in its last part the servo runs with a tail 10..30 times its own; it
@@ -25,7 +29,7 @@
 * Supply current at tt: 24 uA (bias branches 7, replica 14, servo < 0.1, and the incoming ib_csa and
 * v2ut, 2.9 uA, counted in rasqfe_bias).
 
-.subckt rasqfe_csa_bias csa_out vref v2ut ib_csa vgf vgr nbf vbpf vcp vcnf vdd vss
+.subckt rasqfe_csa_bias csa_out vref v2ut ib_csa vgf vgr vbr nbf vbpf vcp vcnf vdd vss
 
 * ======== bias ========
 * xnd: termination of ib_csa; same L as the fold sink; every device on nbf except xms has its source
@@ -89,10 +93,10 @@ xccn vcnf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * xri: 7 fingers of 12.5 um at 11.7 uA (current density within 4 % of xin's, the rest trimmed by
 *      xrs2; the same VSD through the same fold level)
 xri fr vref vdd vdd sky130_fd_pr__pfet_01v8 w=87.5 l=0.35 nf=7 ad=12.7 as=12.7 pd=89.5 ps=89.5
-* xrs: 2 fingers of the fold sink's L; xrs2 (1.4 um) trims the sink so that
-*      vref - in = -1.8..-2.4 mV with no load and +0.4..+3.3 mV with 0.5..0.8 uA sourced into vref
+* xrs: 2 fingers of the fold sink's L; xrs2 (3.5 um) trims vref 3.6 mV below in, the first
+*      integrator's offset at tt, so that pz - in = +0.4 / -0.7 / +0.2 / +1.8 mV (tt, ss_cold, ss_hot, ff_hot)
 xrs fr nbf snd vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=2 ad=5.8 as=5.8 pd=84 ps=84
-xrs2 fr nbf snd vss sky130_fd_pr__nfet_01v8 w=1.4 l=8 ad=0.41 as=0.41 pd=3.38 ps=3.38
+xrs2 fr nbf snd vss sky130_fd_pr__nfet_01v8 w=3.5 l=8 ad=1.02 as=1.02 pd=7.6 ps=7.6
 xrc vref vcnf fr vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=2.9 pd=24 ps=24
 * xrpl: 10 load fingers at xpl's density (2.8 uA) so that the cascode branch survives 0.5 uA of
 *      external load; xrpc at xpc's density
@@ -101,17 +105,17 @@ xrpc vref vcp rpl vdd sky130_fd_pr__pfet_01v8 w=28 l=1 nf=7 ad=4.1 as=4.1 pd=30 
 * 4 pF decoupling of vref (noise); the replica loop stays single-pole (crossover about 8 MHz)
 xcr vref vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
-* ======== 2 UT target x = vref - I_2ut R2 ========
+* ======== 1 UT target x = vref - 1.5 I_2ut R2 ========
 * xvd1,2: termination of I_2ut (2 units 2/4); xvs1..3: 3 units sink 1.5 I_2ut = 0.85 uA (tt) from x
 xvd1 v2ut v2ut vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xvd2 v2ut v2ut vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xvs1 x v2ut vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xvs2 x v2ut vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xvs3 x v2ut vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6
-* R2: 3 units w = 0.35 l = 20, the bias's R_b units (the match that makes I_2ut R2 = (3/4) V_Rb)
+* R2: 1.5 units w = 0.35 l = 20, the bias's R_b units (the match that makes 1.5 I_2ut R2 = (3/8) V_Rb)
 xr21 vref r21 vss sky130_fd_pr__res_high_po w=0.35 l=20
-xr22 r21 r22 vss sky130_fd_pr__res_high_po w=0.35 l=20
-xr23 r22 x vss sky130_fd_pr__res_high_po w=0.35 l=20
+xr22 r21 x vss sky130_fd_pr__res_high_po w=0.35 l=20
+xr23 r21 x vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * ======== slow servo on vgf ========
 * nA reference: xnx (0.42/15 on nbf, source on snd) about 60 nA into xpn (16/1); the tail is a
@@ -129,9 +133,11 @@ xst4 st nr1 st3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.4 p
 * 5 kHz at 1 nA); a tail of a fraction of a nA also limits the windup after a 40 fC charge
 * (vgf moves 4 mV at tt); a faster two-stage servo oscillated with the pfet reset
 xsa oa csa_out st st sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xsb vgf x st st sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xsb so x st st sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.6 ps=8.6
 xsl1 oa oa vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xsl2 vgf oa vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xsl2 so oa vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* xsfz: opens the servo's output while the recovery acts (fz low), so the servo does not wind up
+xsfz vgf fz so vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 * xcg: 9.8 pF MIM on vgf, the servo's integrating capacitor with the reset gates
 xcg vgf vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
@@ -218,6 +224,29 @@ xrcp2 rcp1 rcp2 vss sky130_fd_pr__res_high_po w=0.35 l=22
 xrcp3 rcp2 rcp3 vss sky130_fd_pr__res_high_po w=0.35 l=22
 xrcp4 rcp3 scp vss sky130_fd_pr__res_high_po w=0.35 l=22
 
-* placeholder until the recovery driver: the recovery gates held at vdd (off)
-xvgroff vgr vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* ======== recovery driver ========
+* comparator on the servo's inputs: pfet pair at 120 nA (8 units of nr1), 64 um2 each for a 0.6 mV offset
+xrt rt1 nr1 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=4.64 as=4.64 pd=40 ps=40
+xra na csa_out rt1 rt1 sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=18.3 ps=18.3
+xrb nb x rt1 rt1 sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=18.3 ps=18.3
+* loads 4/8, equal drains; xnf copies csa_out's side against xpf's 5/8 of the tail: the trip point is
+* nUT ln(5/3), about 18 mV below x at tt
+xna na na vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnf fz na vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpf fz nr1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=2.9 as=2.9 pd=25 ps=25
+* fz low = recovery: the inverter drives the steering gates (13 small nfet and pfet gates, tens of fF)
+xif1 vgr fz vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xif2 vgr fz vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* the pair's bias: about 0.24 uA from the nbf mirror (0.84/8 on snd) into a 10-unit pfet diode
+xq1 q1 nbf snd vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.24 as=0.24 pd=2.4 ps=2.4
+xq2 q1 q1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=10 ad=2.9 as=2.9 pd=24 ps=24
+* a weak copy (1/1.5) sets the sinks' current: 11 nA at tt (7 ss_cold, 10 ss_hot, 17 ff_hot)
+xpbr vbr q1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* diode stack of the sinks' unit (3 x 2/20); 0.2 pF keeps vbr quiet while the pair steers
+xnbr vbr vbr nb1 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnbr2 nb1 vbr nb2 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnbr3 nb2 vbr vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcbr vbr vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
 .ends rasqfe_csa_bias
