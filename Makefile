@@ -65,9 +65,9 @@ test: deps logic gds pytest
 
 # the model's records too long for CI (model/sweep.py): ENC against detector capacitance 2..20 pF
 # with the transistors at 2, 10 and 20 pF, gain and residual over 100 charges, noise frames against
-# threshold, at the four corners; docs/model_sweep.md and docs/enc_cdet.png (generated)
+# threshold, at the four corners; doc/model_sweep.md and doc/enc_cdet.png (generated)
 model-sweep: deps logic gds
-	$(PYTHON) model/sweep.py docs
+	$(PYTHON) model/sweep.py doc
 
 # the design review's runs outside CI (the design review record keeps what they printed)
 REVIEW := $(BUILD)/review.txt

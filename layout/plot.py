@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """A small PNG of the drawn core for the datasheet: the GDS with the kit's KLayout layer colours.
 
-    $PYTHON_EXE layout/plot.py build/gds/rasqfe_csa.gds docs/csa_layout.png
+    $PYTHON_EXE layout/plot.py build/gds/rasqfe_csa.gds doc/csa_layout.png
 """
 import os
 import sys

@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 """The datasheet's plots, from a finished `signoff run signoff/rasqfe.toml` (the CSA's drawn core extracted, the other blocks schematic):
 
-    python3 tools/datasheet_plots.py build/signoff/rasqfe/spec docs
+    python3 tools/datasheet_plots.py build/signoff/rasqfe/spec doc
 
-writes docs/pulse_corners.png (shp after 20 fC at each corner, from the pulse bench's
-pulse_waves.txt) and docs/linearity_corners.png (held amplitude against charge, and its residual to
+writes doc/pulse_corners.png (shp after 20 fC at each corner, from the pulse bench's
+pulse_waves.txt) and doc/linearity_corners.png (held amplitude against charge, and its residual to
 the fitted line, from the linearity bench's run.log at each corner). Each plot's title names the
 run. Generated files: remake them with this command after a run; do not edit them.
 """

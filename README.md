@@ -87,7 +87,7 @@ are missing are installed by them):
 
 Other targets: `make model-sweep` (the model's records: ENC against detector capacitance from 2 to
 20 pF with the transistors beside it, gain and residual over many charges, noise frames against
-threshold; generated tables and plot in docs/), `make flow` (the sequencer through the stock
+threshold; generated tables and plot in doc/), `make flow` (the sequencer through the stock
 OpenROAD flow), `make enc-parts` and `make sizing` (the model's ENC parts at tt and the input
 device's sizing record, design/sizing.md, generated), `make review` (the design review's runs outside
 CI, recorded in the design review record), `make crossings`.
@@ -106,5 +106,5 @@ sizing and its record; `signoff/` the configuration, the locked limits and the p
 its block simulations, its command bench and `make model-sweep`); `flow/` the sequencer's stock-flow
 script, constraints and report reader; `review/` the crossings configuration (`make crossings`);
 `tests/` the project's own tests, their cases and the planted faults; `tools/` the results table,
-the plots, the threshold tool and the area count; `docs/` the datasheet, the use notes ("Using the
+the plots, the threshold tool and the area count; `doc/` the datasheet, the use notes ("Using the
 channel"), the model's records, the design review record and the design failures.
