@@ -6,10 +6,10 @@ Figures are from `signoff run signoff/rasqfe.toml` in the clean-clone CI of this
 (`CI=true bash .ci/run` in a fresh clone of commit 48387ba with an empty HOME, 2026-12-23: "run C"),
 with the charge amplifier's drawn core extracted (rasqfe_csa: devices and capacitance by Magic;
 "extracted core") and every other block as schematic, simulated in ngspice with the kit's models,
-unless a line names another run. "Run A" is the whole run of the revision before this one's
-shaper resistors and start-up mode changed (2026-12-23); `make review` ("review") is the design
-review's runs outside CI at that revision. The detector bench's 10 kohm cathode resistor is noiseless: a real bias network of that
-value adds about 56 e rms at tt (the noise bench of an earlier revision). Where a figure comes from a
+unless a line names another run. "Review" is `make review`, the design review's runs outside CI
+(2026-12-23), at the revision before this one's shaper resistors and start-up mode changed. The
+detector bench's 10 kohm cathode resistor is noiseless: a real bias network of that value adds
+about 56 e rms at tt (the noise bench of an earlier revision). Where a figure comes from a
 block bench of a designer rather than from the project's benches, it says so.
 
 ## Pins
@@ -57,10 +57,9 @@ ss_hot: 1.62 V, 85 C, res and cap high; ff_hot: 1.98 V, 85 C, res and cap low), 
 cell shows the worst value of the row at that corner (one value per loop for the phase margins);
 made by `python3 tools/results_table.py build/signoff/rasqfe/spec/values.csv`. The hold error is the 30-sample mismatch run's
 mean - 3 sigma / mean + 3 sigma at tt; the pole-zero rows are the worst of 30 samples at tt. The
-droop row is at 85 C for each process corner. The power row is the analog supply alone; with the
-sequencer's 0.0255 mW from its flow (below) the channel draws 0.457 mW at tt. The logic and flow
-rows run once (no analog corner; the flow times its own slow and fast Liberty corners): their
-column is tt. Outside the locked corners, peaking is met at the six crossings of the
+droop row is at 85 C for each process corner. The power row is the analog supply alone (the
+sequencer's share: Power). The logic and flow rows run once (no analog corner; the flow times its
+own slow and fast Liberty corners): their column is tt. Outside the locked corners, peaking is met at the six crossings of the
 specification's ranges (3 to 9 ns of margin), and late_event gives no reading at one (design
 review record, section Crossings).
 
@@ -130,25 +129,18 @@ Each row's worst value over the corners, where it was, and its margin to the nea
 | Undershoot after 2 fC, pole-zero mismatch, 30 samples (%) | <= 2 | 0.7071 | tt sample 26 | +1.293 (+64.6 %) |
 | Settling from a supply ramp, shp within 1 mV (ms) | <= 5 | 2.291 | ff_hot | +2.709 (+54.2 %) |
 
-## Further figures (extracted core, outside CI; the `make review` rows are from run A's revision)
+## Further figures (extracted core, outside CI)
 
 | What | Where | Figure |
 |---|---|---|
-| Leakage 0.1 / 1 / 2 nA: vref - csa_out (the reset servo's 2 UT) | tt | 51.0 / 51.4 / 51.6 mV (2 UT = 51.7 mV) |
-| same | ss_cold | 41.3 / 41.9 / 42.1 mV (2 UT = 40.1 mV) |
-| Leakage 0.1 / 1 / 2 nA: gain at shp, peaking | tt | 9.75 / 9.74 / 9.73 mV/fC; 1.001 / 1.001 / 1.006 us |
+| Leakage 0.1 / 1 / 2 nA: gain at shp, peaking (review) | tt | 9.75 / 9.74 / 9.73 mV/fC; 1.001 / 1.001 / 1.006 us |
 | same | ss_cold | 8.57 / 8.57 / 8.56 mV/fC; 1.210 / 1.211 / 1.218 us |
-| Leakage 0.1 / 1 / 2 nA: shp's baseline | tt; ss_cold | 1.2071 V at each; 1.2726 V at each (the baseline holder) |
-| Two 40 fC charges 100 us apart: second against first at shp | ss_cold | -0.45 %; csa_out's lowest point 0.345 V |
-| 1 mV supply step with a 10 ns edge, as input charge | tt, ss_cold, ss_hot, ff_hot | 0.51, 0.53, 0.54, 0.48 fC |
-| 100 uV supply ripple at 0.1 / 1 MHz, as input charge (amplitude) | worst corner | 0.055 / 0.033 fC |
-| Readers' input range [vref2 - 0.5 V, vref2 + 0.05 V]: peak detector tracking error, discriminator wrong decisions at +-5 mV | ss_cold; ff_hot | 1.70 mV, none; 1.60 mV, none |
-| Peaking, ff with res and cap low at -40 C (run C, row peaking_cold) | ff, 1.98 V, -40 C | 0.759 us |
-| Peaking; frames (review, run A's revision; peaking at the crossing ff, res and cap low, 1.62 V, 85 C after the shaper's change: 0.805 us) | ff, 1.62 V, 85 C (fast and hot at low supply) | 0.821 us; 4 of 4 |
-| shp's rms noise; its crossing rate in one direction (noise bench, 2026-12-23, this revision) | tt / ss_cold / ss_hot / ff_hot | 0.694 / 0.554 / 0.647 / 0.842 mV; 3.49 / 3.13 / 3.62 / 3.76 MHz |
+| Leakage 0.1 / 1 / 2 nA: shp's baseline (review) | tt; ss_cold | 1.2071 V at each; 1.2726 V at each (the baseline holder) |
+| 1 mV supply step with a 10 ns edge, as input charge (review) | tt, ss_cold, ss_hot, ff_hot | 0.51, 0.53, 0.54, 0.48 fC |
+| 100 uV supply ripple at 0.1 / 1 MHz, as input charge (amplitude; review) | worst corner | 0.055 / 0.033 fC |
+| Readers' input range [vref2 - 0.5 V, vref2 + 0.05 V]: peak detector tracking error, discriminator wrong decisions at +-5 mV (review) | ss_cold; ff_hot | 1.70 mV, none; 1.60 mV, none |
 | ENC by block at tt (noise bench, 2026-12-23, this revision) | tt | CSA 354, INT1 with R1 161, RC with INT2 and holder 180, bias 61, peak detector 20, discriminator 22, detector 82 e |
 | shp - vref2 under mismatch, 30 samples: mean, sigma (rest bench, 2026-12-23, this revision) | tt / ss_cold / ss_hot / ff_hot | -4.60, 3.87 / -3.21, 4.82 / -5.30, 4.40 / -6.87, 4.26 mV |
-| 150 fC overload: trig's fall after the charge; csa_out at its floor after that (settle bench, sim at this revision) | tt / ss_cold / ss_hot / ff_hot | 5.2 / 6.0 / 6.5 / 4.4 us; 313 / 237 / 422 / 294 us |
 
 ## The model of noise and errors
 
@@ -162,11 +154,9 @@ finite-gain factor (1 + C_tot/(A0 C_f)), the gain at shp and at out, the tail an
 mismatch. Run: `signoff sim signoff/rasqfe.toml model` at the four corners, 2026-12-23, extracted
 core (the model bench; row model_enc).
 
-| Figure (model unless marked) | tt | ss_cold | ss_hot | ff_hot |
+| Figure (model; the transistors' ENC and the agreement are in Performance) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | ENC, model (e rms) | 443.1 | 401.6 | 471.6 | 480.5 |
-| ENC, transistors (whole chain's .noise) | 441.8 | 397.4 | 466.2 | 478.8 |
-| model against transistors (%, row model_enc <= 15) | 0.29 | 1.07 | 1.16 | 0.37 |
 | series / parallel / pole-zero / shaper parts (e) | 350 / 125 / 27 / 240 | 296 / 138 / 30 / 232 | 350 / 144 / 32 / 279 | 393 / 111 / 24 / 252 |
 | gain at shp; at out (mV/fC) | 9.94; 9.91 | 8.81; 8.79 | 8.69; 8.67 | 11.09; 11.07 |
 | peaking (us) | 0.99 | 1.23 | 1.29 | 0.79 |
@@ -174,19 +164,16 @@ core (the model bench; row model_enc).
 | pole-zero mismatch, (g_pz/C_pz)/(g_f/C_f) - 1 (%) | +1.8 | +1.1 | +2.0 | +2.4 |
 | finite-gain factor; A0 at 1 kHz | 1.015; 3980 | 1.016; 3374 | 1.027; 1943 | 1.017; 3821 |
 | C_tot on `in` (pF); C_f with its parallel parts (fF); reset time constant (us) | 12.04; 204; 33.7 | 12.06; 228; 27.6 | 12.08; 229; 44.9 | 12.03; 180; 39.2 |
-| shp's noise (mV rms), model; transistors | 0.705; 0.694 | 0.567; 0.554 | 0.656; 0.647 | 0.854; 0.842 |
-| shp's crossings in one direction (MHz), model | 3.42 | 3.04 | 3.56 | 3.69 |
+| shp's noise (mV rms) | 0.705 | 0.567 | 0.656 | 0.854 |
+| shp's crossings in one direction (MHz) | 3.42 | 3.04 | 3.56 | 3.69 |
 
 The model's records (`make model-sweep`, 2026-12-23, extracted core; generated tables in "The
 model's records"): ENC against detector capacitance from 2 to 20 pF at each corner, within 2.2 % of
 the transistors at 2, 10 and 20 pF (plot below); at 20 pF the ENC is 697 / 605 / 704 / 766 e
 (transistors); the largest detector that keeps 700 e at every corner is about 17 pF (model: 620 /
-543 / 642 / 683 e at 17 pF, ff_hot 713 e at 18 pF). Gain and residual over 100 charges from 0.5 to
-40 fC: the model carries only the peak detector's static transfer as a large-signal term (residual
-0.002..0.011 %); the transistors' residual (linearity bench) comes from dynamic terms the model
-does not hold. A planted circuit fault (INT2's C2 drawn with C1's side) moves the model's peaking
-from 0.99 to 1.28 us and its gain at shp from 9.94 to 6.18 mV/fC at tt, and the peaking row catches
-it (1.58 and 1.67 us at ss_cold and ss_hot).
+543 / 642 / 683 e at 17 pF, ff_hot 713 e at 18 pF). A planted circuit fault (INT2's C2 drawn with
+C1's side) moves the model's peaking from 0.99 to 1.28 us and its gain at shp from 9.94 to
+6.18 mV/fC at tt, and the peaking row catches it (1.58 and 1.67 us at ss_cold and ss_hot).
 
 ## The sequencer and its flow
 
@@ -212,22 +199,20 @@ its only rule checks: no KLayout or Magic DRC and no LVS of the sequencer's GDS 
   benches at the four corners, 30 mismatch samples, 2026-12-23, extracted core). shp's noise is
   0.694 / 0.554 / 0.647 / 0.842 mV rms (tt / ss_cold / ss_hot / ff_hot), crossing its mean 3.1 to
   3.8 million times a second in one direction; by Rice's formula a threshold 3.0..4.6 mV below the
-  resting level gives 1 noise frame a second and 3.8..5.8 mV 1 frame an hour (the model's own
-  figures agree within 0.1 mV: the model's records, `make model-sweep`). The discriminator's offset
-  is -0.74..-1.20 mV mean with a sigma of 1.41..1.52 mV; its hysteresis is only 0.03..0.05 mV (the
-  plan asked for a few mV: open, design failures record). shp's resting level under mismatch is
-  vref2 -3.2..-6.9 mV (mean) with a sigma of 3.9..4.8 mV, and it moves by -0.96 mV/K and +33 mV/V
-  (the shaper before its last revision). A fixed
-  threshold cannot serve every part: set vth by a scan. With no charge expected, lower vth from the
-  baseline in steps, count frames over 1 s at each, find the step where the count falls below 100,
-  and set vth 0.8 mV beyond it for 1 noise frame a second (1.9 mV for 1 an hour), plus one step of
-  the DAC. The trip point then lies 3.3..5.8 mV below the resting level, and every charge from
-  0.57..0.66 fC (0.70..0.78 fC for 1 frame an hour) is caught, with 3 sigma of noise. Repeat the scan
-  after about 1 K of temperature change. An event whose peak lies within about 6 % of the trip point
-  crosses it less than the discriminator's delay (about 0.1 us) before its peak and is held high:
-  at 94 % the error is -0.42..-1.18 mV at the four corners (late bench, run C) and -0.45..-1.13 mV
-  at five of the six crossings; at slow devices with low passives, 1.62 V and -40 C the second event
-  of the bench is not read (design review record, Crossings).
+  resting level gives 1 noise frame a second and 3.8..5.8 mV 1 frame an hour. The discriminator's
+  offset is -0.74..-1.20 mV mean with a sigma of 1.41..1.52 mV; its hysteresis is only 0.03..0.05 mV
+  (a few mV were planned: open, design failures record). shp's resting level spreads under mismatch
+  (Further figures) and moves by -0.96 mV/K and +33 mV/V (the shaper before its last revision). A
+  fixed threshold cannot serve every part: set vth by a scan. With no charge expected, lower vth
+  from the baseline in steps, count frames over 1 s at each, find the step where the count falls
+  below 100, and set vth 0.8 mV beyond it for 1 noise frame a second (1.9 mV for 1 an hour), plus
+  one step of the DAC. The trip point then lies 3.3..5.8 mV below the resting level, and every
+  charge from 0.57..0.66 fC (0.70..0.78 fC for 1 frame an hour) is caught, with 3 sigma of noise.
+  Repeat the scan after about 1 K of temperature change. An event whose peak lies within about 6 %
+  of the trip point crosses it less than the discriminator's delay (about 0.1 us) before its peak
+  and is held high. At 94 % the error is within its row at the four corners (Performance) and
+  -0.45..-1.13 mV at five of the six crossings; at slow devices with low passives, 1.62 V and
+  -40 C the second event of the bench is not read (design review record, Crossings).
 - Sampling (use notes, section 4; sampling bench, 2026-12-23, extracted core): out settles after the
   ADC's switch closes within 1 mV in 0.31..0.80 us and within 0.1 mV in 0.44..1.01 us (slowest: a
   small charge at ss_cold, where the 4 pF starts 0.45 V away). Sample for at least 1.0 us; the bench
@@ -244,19 +229,17 @@ its only rule checks: no KLayout or Magic DRC and no LVS of the sequencer's GDS 
 - Rates (use notes, section 7; a logic bench of the sequencer with the bench ADC, Icarus): a frame's
   dead time is max(7.06 us, trig's width + 2.56 us) with an ADC that gives done 2.0 us after ready:
   7.1 us for most charges, 7.8 us for 40 fC at ss_hot; 13,000 events a second lose 10 %. Large
-  charges are limited by the CSA's reset instead (below).
+  charges are limited by the CSA's reset instead (Rate, above).
 - After power-up the channel needs 1.8 / 1.8 / 2.2 / 2.3 ms (tt / ss_cold / ss_hot / ff_hot) before
   shp is within 1 mV of its resting level and csa_out is on the servo's target (settle bench, the
   worse of supply ramps of 1 us and 1 ms from 0 V, 2026-12-23 sim at this revision, extracted core;
-  project row settle_ms, at most 5 ms). The start-up mode's power-on window first sets the reset
-  from a replica of Mf and, in its last part, runs the servo about 10 times faster; then it draws
-  nothing. At a leakage of 0.1 nA the same start takes 2.6 ms at tt and 4.9 ms at ss_hot (its
-  window is longest there): the leakage's low end is near the 5 ms row. After rst_n alone the
+  project row settle_ms, at most 5 ms). At a leakage of 0.1 nA the same start takes 2.6 ms at tt
+  and 4.9 ms at ss_hot (the start-up window is longest there): the leakage's low end is near the
+  5 ms row. After rst_n alone the
   sequencer re-arms 24 clocks later, with the peak detector tracking.
 - After an overload (150 fC, beyond csa_out's room) trig falls 4.4 to 6.5 us after the charge, but
   csa_out stays at its floor and the channel is blind for 237 to 422 us more while the reset brings
   it back (settle bench, 2026-12-23 sim at this revision, extracted core).
-- The reader's sampling switch must pass out's whole range at 1.62 V and -40 C (see Operation).
 
 ## Area (information)
 
