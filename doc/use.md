@@ -1,15 +1,14 @@
 # Using the channel: threshold, sampling, droop, detector bias, rates
 
-The detail behind the datasheet's use limits (design review E2 and its closing notes "Also for the
-datasheet").
-Every figure here comes from `signoff sim signoff/rasqfe.toml BENCH --corner C -j 1` on 2026-12-23,
-at this revision's cells (sections 1 to 3; sections 4 to 7 and the lines marked so ran before the
-shaper's time-constant resistors were widened, which does not touch the peak detector or the
-sequencer), with the charge amplifier's drawn core extracted (rasqfe_csa,
-capacitance only) and every other block as schematic ("extracted core"), unless a line says
-otherwise. The discriminator's offset bench holds the bias and the discriminator alone (schematic).
-Corners: tt 1.8 V, 27 C; ss_cold 1.62 V, -40 C; ss_hot 1.62 V, 85 C; ff_hot 1.98 V, 85 C (res and
-cap high at ss, low at ff). Mismatch runs are 30 fixed-seed samples (`--samples 30`).
+The detail behind the datasheet's use limits. Every figure here comes from `signoff sim
+signoff/rasqfe.toml BENCH --corner C -j 1` on 2026-12-23, at this revision's cells (sections 1 to 3;
+sections 4 to 7 and the lines marked so ran before the shaper's time-constant resistors were
+widened, which does not touch the peak detector or the sequencer), with the charge amplifier's drawn
+core extracted (rasqfe_csa, capacitance only) and every other block as schematic ("extracted core"),
+unless a line says otherwise. The discriminator's offset bench holds the bias and the discriminator
+alone (schematic). Corners: tt 1.8 V, 27 C; ss_cold 1.62 V, -40 C; ss_hot 1.62 V, 85 C; ff_hot 1.98
+V, 85 C (res and cap high at ss, low at ff). Mismatch runs are 30 fixed-seed samples (`--samples
+30`).
 
 ## 1. Noise frames against threshold
 
@@ -52,23 +51,20 @@ Thresholds for a stated noise-frame rate (mV below the baseline; fC at that corn
 | 1 frame/s | 3.81 mV; 0.389 fC | 3.03; 0.348 | 3.56; 0.410 | 4.63; 0.422 |
 | 1 frame/hour | 4.73; 0.483 | 3.77; 0.433 | 4.42; 0.510 | 5.75; 0.524 |
 
-The rates rise steeply: at ff_hot each 0.5 mV nearer the baseline multiplies them by 10 to 30. At
-2.5 mV (half of 0.5 fC, the rule an earlier datasheet gave), the noise alone makes about 5,000
-frames/s at tt and 46,000/s at ff_hot, which keeps the channel busy (section 7).
+The rates rise steeply: at ff_hot each 0.5 mV nearer the baseline multiplies them by 10 to 30.
 
 f0 is an upper bound for frames. It is set by the spectrum's tail up to the bench's 100 MHz: cut at
 3 MHz (`--fmax 3e6`, about the discriminator's bandwidth; the noise runs before the shaper's last
-revision) the spectra gave f0 = 0.46..0.62 MHz
-and sigma 1.4..2 % lower, and the thresholds for 1 frame/s and 1 frame/hour come out 0.21..0.37 mV
-lower (tt 3.47 and 4.42 mV, ff_hot 4.23 and 5.38 mV). A wiggle that crosses a few times within the
-discriminator's delay makes one frame, not several. The tables keep the bench's f0 (the
-conservative side). Not in these figures: noise on the vth pin itself (the microcontroller's DAC and
-its wiring) adds to sigma in quadrature.
+revision) the spectra gave f0 = 0.46..0.62 MHz and sigma 1.4..2 % lower, and the thresholds for 1
+frame/s and 1 frame/hour come out 0.21..0.37 mV lower (tt 3.47 and 4.42 mV, ff_hot 4.23 and 5.38
+mV). A wiggle that crosses a few times within the discriminator's delay makes one frame, not
+several. The tables keep the bench's f0 (the conservative side). Not in these figures: noise on the
+vth pin itself (the microcontroller's DAC and its wiring) adds to sigma in quadrature.
 
 ## 2. The discriminator's offset and hysteresis, shp's resting level under mismatch
 
 `signoff sim signoff/rasqfe.toml disc_offset --corner C -j 1 --samples 30` (bias and discriminator,
-schematic; about 1.5 s a sample). disc_offset_mv is shp at trig's rise less vth (shp falling), so a
+schematic). disc_offset_mv is shp at trig's rise less vth (shp falling), so a
 negative offset puts the trip point further below vth. disc_hyst_mv is the level at trig's fall less
 the level at its rise, with shp ramping at 0.1 mV/us. The comparator's delay of about 0.1 us adds
 about 0.02 mV to that.
@@ -80,17 +76,12 @@ about 0.02 mV to that.
 | ss_hot | -0.861, 1.471, -4.007, +2.278 | +0.036, 0.002, +0.034, +0.039 |
 | ff_hot | -0.742, 1.411, -3.859, +2.294 | +0.028, 0.001, +0.026, +0.030 |
 
-The offsets are the same as an earlier run's (same cell, same seeds). The hysteresis is 0.03..0.05
-mV, not the 0.14..0.16 mV that an earlier datasheet quoted from the discriminator's designer's
-bench. The cell's own header says it has no intentional hysteresis, while the architecture asks for
-"a few mV". With about 0.03 mV, a noise crossing can toggle trig several times. The sequencer takes
-the first toggle as the frame and restarts its reset count on each later one, so this costs dead
-time, not extra frames.
+The cell has no intentional hysteresis (0.03..0.05 mV; a few mV were planned: open). With about 0.03
+mV, a noise crossing can toggle trig several times. The sequencer takes the first toggle as the
+frame and restarts its reset count on each later one, so this costs dead time, not extra frames.
 
 shp's resting level under mismatch (`signoff sim signoff/rasqfe.toml rest --corner C -j 1 --samples
-30`, whole channel, 1 nA, no charge), all four corners at this revision, after the shaper's
-time-constant resistors were widened (before it: tt -3.19 / 3.94 mV; the segmented resistors draw
-their mismatch anew).
+30`, whole channel, 1 nA, no charge), all four corners at this revision.
 
 | Corner | shp_minus_vref2_mv: mean, sigma, least, greatest (mV) | samples |
 |---|---|---|
@@ -166,7 +157,7 @@ part.
 
 ## 4. Sampling time: out's settling after the ADC's switch closes
 
-New bench `benches/sampling.sp` (no row). The channel holds qfc; pd_rst and hold come from bench
+Bench `benches/sampling.sp` (no row). The channel holds qfc; pd_rst and hold come from bench
 sources, as in the droop bench. The bench ADC network (4 pF behind the low-VT transmission gate,
 precharged to vdd/2) closes at 8.0 us, 1.1 us into HOLD, and stays closed 6 us. Run with `signoff
 sim signoff/rasqfe.toml sampling --corner C -j 1 --at qfc=2,40`; at ss_cold also `--at qfc=0.5`.
@@ -195,7 +186,7 @@ kick smaller (not simulated).
 
 ## 5. Droop against the delay from ready to sampling
 
-New bench `benches/droop_delay.sp` (no row). It is the droop bench's set-up read out to 1 ms in
+Bench `benches/droop_delay.sp` (no row). It is the droop bench's set-up read out to 1 ms in
 HOLD: `signoff sim signoff/rasqfe.toml droop_delay --corner C -j 1 --at qfc=2,20,40`, with tt at 85 C
 by `--at temp=85`. The drift is out less out at 1 us into HOLD (where the ADC samples). The rate is
 the slope from 200 to 1000 us.
@@ -219,10 +210,8 @@ The delays are linear interpolations between the reads, from the ADC's usual sam
 drift has two parts. A step of up to 0.27 mV comes within the first 5 us of HOLD (ss_hot, 40 fC).
 After it, a steady droop of at most 1.1 mV/ms at 85 C (ff_hot, 2 fC) and 0.2 mV/ms at 27 C. Out
 falls, so the charge reads high. The droop row's 20 us figure (0.19 mV at ss_hot) is mostly that
-step. The steady rate is about ten times below the design review's estimate of 10 mV/ms, which was
-the 20 us figure spread over time. Longest delay from ready to sampling, worst case of those run:
-0.39 ms for 1 LSB (0.44 mV) and 0.88 ms for 1 mV (ff_hot, 2 fC). ss_cold (-40 C) was not run to
-1 ms.
+step. Longest delay from ready to sampling, worst case of those run: 0.39 ms for 1 LSB (0.44 mV) and
+0.88 ms for 1 mV (ff_hot, 2 fC). ss_cold (-40 C) was not run to 1 ms.
 
 ## 6. The detector's reverse bias
 
@@ -248,7 +237,7 @@ vdd.
 ## 7. Rate limits
 
 Dead time of one frame, from the sequencer (rtl/rasqfe_seq.sv: HOLD_CYCLES 16, RESET_CYCLES 24,
-10 MHz) with the bench ADC (ready to done 2.0 us, done low 0.2 us after ready falls). New logic bench
+10 MHz) with the bench ADC (ready to done 2.0 us, done low 0.2 us after ready falls). Logic bench
 `benches/logic/deadtime_tb.sv` (no row; `iverilog -g2012 -o build/deadtime.vvp rtl/rasqfe_seq.sv
 benches/lib/rasqfe_adc.v benches/logic/deadtime_tb.sv && vvp -n build/deadtime.vvp`). Times from
 trig's rise, with trig rising 37 ns after a clock edge:
@@ -267,10 +256,7 @@ discriminator's delay. The dead time is therefore 7.1 us for most charges and 7.
 ss_hot. For 10 % of events lost to dead time, the event rate is about 0.1 / 7.8 us, or 13,000
 events/s.
 
-The sequencer is not the limit for large charges; the CSA's PMOS reset is. After 40 fC, csa_out took
-100 to 250 us to come back (an earlier revision, schematic). The gain and
-linearity rows are met with charges 200 us apart (5,000/s of full-scale charges). Two 40 fC charges
-100 us apart read -0.45 % at ss_cold. Charges 20 us apart that add to more than about 60 fC drive
-csa_out to its floor at the slow corners. A 150 fC overload blinds the channel for 51 to 293 us
-after trig's fall. No run here measures the rate at which a spectrum of charges starts to read low.
-That needs a pile-up run with a stated charge spectrum.
+The sequencer is not the limit for large charges; the CSA's PMOS reset is (the datasheet, Use
+limits, Rate). The gain and linearity rows are met with charges 200 us apart (5,000/s of
+full-scale charges). No run here measures the rate at which a spectrum of charges starts to read
+low. That needs a pile-up run with a stated charge spectrum.
