@@ -101,10 +101,11 @@ met or not built yet, with the reason for each line.
 
 `cells/` the blocks (SPICE); `rtl/` the sequencer; `benches/` the ngspice benches, their bench
 models in `benches/lib/` and the logic benches in `benches/logic/`; `design/` the input device's
-sizing and its record; `signoff/` the configuration, the locked limits and the pending list;
-`layout/` the drawn core's klayout.db script; `model/` the model of noise and errors (its equations,
-its block simulations, its command bench and `make model-sweep`); `flow/` the sequencer's stock-flow
-script, constraints and report reader; `review/` the crossings configuration (`make crossings`);
-`tests/` the project's own tests, their cases and the planted faults; `tools/` the results table,
-the plots, the threshold tool and the area count; `doc/` the datasheet, the use notes ("Using the
-channel"), the model's records, the design review record and the design failures.
+sizing and its record; `signoff/` the two configurations (the whole channel and the drawn core),
+their locked limits and the pending list; `layout/` the drawn core's klayout.db script and its plot;
+`model/` the model of noise and errors (its equations, its block simulations, its command bench and
+`make model-sweep`); `flow/` the sequencer's stock-flow script, constraints and report reader;
+`review/` the crossings configuration (`make crossings`); `tests/` the project's own tests, their
+cases and the planted faults; `tools/` the results table, the plots, the threshold tool and the
+area count; `doc/` the datasheet and its plots, the use notes ("Using the channel"), the model's
+records, the design review record (reStructuredText) and the design failures; `.ci/run` the CI.
