@@ -62,7 +62,9 @@ while k lt 4
   meas tran hd find v(hold) at=$&te
   let vr = 0
   if ts1 gt tk
-    meas tran vr find v(cadc) at=$&ts1
+    * the capacitor is held from samp's fall: read it once the 2 ns edge has settled (design review F9)
+    let tr = ts1 + 30n
+    meas tran vr find v(cadc) at=$&tr
   end
   let amp = vb - vr
   let want = 1e13*qq[k]

@@ -23,7 +23,9 @@ save v(vddb) v(xdut.shp) v(cadc) v(samp) v(out)
 tran 5n 10.5u 0 20n
 let vh = vecmax(v(vddb))/2
 meas tran ts1 when v(samp)=vh fall=1
-meas tran vr1 find v(cadc) at=ts1
+* the capacitor is held from samp's fall: read it once the 2 ns edge has settled (design review F9)
+let tr1 = ts1 + 30n
+meas tran vr1 find v(cadc) at=$&tr1
 meas tran vpk min v(xdut.shp) from=5u to=8u
 meas tran vb find v(xdut.shp) at=4.8u
 let err = (vr1 - vpk)*1e3

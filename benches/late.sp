@@ -47,7 +47,9 @@ let vh = vecmax(v(vddb))/2
 meas tran vb find v(vbase) at=19u
 meas tran vm find v(vmh) at=19u
 meas tran ts2 when v(samp)=vh fall=2
-meas tran vr2 find v(cadc) at=ts2
+* the capacitor is held from samp's fall: read it once the 2 ns edge has settled (design review F9)
+let tr2 = ts2 + 30n
+meas tran vr2 find v(cadc) at=$&tr2
 meas tran vp2 min v(xdut.shp) from=25u to=30u
 let amp = (vb - vm)*1e3
 let err = (vr2 - vp2)*1e3

@@ -59,7 +59,9 @@ while k lt 8
   let qfc = qq[k]
   let read = (ts1 gt tk) * (ts1 lt tk + 15u) * ((ts2 gt te) + (ts2 lt tk))
   if read
-    meas tran vr find v(cadc) at=$&ts1
+    * the capacitor is held from samp's fall: read it once the 2 ns edge has settled (design review F9)
+    let tr = ts1 + 30n
+    meas tran vr find v(cadc) at=$&tr
     let amv = (vb - vr)*1e3
     echo "lin_point $&qfc $&amv"
   else

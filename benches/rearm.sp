@@ -44,12 +44,16 @@ meas tran ts3 when v(samp)=vh fall=3 td=5u
 let reads = (ts1 gt 5u) + (ts2 gt 5u) + (ts3 gt 5u)
 let read1_mv = -1000
 let read2_mv = -1000
+* the capacitor is held from samp's fall: each reading once the 2 ns edge has settled (design
+* review F9)
 if ts1 gt 5u
-  meas tran vr1 find v(cadc) at=ts1
+  let tr1 = ts1 + 30n
+  meas tran vr1 find v(cadc) at=$&tr1
   let read1_mv = (vb - vr1)*1e3
 end
 if ts2 gt 5u
-  meas tran vr2 find v(cadc) at=ts2
+  let tr2 = ts2 + 30n
+  meas tran vr2 find v(cadc) at=$&tr2
   let read2_mv = (vb - vr2)*1e3
 end
 let tt5 = 0
