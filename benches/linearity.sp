@@ -1,5 +1,5 @@
 * linearity: gain and nonlinearity at the held output (rows gain, inl). Charges of 0.5, 1, 2, 5,
-* 10, 20, 30 and 40 fC, 200 us apart (the CSA's reset takes 100..250 us to recover from a large
+* 10, 20, 30 and 40 fC, sp apart (the CSA's reset takes 100..250 us to recover from a large
 * charge: design review D7; the datasheet states the spacing), each held and read by the bench ADC
 * through the sequencer; the clock runs from 3.9 us before each charge to 15 us after it, with no edges between;
 * the amplitude is the tracked baseline at `out` just before the charge less the value the ADC
@@ -10,32 +10,39 @@
 .include $ROOT/cells/rasqfe.spice
 .include $ROOT/benches/lib/rasqfe_bench.spice
 .param dvth = 0.0025
+* the spacing of the charges: their times, the clock's windows and the measures' windows follow it
+* (at least 20 us: a clock window runs from 3.9 us before its charge to 15.1 us after it, and a
+* charge's measures to 19.5 us after it)
+.param sp = 200u
+.csparam sp = {sp}
 .include $ROOT/benches/lib/rasqfe_chain.spice
 .include $ROOT/benches/lib/rasqfe_logic.spice
 * the clock: 10 MHz windows from about 4 us before each charge to 15 us after it, one PULSE source
 * with a pulse count a window, in series (their sum); no edges between windows
 vclk0 clksrc c1 pulse(0 {vdd} 0 2n 2n 48n 100n 201)
-vclk1 c1 c2 pulse(0 {vdd} 201.1u 2n 2n 48n 100n 190)
-vclk2 c2 c3 pulse(0 {vdd} 401.1u 2n 2n 48n 100n 190)
-vclk3 c3 c4 pulse(0 {vdd} 601.1u 2n 2n 48n 100n 190)
-vclk4 c4 c5 pulse(0 {vdd} 801.1u 2n 2n 48n 100n 190)
-vclk5 c5 c6 pulse(0 {vdd} 1001.1u 2n 2n 48n 100n 190)
-vclk6 c6 c7 pulse(0 {vdd} 1201.1u 2n 2n 48n 100n 190)
-vclk7 c7 0 pulse(0 {vdd} 1401.1u 2n 2n 48n 100n 190)
+vclk1 c1 c2 pulse(0 {vdd} {1.1u + 1*sp} 2n 2n 48n 100n 190)
+vclk2 c2 c3 pulse(0 {vdd} {1.1u + 2*sp} 2n 2n 48n 100n 190)
+vclk3 c3 c4 pulse(0 {vdd} {1.1u + 3*sp} 2n 2n 48n 100n 190)
+vclk4 c4 c5 pulse(0 {vdd} {1.1u + 4*sp} 2n 2n 48n 100n 190)
+vclk5 c5 c6 pulse(0 {vdd} {1.1u + 5*sp} 2n 2n 48n 100n 190)
+vclk6 c6 c7 pulse(0 {vdd} {1.1u + 6*sp} 2n 2n 48n 100n 190)
+vclk7 c7 0 pulse(0 {vdd} {1.1u + 7*sp} 2n 2n 48n 100n 190)
 * charges: trapezoids with 10 ns edges and a 30 ns top, area I x 40 ns
 iq cath in pwl(0 0 5u 0 5.01u 12.5n 5.04u 12.5n 5.05u 0
-+ 205u 0 205.01u 25n 205.04u 25n 205.05u 0
-+ 405u 0 405.01u 50n 405.04u 50n 405.05u 0
-+ 605u 0 605.01u 125n 605.04u 125n 605.05u 0
-+ 805u 0 805.01u 250n 805.04u 250n 805.05u 0
-+ 1005u 0 1005.01u 500n 1005.04u 500n 1005.05u 0
-+ 1205u 0 1205.01u 750n 1205.04u 750n 1205.05u 0
-+ 1405u 0 1405.01u 1u 1405.04u 1u 1405.05u 0)
++ {5u + 1*sp} 0 {5u + 1*sp + 10n} 25n {5u + 1*sp + 40n} 25n {5u + 1*sp + 50n} 0
++ {5u + 2*sp} 0 {5u + 2*sp + 10n} 50n {5u + 2*sp + 40n} 50n {5u + 2*sp + 50n} 0
++ {5u + 3*sp} 0 {5u + 3*sp + 10n} 125n {5u + 3*sp + 40n} 125n {5u + 3*sp + 50n} 0
++ {5u + 4*sp} 0 {5u + 4*sp + 10n} 250n {5u + 4*sp + 40n} 250n {5u + 4*sp + 50n} 0
++ {5u + 5*sp} 0 {5u + 5*sp + 10n} 500n {5u + 5*sp + 40n} 500n {5u + 5*sp + 50n} 0
++ {5u + 6*sp} 0 {5u + 6*sp + 10n} 750n {5u + 6*sp + 40n} 750n {5u + 6*sp + 50n} 0
++ {5u + 7*sp} 0 {5u + 7*sp + 10n} 1u {5u + 7*sp + 40n} 1u {5u + 7*sp + 50n} 0)
 
 .control
 set num_threads=1
 save v(vddb) v(out) v(cadc) v(samp) v(xdut.i1)
-tran 5n 1425u 0 50n
+* the last charge's window: 20 us
+let tstop = 5u + 7*sp + 20u
+tran 5n $&tstop 0 50n
 let vh = vecmax(v(vddb))/2
 let k = 0
 let qq = vector(8)
@@ -48,7 +55,7 @@ let qq[5] = 20
 let qq[6] = 30
 let qq[7] = 40
 while k lt 8
-  let tk = 5u + k*200u
+  let tk = 5u + k*sp
   let tb = tk - 0.2u
   let te = tk + 19.5u
   let ts1 = 0
@@ -69,8 +76,11 @@ while k lt 8
   end
   let k = k + 1
 end
-meas tran i1b find v(xdut.i1) at=1404.8u
-meas tran i1max max v(xdut.i1) from=1405u to=1410u
+let t40 = 5u + 7*sp
+let t40b = t40 - 0.2u
+let t40e = t40 + 5u
+meas tran i1b find v(xdut.i1) at=$&t40b
+meas tran i1max max v(xdut.i1) from=$&t40 to=$&t40e
 let i1rise = (i1max - i1b)*1e3
 echo "int1_rise_40fc_mv = $&i1rise"
 echo "int1_top_40fc_v = $&i1max"
