@@ -1,6 +1,6 @@
 * linearity: gain and nonlinearity at the held output (rows gain, inl). Charges of 0.5, 1, 2, 5,
-* 10, 20, 30 and 40 fC, sp apart (the CSA's reset takes 100..250 us to recover from a large
-* charge: design review D7; the datasheet states the spacing), each held and read by the bench ADC
+* 10, 20, 30 and 40 fC, sp = 25 us apart (the recovery pair returns csa_out within 10 us of 40 fC,
+* row recovery; the datasheet states the rates), each held and read by the bench ADC
 * through the sequencer; the clock runs from 3.9 us before each charge to 15 us after it, with no edges between;
 * the amplitude is the tracked baseline at `out` just before the charge less the value the ADC
 * read in that charge's window. A charge that the channel did not read in its window (no trigger)
@@ -13,7 +13,7 @@
 * the spacing of the charges: their times, the clock's windows and the measures' windows follow it
 * (at least 20 us: a clock window runs from 3.9 us before its charge to 15.1 us after it, and a
 * charge's measures to 19.5 us after it)
-.param sp = 200u
+.param sp = 25u
 .csparam sp = {sp}
 .include $ROOT/benches/lib/rasqfe_chain.spice
 .include $ROOT/benches/lib/rasqfe_logic.spice

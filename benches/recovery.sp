@@ -5,6 +5,7 @@
 * the band, over 150 us, long enough to show a slow return); recovery_overshoot_mv, csa_out's largest
 * excursion above rest after that return. A csa_out still outside the band at the end of the window
 * has not come back: then neither recovery_us nor the overshoot is printed, and the row fails.
+* recovery_switch_ons counts the recovery pair's turn-ons after the charge (1; 2 means it chattered).
 .include $ROOT/cells/rasqfe_shaper.spice
 .include $ROOT/cells/rasqfe.spice
 .include $ROOT/benches/lib/rasqfe_bench.spice
@@ -18,7 +19,7 @@ iq cath in pwl(0 0 3u 0 3.01u 1u 3.04u 1u 3.05u 0)
 
 .control
 set num_threads=1
-save v(xdut.csa_out)
+save v(xdut.csa_out) v(xdut.vgr) v(vddb)
 tran 5n 153.1u 0 100n
 let tq = 3u
 let band = 10m
@@ -30,6 +31,14 @@ let e = abs(v(xdut.csa_out) - vrest)
 * inside the band, else its last exit (no figure then)
 let trec = tq
 meas tran trec when e=10m cross=last from=3u to=153u
+* the recovery pair's switch-ons after the charge (vgr's rising edges): one, or it chattered
+let vh = vecmax(v(vddb))/2
+let ton1 = 0
+let ton2 = 0
+meas tran ton1 when v(xdut.vgr)=vh rise=1 from=3u to=153u
+meas tran ton2 when v(xdut.vgr)=vh rise=2 from=3u to=153u
+let ons = (ton1 gt tq) + (ton2 gt ton1)*(ton1 gt tq)
+echo "recovery_switch_ons = $&ons"
 echo "csa_out_rest_v = $&vrest"
 echo "csa_out_lowest_v = $&vlow"
 let fin_mv = (vfin - vrest)*1e3
