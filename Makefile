@@ -5,7 +5,7 @@ BUILD := build
 # every configuration in signoff/ (the included limits files are not configurations)
 CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 
-.PHONY: all deps logic gds flow run test sizing enc-parts pytest signoff pending review crossings model-sweep clean
+.PHONY: all deps logic gds flow run test sizing enc-parts pytest signoff pending review crossings stream model-sweep clean
 
 all: logic
 
@@ -95,6 +95,17 @@ crossings: deps logic gds
 	@printf '%s\n' $(XBENCHES) | xargs -P $(XJOBS) -I{} sh -c 'for c in $(XCORNERS); do \
 	  signoff sim review/crossings.toml {} --corner $$c -j 1 --samples 0 > $(BUILD)/crossings/{}.$$c.txt 2>&1; done'
 	@cat $(BUILD)/crossings/*.txt | grep -E '^[a-z_0-9]+ x_|^row ' | tee $(BUILD)/crossings.txt
+
+# the channel in a dosimeter's stream, outside CI (the datasheet's use limits): the burst bench's ten
+# charges 10 us apart at 20, 30 and 40 fC (2, 3 and 4 nA of signal), at 1 and 0.1 nA of leakage, and a
+# 0.5 nA rise of the leakage along ramps of 0.1, 1, 3 and 10 ms; lines in build/stream.txt
+SCORNERS := tt,ss_cold,ss_hot,ff_hot
+stream: deps logic gds
+	@mkdir -p $(BUILD); : > $(BUILD)/stream.txt
+	@for i in 1n 0.1n; do signoff sim signoff/rasqfe.toml burst --corner $(SCORNERS) --at iqb=0.5u,0.75u,1u --at ileak=$$i -j $(XJOBS) \
+	  --out $(BUILD)/stream/burst_$$i | grep -E '^burst ' | tee -a $(BUILD)/stream.txt; done
+	signoff sim signoff/rasqfe.toml leak_step --corner $(SCORNERS) --at tramp=100u,1m,3m,10m -j $(XJOBS) \
+	  --out $(BUILD)/stream/leak | grep -E '^leak_step ' | tee -a $(BUILD)/stream.txt
 
 clean:
 	rm -rf $(BUILD)

@@ -15,17 +15,19 @@
 .include $ROOT/benches/lib/rasqfe_logic.spice
 * the clock runs throughout
 vclk clksrc 0 pulse(0 {vdd} 0 2n 2n 48n 100n)
-* charges: trapezoids with 10 ns edges and a 30 ns top, area I x 40 ns: 0.5 uA is 20 fC
-iq cath in pwl(0 0 5u 0 5.01u 0.5u 5.04u 0.5u 5.05u 0
-+ 15u 0 15.01u 0.5u 15.04u 0.5u 15.05u 0
-+ 25u 0 25.01u 0.5u 25.04u 0.5u 25.05u 0
-+ 35u 0 35.01u 0.5u 35.04u 0.5u 35.05u 0
-+ 45u 0 45.01u 0.5u 45.04u 0.5u 45.05u 0
-+ 55u 0 55.01u 0.5u 55.04u 0.5u 55.05u 0
-+ 65u 0 65.01u 0.5u 65.04u 0.5u 65.05u 0
-+ 75u 0 75.01u 0.5u 75.04u 0.5u 75.05u 0
-+ 85u 0 85.01u 0.5u 85.04u 0.5u 85.05u 0
-+ 95u 0 95.01u 0.5u 95.04u 0.5u 95.05u 0)
+* charges: trapezoids with 10 ns edges and a 30 ns top, area iqb x 40 ns: 0.5 uA is 20 fC (the rows);
+* `make stream` raises it to find the largest signal current the channel reads within 3 %
+.param iqb = 0.5u
+iq cath in pwl(0 0 5u 0 5.01u {iqb} 5.04u {iqb} 5.05u 0
++ 15u 0 15.01u {iqb} 15.04u {iqb} 15.05u 0
++ 25u 0 25.01u {iqb} 25.04u {iqb} 25.05u 0
++ 35u 0 35.01u {iqb} 35.04u {iqb} 35.05u 0
++ 45u 0 45.01u {iqb} 45.04u {iqb} 45.05u 0
++ 55u 0 55.01u {iqb} 55.04u {iqb} 55.05u 0
++ 65u 0 65.01u {iqb} 65.04u {iqb} 65.05u 0
++ 75u 0 75.01u {iqb} 75.04u {iqb} 75.05u 0
++ 85u 0 85.01u {iqb} 85.04u {iqb} 85.05u 0
++ 95u 0 95.01u {iqb} 95.04u {iqb} 95.05u 0)
 
 * KLU, ngspice's other sparse solver: the same circuit and tolerances in less CPU time; the figures
 * move by rounding only (design review E8)
