@@ -201,20 +201,25 @@ def res_high_po(x, y, length, w=0.35):
     return ends
 
 
+def tap_side(a0, b0, a1, b1, imp, horiz, ring_w=0.34):
+    """one straight tap (tap, licon, li, mcon, met1) and its implant imp"""
+    box("tap", a0, b0, a1, b1)
+    box("li", a0 + 0.085, b0 + 0.085, a1 - 0.085, b1 - 0.085)
+    box("met1", a0 + 0.04, b0 + 0.04, a1 - 0.04, b1 - 0.04)
+    box(imp, a0 - 0.125, b0 - 0.125, a1 + 0.125, b1 + 0.125)
+    if horiz:
+        cuts("licon", a0 + ring_w, b0 + 0.085, a1 - ring_w, b1 - 0.085, 0.17, 0.17, 0.12, 0)
+        cuts("mcon", a0 + ring_w, b0 + 0.085, a1 - ring_w, b1 - 0.085, 0.17, 0.19, 0.12, 0)
+    else:
+        cuts("licon", a0 + 0.085, b0 + ring_w, a1 - 0.085, b1 - ring_w, 0.17, 0.17, 0, 0.12)
+        cuts("mcon", a0 + 0.085, b0 + ring_w, a1 - 0.085, b1 - ring_w, 0.17, 0.19, 0, 0.12)
+
+
 def tap_ring(x0, y0, x1, y1, imp, ring_w=0.34):
-    """A tap ring's four sides (tap, licon, li, mcon, met1) and their implant imp."""
+    """A tap ring's four sides and their implant imp."""
     for (a0, b0, a1, b1, horiz) in ((x0, y0, x1, y0 + ring_w, 1), (x0, y1 - ring_w, x1, y1, 1),
                                     (x0, y0, x0 + ring_w, y1, 0), (x1 - ring_w, y0, x1, y1, 0)):
-        box("tap", a0, b0, a1, b1)
-        box("li", a0 + 0.085, b0 + 0.085, a1 - 0.085, b1 - 0.085)
-        box("met1", a0 + 0.04, b0 + 0.04, a1 - 0.04, b1 - 0.04)
-        box(imp, a0 - 0.125, b0 - 0.125, a1 + 0.125, b1 + 0.125)
-        if horiz:
-            cuts("licon", a0 + ring_w, b0 + 0.085, a1 - ring_w, b1 - 0.085, 0.17, 0.17, 0.12, 0)
-            cuts("mcon", a0 + ring_w, b0 + 0.085, a1 - ring_w, b1 - 0.085, 0.17, 0.19, 0.12, 0)
-        else:
-            cuts("licon", a0 + 0.085, b0 + ring_w, a1 - 0.085, b1 - ring_w, 0.17, 0.17, 0, 0.12)
-            cuts("mcon", a0 + 0.085, b0 + ring_w, a1 - 0.085, b1 - ring_w, 0.17, 0.19, 0, 0.12)
+        tap_side(a0, b0, a1, b1, imp, horiz, ring_w)
 
 
 # ----------------------------------------------------------------------------- MIM capacitors
