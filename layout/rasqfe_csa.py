@@ -12,11 +12,16 @@ Floor plan, left to right:
   - the matched pair: 13 pfet_01v8_lvt units (Mf at the centre, 6 Mpz on each side) in one
     column and 13 MIM units (Cf at the centre, 6 Cpz on each side) in the column beside it, one
     unit of each in a row, and a dummy row (pfet and MIM, every terminal on csa_out) at each end.
-    Every row is wired alike: the MOS unit's source strap runs under the csa_out, vgf and pz
-    buses (in that order, so that pz's bus has vgf's beside it, not csa_out's) to the MIM's
-    bottom plate; the MIM top plates share one narrow met4 column (csa_out). Only the vias
+    Every row is wired alike: the MOS unit's source strap runs under the csa_out, vgf, pz, vbr,
+    tp and vss buses (in that order, so that pz's bus has vgf's beside it, not csa_out's) to the
+    MIM's bottom plate; the MIM top plates share one narrow met4 column (csa_out). Only the vias
     differ: the Mf row's strap has none on the pz bus and runs on to the input device's gate (the
     net `in`, kept apart from csa_out's wiring).
+  - the recovery pair's sink units, one in the gap below each row's pfet unit: three 20 um
+    gates in series along the row, from the channel to the buses, under met1 at vss; the drain
+    on an li strap to the tp bus (met4), the gate on the vbr bus; the dummy rows' units shorted
+    to vss. Unit 0's steering pair sits at the left end of the Mf row's unit, under in's strap;
+    the pz units' pair sits below the array, on the pz and tp buses.
 Units are um; every coordinate is snapped to the 5 nm grid.
 """
 import sys
@@ -222,6 +227,57 @@ def tap_ring(x0, y0, x1, y1, imp, ring_w=0.34):
         tap_side(a0, b0, a1, b1, imp, horiz, ring_w)
 
 
+# ----------------------------------------------------------------------------- gates in a row
+def fingers(x0, y0, w, l, nf, bar, contacts):
+    """nf gates of length l in a row across one diffusion w high, lower left (x0, y0), with SD
+    stripes at the ends and between them; a poly bar 0.3 high joins the gates 0.155 above the
+    diffusion (bar=1) or below it (bar=-1). contacts {stripe: (ya, yb)}: an li column over ya..yb
+    with licons where it crosses the diffusion (none on the other stripes). Returns the stripes'
+    centres and the bar's (y0, y1)."""
+    dx = nf * l + (nf + 1) * SD
+    box("diff", x0, y0, x0 + dx, y0 + w)
+    by = (y0 + w + 0.155, y0 + w + 0.455) if bar > 0 else (y0 - 0.455, y0 - 0.155)
+    for j in range(nf):
+        px = x0 + SD + j * (l + SD)
+        box("poly", px, min(by[0], y0 - 0.13), px + l, max(by[1], y0 + w + 0.13))
+    box("poly", x0 + SD, by[0], x0 + dx - SD, by[1])
+    xs = [x0 + SD / 2 + k * (l + SD) for k in range(nf + 1)]
+    for k, (ya, yb) in contacts.items():
+        cx = xs[k] - 0.085
+        cuts("licon", cx, max(ya + 0.08, y0 + 0.06), cx + 0.17, min(yb - 0.08, y0 + w - 0.06),
+             0.17, 0.17)
+        box("li", cx, ya, cx + 0.17, yb)
+    return xs, by
+
+
+def up(xc, yc, top, base=0):
+    """at (xc, yc), from li (base 0), met1 (1) or met2 (2) up to met1, met2 or met3 (top): mcon
+    and met1, via1 and met2, via2"""
+    if base <= 0:
+        box("mcon", xc - 0.085, yc - 0.085, xc + 0.085, yc + 0.085)
+        box("met1", xc - 0.16, yc - 0.16, xc + 0.16, yc + 0.16)
+    if base <= 1 and top >= 2:
+        box("via1", xc - 0.075, yc - 0.075, xc + 0.075, yc + 0.075)
+        box("met2", xc - 0.185, yc - 0.16, xc + 0.185, yc + 0.16)
+    if top >= 3:
+        box("via2", xc - 0.1, yc - 0.1, xc + 0.1, yc + 0.1)
+
+
+def to4(xc, yc):
+    """from met3 at (xc, yc): via3 to met4"""
+    box("met3", xc - 0.3, yc - 0.3, xc + 0.3, yc + 0.3)
+    box("via3", xc - 0.1, yc - 0.1, xc + 0.1, yc + 0.1)
+
+
+def gate_pad(xc, yc, top):
+    """a poly pad with its licon at (xc, yc), li, and up() to the layer top"""
+    box("poly", xc - 0.165, yc - 0.135, xc + 0.165, yc + 0.135)
+    box("npc", xc - 0.185, yc - 0.185, xc + 0.185, yc + 0.185)
+    box("licon", xc - 0.085, yc - 0.085, xc + 0.085, yc + 0.085)
+    box("li", xc - 0.175, yc - 0.085, xc + 0.175, yc + 0.085)
+    up(xc, yc, top)
+
+
 # ----------------------------------------------------------------------------- MIM capacitors
 def mim(x0, y0, side, strip=None):
     """cap_mim_m3_1 of side x side (CAPM) with its lower left at (x0, y0): met3 bottom plate 0.2
@@ -239,7 +295,8 @@ def mim(x0, y0, side, strip=None):
 
 # ----------------------------------------------------------------------------- the floor plan
 GAP = 2.0                 # between blocks of the amplifier column (n-wells 1.64 apart)
-TRUNKS = ["vss", "sms", "nbf", "f", "vcnf", "hz", "vcp", "pl", "vbpf", "vdd", "ssf", "csa_out"]
+TRUNKS = ["vgr", "vss", "sms", "nbf", "f", "vcnf", "hz", "vcp", "pl", "vbpf", "vdd", "ssf",
+          "csa_out"]
 TRUNK_PITCH = 1.4
 
 
@@ -332,23 +389,23 @@ def build():
     xch = max(right) + 1.5                       # the first trunk, 1.2 um clear of every block
     tx = {net: xch + k * TRUNK_PITCH for k, net in enumerate(TRUNKS)}
     span = {}
+
+    def reach(net, y):
+        lo, hi = span.get(net, (1e9, -1e9))
+        span[net] = (min(lo, y - 0.3), max(hi, y + 0.3))
+
     for net, (y0, y1), x0 in straps:
         if net == "in":
             continue
         xt = tx[net]
         strap((y0, y1), x0, xt + TRUNK_W / 2 + 0.1, [xt])
-        lo, hi = span.get(net, (1e9, -1e9))
-        span[net] = (min(lo, y0 - 0.3), max(hi, y1 + 0.3))
+        reach(net, y0)
+        reach(net, y1)
     yin = None
     for net, (y0, y1), x0 in straps:
         if net == "in":
             yin = (y0, y1, x0)
     csa_top = ytop + 1.0
-    span["csa_out"] = (span["csa_out"][0], csa_top + 1.0)
-    for net, (lo, hi) in span.items():
-        box("met3", tx[net] - TRUNK_W / 2, lo, tx[net] + TRUNK_W / 2, hi)
-    for net in ("nbf", "vbpf", "vcp", "vcnf", "vdd", "vss"):
-        label(net, "met3_label", tx[net], (span[net][0] + span[net][1]) / 2)
 
     # --- the matched pair
     xm0 = tx["csa_out"] + 3.0
@@ -363,14 +420,22 @@ def build():
     x_d = xm0 + unit_w + 1.5
     x_g = x_d + 1.5
     x_pz = x_g + 1.5
-    x_tab = x_pz + 1.2
+    x_vbr = x_pz + 1.5
+    x_tp = x_vbr + 1.5
+    x_vss = x_tp + 1.5
+    x_tab = x_vss + 1.2
     x_cap = x_tab + 1.5                          # CAPM's left edge
+    x_k = max(right) + 0.6                       # the sink units' drain stripes
     # each row's straps and the trunks or buses that they land on: the same straps in every
-    # row; only these vias differ
+    # row; only these vias differ (g, d, s: the pfet unit; kg, kd, kn: the sink unit's gate,
+    # drain and inner stripes)
     vias = {
-        "dummy": {"g": [x_d], "d": [x_d], "s": [x_d, x_tab]},       # shorted to csa_out
-        "mpz": {"g": [x_g], "d": [x_d], "s": [x_pz, x_tab]},
-        "mf": {"g": [x_g], "d": [x_d], "s": [x_tab]},              # in: on to the input device
+        "dummy": {"g": [x_d], "d": [x_d], "s": [x_d, x_tab],        # pfet shorted to csa_out,
+                  "kg": [x_vss], "kd": [x_vss], "kn": [1, 2]},      # sink shorted to vss
+        "mpz": {"g": [x_g], "d": [x_d], "s": [x_pz, x_tab],
+                "kg": [x_vbr], "kd": [x_tp], "kn": []},
+        "mf": {"g": [x_g], "d": [x_d], "s": [x_tab],               # in: on to the input device
+               "kg": [x_vbr], "kd": [], "kn": []},                  # t0: on to the steering pair
     }
     for r in range(nrow):
         ry = ym0 + r * row_pitch
@@ -388,21 +453,151 @@ def build():
         capy = ry + 0.63
         plate = mim(x_cap, capy, 9.34, strip=TOP_STRIP)
         box("met3", x_tab - TRUNK_W / 2, row["s"][0] - 0.1, plate[0], row["s"][1] + 0.1)
+        # the sink unit, in the gap below the pfet unit: 3 gates of 20 um in series, drain stripe
+        # at the left, source stripe at the right; a p-tap rail below and met1 over it at vss
+        wk = 2.025 if role == "mf" else 2.0
+        yk = ry - 1.48
+        top = yk + wk + 0.03
+        xs, bar = fingers(x_k, yk, wk, 20, 3, 1, {0: (yk - 0.03, top), 1: (ry - 0.95, top),
+                                                  2: (ry - 0.95, top), 3: (ry - 0.95, top)})
+        box("nsdm", x_k - 0.125, yk - 0.125, xs[3] + SD / 2 + 0.125, yk + wk + 0.125)
+        tap_side(x_k + 0.45, ry - 2.10, x_vss + 0.3, ry - 1.76, "psdm", 1)
+        box("met1", x_k + 0.45, ry - 2.06, x_vbr - 0.3, ry + 0.9)
+        up(x_vss, ry - 1.93, 3, base=1)
+        box("mcon", xs[3] - 0.085, ry - 0.8, xs[3] + 0.085, ry - 0.63)
+        # drain: an li strap along the diffusion's lower edge, under the met1, to the bus region
+        yd = ry - 1.315
+        box("li", xs[0] - 0.085, yd - 0.085, x_tp + 0.175, yd + 0.085)
+        up(x_tp, yd, 2)
+        box("met2", x_tp - 0.185, yd - 0.16, x_vss + 0.185, yd + 0.16)
+        # gate: the bar on to a pad under the vbr bus
+        yg = (bar[0] + bar[1]) / 2
+        box("poly", xs[2], bar[0], x_vbr, bar[1])
+        gate_pad(x_vbr, yg, 2)
+        box("met2", x_vbr - 0.185, yg - 0.16, x_vss + 0.185, yg + 0.16)
+        for xv in v["kd"]:
+            up(xv, yd, 3, base=2)
+            if xv == x_tp:
+                to4(xv, yd)
+        for xv in v["kg"]:
+            up(xv, yg, 3, base=2)
+        for k in v["kn"]:                        # the inner stripes on the met1 above
+            box("mcon", xs[k] - 0.085, ry - 0.8, xs[k] + 0.085, ry - 0.63)
+        if r == 1:
+            kg_lo = yg
+        if r == nrow - 2:
+            kg_hi, kd_hi = yg, yd
+        if r == nrow - 1:
+            kv_hi = yg
     ylo = ym0 + 0.63 + 0.3
     # the top plates' met4 column: a narrow strip down the units' centres. Magic's extraction
     # counts met4 over a MIM's bottom plate as wiring capacitance even where CAPM lies between
     # them, so a full-width column added about 13 fF a unit (in to csa_out, pz to csa_out)
     box("met4", x_cap + 4.67 - TOP_STRIP / 2, ylo, x_cap + 4.67 + TOP_STRIP / 2, csa_top + 1.0)
+
+    # --- the steering pair of unit 0, at the left end of the Mf row's sink unit: xra0 under in's
+    # strap (its drain through a via), xrb0 under xin's source strap (vdd); gates on the vgr trunk
+    xg = tx["vgr"]
+    ya = y_in - 0.21
+    _, bar_a = fingers(x_k, ya, 0.42, 0.5, 1, -1, {1: (y_in - 0.2, y_in + 0.2)})
+    box("nsdm", x_k - 0.125, ya - 0.125, x_k + 1.08 + 0.125, ya + 0.545)
+    up(x_k + 0.79 + SD / 2, y_in, 2)
+    y_pa = ya - 0.8
+    box("poly", x_k + SD, y_pa - 0.135, xg + 0.165, bar_a[1])
+    gate_pad(xg, y_pa, 3)
+    y_vdd = sum(pin["rows"][0]["s"]) / 2
+    yb = y_vdd - 0.21
+    x_bs = x_k + 8.29 + SD / 2                   # xrb0's source stripe
+    _, bar_b = fingers(x_k, yb, 0.42, 8, 1, 1, {1: (yb - 0.03, yb + 0.45)})
+    box("psdm", x_k - 0.125, yb - 0.125, x_k + 8.58 + 0.125, yb + 0.545)
+    tap_x = x_k + 8.58 + 0.27
+    box("tap", tap_x, yb, tap_x + 0.41, yb + 0.41)
+    box("nsdm", tap_x - 0.125, yb - 0.125, tap_x + 0.535, yb + 0.535)
+    box("licon", tap_x + 0.12, yb + 0.12, tap_x + 0.29, yb + 0.29)
+    box("li", tap_x + 0.12, yb + 0.035, tap_x + 0.29, yb + 0.375)
+    up(tap_x + 0.205, yb + 0.205, 1)
+    up(x_bs, y_vdd, 2)
+    box("met1", x_bs - 0.16, y_vdd - 0.16, tap_x + 0.365, y_vdd + 0.16)
+    box("nwell", x_k - 0.18, yb - 0.21, tap_x + 0.41 + 0.18, yb + 0.63)
+    y_pb = bar_b[1] + 0.65
+    box("poly", x_k + SD, bar_b[0], xg + 0.165, y_pb + 0.135)
+    gate_pad(xg, y_pb, 3)
+    # t0: one li column from xrb0's drain through the sink's drain stripe to xra0's source
+    box("li", x_k + SD / 2 - 0.085, yb - 0.03, x_k + SD / 2 + 0.085, ya + 0.45)
+    cuts("licon", x_k + 0.06, yb + 0.06, x_k + 0.23, yb + 0.36, 0.17, 0.17)
+    cuts("licon", x_k + 0.06, ya + 0.06, x_k + 0.23, ya + 0.36, 0.17, 0.17)
+    reach("vgr", y_pa)
+    reach("vgr", y_pb)
+
+    # --- the steering pair of the 12 pz units, below the array: xrap (nfet) under its tp comb,
+    # xrbp (pfet, two rows of 6 fingers) below it, in an n-well between two n-tap rails on vdd
+    y_tc = ym0 - 2.4                             # xrap's tp comb
+    y_ra = y_tc - 1.075                          # its diffusion
+    y_pc = y_ra - 0.45                           # its pz comb
+    xa = x_pz - 10.5
+    con = {k: ((y_ra - 0.03, y_tc + 0.085) if k % 2 == 0 else (y_pc - 0.085, y_ra + 0.45))
+           for k in range(13)}
+    xs_a, bar_ra = fingers(xa, y_ra, 0.42, 0.5, 12, 1, con)
+    box("nsdm", xa - 0.125, y_ra - 0.125, xs_a[-1] + SD / 2 + 0.125, y_ra + 0.545)
+    for k, xc in enumerate(xs_a):
+        box("mcon", xc - 0.085, (y_tc if k % 2 == 0 else y_pc) - 0.085,
+            xc + 0.085, (y_tc if k % 2 == 0 else y_pc) + 0.085)
+    box("met1", xs_a[0] - 0.16, y_tc - 0.16, x_tp + 0.16, y_tc + 0.16)
+    box("met1", xs_a[1] - 0.16, y_pc - 0.16, x_pz + 0.16, y_pc + 0.16)
+    up(x_tp, y_tc, 3, base=1)
+    to4(x_tp, y_tc)
+    up(x_pz, y_pc, 3, base=1)
+    y_ga = (bar_ra[0] + bar_ra[1]) / 2
+    box("poly", xa - 0.565, bar_ra[0], xa + SD, bar_ra[1])
+    gate_pad(xa - 0.4, y_ga, 2)
+    strap((y_ga - 0.16, y_ga + 0.16), xg - 0.4, xa - 0.4, [xg])
+    reach("vgr", y_ga)
+    yb0 = y_ra - 5.38                            # xrbp's lower n-tap rail
+    xb = xg + 0.4
+    y_cb = yb0 + 1.86                            # its tp comb
+    lines = []
+    for y0, side in ((yb0 + 0.61, 1), (yb0 + 2.69, -1)):
+        rail = (yb0 + 0.085, y0 + 0.45) if side > 0 else (y0 - 0.03, yb0 + 3.635)
+        comb = (y0 - 0.03, y_cb + 0.085) if side > 0 else (y_cb - 0.085, y0 + 0.45)
+        con = {k: comb if k % 2 else rail for k in range(7)}
+        xs_b, bar_rb = fingers(xb, y0, 0.42, 8, 6, side, con)
+        box("psdm", xb - 0.125, y0 - 0.125, xs_b[-1] + SD / 2 + 0.125, y0 + 0.545)
+        box("poly", xg - 0.165, bar_rb[0], xb + SD, bar_rb[1])
+        lines.append(bar_rb)
+    x_be = xs_b[-1] + SD / 2
+    for k in (1, 3, 5):
+        box("mcon", xs_b[k] - 0.085, y_cb - 0.085, xs_b[k] + 0.085, y_cb + 0.085)
+    box("met1", xs_b[1] - 0.16, y_cb - 0.16, x_tp + 0.16, y_cb + 0.16)
+    up(x_tp, y_cb, 3, base=1)
+    to4(x_tp, y_cb)
+    box("poly", xg - 0.165, lines[0][0], xg + 0.165, lines[1][1])
+    gate_pad(xg, y_cb, 3)
+    reach("vgr", y_cb)
+    for yr in (yb0, yb0 + 3.38):
+        tap_side(x_k, yr, x_be + 0.4, yr + 0.34, "nsdm", 1)
+        up(tx["vdd"], yr + 0.17, 3, base=1)
+        reach("vdd", yr + 0.17)
+    box("nwell", x_k - 0.18, yb0 - 0.18, x_be + 0.58, yb0 + 3.9)
+    # vss: the bus down to a strap from the vss trunk below the pair
+    y_vs = yb0 - 1.0
+    strap((y_vs - 0.16, y_vs + 0.16), tx["vss"] - 0.4, x_vss + 0.4, [tx["vss"], x_vss])
+
     # buses: vgf and pz past every row, dummies too (each active row sees them on both sides);
-    # csa_out's met3 bus up to the top
+    # csa_out's met3 bus up to the top; vbr over the active sink units; tp on met4 from the pair
+    # below up to the last active unit; vss from its strap up to the last dummy
     r1 = ym0 + 1.5
     r13 = ym0 + (nrow - 1) * row_pitch + 1.5 + 7.0
     box("met3", x_g - 0.3, r1, x_g + 0.3, r13)
-    box("met3", x_pz - 0.3, r1, x_pz + 0.3, r13)
+    box("met3", x_pz - 0.3, y_pc - 0.3, x_pz + 0.3, r13)
     box("met3", x_d - 0.3, ym0 + 1.5, x_d + 0.3, csa_top + 1.0)
+    box("met3", x_vbr - 0.3, kg_lo - 0.3, x_vbr + 0.3, kg_hi + 0.3)
+    box("met3", x_vss - 0.3, y_vs - 0.3, x_vss + 0.3, kv_hi + 0.3)
+    box("met4", x_tp - 0.3, y_cb - 0.3, x_tp + 0.3, kd_hi + 0.3)
     label("vgf", "met3_label", x_g, (r1 + r13) / 2)
     label("pz", "met3_label", x_pz, (r1 + r13) / 2)
+    label("vbr", "met3_label", x_vbr, (kg_lo + kg_hi) / 2)
     # csa_out: the channel's trunk, the met3 bus and the MIM column joined by met4 at the top
+    span["csa_out"] = (span["csa_out"][0], csa_top + 1.0)
     box("met4", tx["csa_out"] - 0.3, csa_top, x_cap + 4.67 + TOP_STRIP / 2, csa_top + 1.0)
     via3(tx["csa_out"] - 0.3, csa_top, tx["csa_out"] + 0.3, csa_top + 1.0)
     via3(x_d - 0.3, csa_top, x_d + 0.3, csa_top + 1.0)
@@ -410,6 +605,11 @@ def build():
     # in: the input device's gate strap runs straight to Mf's source strap
     label("in", "met2_label", xm0 - 1.0, y_in)
     box("met2", yin[2], yin[0], xm0 + 1.0, yin[1])
+    # the trunks
+    for net, (lo, hi) in span.items():
+        box("met3", tx[net] - TRUNK_W / 2, lo, tx[net] + TRUNK_W / 2, hi)
+    for net in ("nbf", "vbpf", "vcp", "vcnf", "vdd", "vss", "vgr"):
+        label(net, "met3_label", tx[net], (span[net][0] + span[net][1]) / 2)
 
 
 if __name__ == "__main__":
