@@ -47,6 +47,14 @@ ROWS = {
     "pz_mismatch_40fc": ("Undershoot after 40 fC, pole-zero mismatch, 30 samples (%)", "<= 2", "max"),
     "pz_mismatch_2fc": ("Undershoot after 2 fC, pole-zero mismatch, 30 samples (%)", "<= 2", "max"),
     "settle_ms": ("Settling from a supply ramp, shp within 1 mV (ms)", "<= 5", "max"),
+    # the project's own rows for the channel in a stream (design review F1, F2, G4)
+    "recovery": ("csa_out back within 10 mV after 40 fC (us)", "<= 20", "max"),
+    "recovery_once": ("Recovery pair's switch-ons after 40 fC", "1", (1.0, 1.0)),
+    "stability_servo": ("Phase margin, reset servo at 0.1, 1, 2 nA (deg)", ">= 45", "min"),
+    "burst": ("Ten 20 fC 10 us apart: largest read deviation (%)", "<= 3", "max"),
+    "burst_low_leak": ("The same at 0.1 nA of leakage (%)", "<= 3", "max"),
+    "overload_trig": ("100 fC overload: its peak to trig's fall (us)", "<= 10", "max"),
+    "overload": ("5 and 20 fC after 100 fC: read deviation (%)", "<= 5", "max"),
 }
 
 

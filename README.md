@@ -10,15 +10,18 @@ sequencer that runs the handshake. The specification asks for an equivalent nois
  detector anode                                                                    vth (pin)
  10 pF, 1 nA  in --[ CSA ]--csa_out--[ Cpz || Mpz ]--pz--[ INT1 ]--i1--[ Rp, Cp ]--[ INT2 ]--shp--+--[ DISC ]--trig--+
                   Cf || Mf (PMOS reset)                   R1 || C1                  R2 || C2      |                  |
-                  slow servo: Vsd(Mf) = 2 UT                                                      +--[ PKD ]--out--> ADC
+                  slow servo: Vsd(Mf) = 1 UT; recovery pair (sinks on in, 12 on pz)             +--[ PKD ]--out--> ADC
  [ BIAS ] beta multiplier, start-up, currents, 2 UT reference, vref2                              hold, pd_rst  ^ trig
  [ SEQ ]  rtl/rasqfe_seq.sv: clk, rst_n, trig, done -> hold, pd_rst, ready, err ------------------------------+
 ```
 
 The blocks (one file each in `cells/`): `rasqfe_bias` (beta multiplier with start-up), `rasqfe_csa`
 (the drawn core: folded-cascode charge amplifier, pfet_01v8 input sized by `design/sizing.py`, PMOS
-continuous reset, pole-zero pair of 12 copies; drawn by `layout/rasqfe_csa.py`), `rasqfe_csa_bias`
-(its bias lines, vref replica and the slow servo that holds the reset at Vsd = 2 UT),
+continuous reset, pole-zero pair of 12 copies, and the recovery pair: a bounded current sink on `in`
+with 12 copies on pz, so that a fast return of csa_out leaves shp undisturbed; drawn by
+`layout/rasqfe_csa.py`), `rasqfe_csa_bias` (its bias lines, vref replica, the slow servo that holds
+the reset at Vsd = 1 UT, and the comparator on the servo's inputs that turns the recovery pair on
+while csa_out is more than about 20 mV below its target and stops the servo meanwhile),
 `rasqfe_shaper` (CR-RC^2 from two single-stage `rasqfe_ota` integrators with followers, res_high_po
 and MIM, and a slow baseline holder that keeps shp at vref2 whatever the leakage), `rasqfe_pkd` (OTA peak detector with track, peak
 and hold modes and an output buffer for the ADC's 4 pF), `rasqfe_disc` (leading-edge comparator) and

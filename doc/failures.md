@@ -115,6 +115,48 @@ row at the end.
   ENC's large parts are outside the input device: the fold sink (202 e), the CSA's bias (146 e),
   INT1 (160 e), the rest of the shaper (180 e).
 
+## Recovery of the charge amplifier (rasqfe_csa, rasqfe_csa_bias; design review F1, F2, G4)
+
+The recovery pair as first planned was a pfet_01v8_lvt unit Mr beside Mf and twelve copies beside
+the Mpz on one gate, driven by a bounded replica current. Each failure below moved it to the pair
+as built: a bounded current sink on `in` and twelve copies on pz (long nfet stacks), steered by a
+comparator on the servo's inputs. Figures are from the schematic (scratch recovery and overload
+decks, 40 fC and 100 fC in track mode) unless a line says otherwise.
+
+- Recovery units with their n-wells at vdd: at ss_cold the 0.85 V of reverse body bias raised the
+  low-VT pfet's threshold so far that even with its gate at vss a unit carried well under 1 nA; the
+  40 fC return took 32 us. Fix: wells at a level near `in`.
+- The same units with their wells at vref: the gates' 0.4 V swing coupled through the gate-well
+  capacitance (about 0.1 pF of 13 units) into vref, the first integrator's reference: the 40 fC
+  amplitude fell 1.2 %. Fix: wells on a node of their own.
+- The comparator's tail node was named st2 (and a second tier's st3), the names of the servo's
+  tail-stack nodes: the comparator's 120 nA ran into the middle of the servo's 0.26 nA tail. The
+  first figures were taken on that circuit, and one operating point put vgf at 54 mV and csa_out at
+  `in`. Fix: the comparator's nodes renamed (rt1); a new node's name is now checked against the
+  cell's.
+- Gate slew: 13 units of 32 um2 and their 12-unit replica put about 1.5 pF on the recovery gate;
+  60..120 nA of drive took 10..25 us to turn the pair on in an overload, and trig stayed high 22 us
+  (tt) to 30 us (ss_cold) after a 100 fC overload. A second comparator 300 mV lower that added 20 nA
+  of drive helped (4 to 10 us), but see the next item.
+- Mismatch of the pfet pair: each unit's current is exponential in its VSG against its own source,
+  `in` for Mr and pz for the copies. pz - in has a sigma of 2.5 mV under mismatch (the first
+  integrator's offset, 1.8 mV, and the vref replica's, 1.6 mV), about 7 % of the recovery current,
+  and the shaper passes a current at pz to shp at DC (about 18 mV per nA at the input, until the
+  holder removes it): over 30 samples shp rose up to 19 mV above its baseline after 40 fC, and the
+  row pz_mismatch_40fc missed (2.27 %). Fix: the pair as current sinks whose current does not depend
+  on `in` or pz (long nfet stacks, 120 um2 a unit): 0.73 % at worst.
+- Nominal pz - in: pz sat 3.6 mV above `in` at tt (the first integrator's input offset; vref was
+  trimmed for a load it no longer has), so each Mpz carried 15 % more than Mf at rest. Fix: the
+  replica's sink trimmed (xrs2 3.5 um): pz - in = +0.4 / -0.7 / +0.2 / +1.8 mV.
+- Sinks switched at the top of their stacks: at each turn-on the stacks' channel charge changed with
+  their drains (0 V to `in`) and kicked the bias line vbr up 60 mV, five times the designed current
+  for tens of us. Fix: steering: the stacks always conduct, from vdd through a weak pfet while the
+  pair is off, so turning on moves no stack node.
+- With the sinks matched, shp still sat 7 mV below its rest while the pair acted (tt). Cause: the
+  amplifier's finite gain leaves C_in/A0 (about 2 %) of the charge the pair takes on `in` itself,
+  so csa_out, and with it Cpz's current into pz, rises 2 % short of the copies' pull. Fix: the unit
+  on `in` 1.25 % wider than a pz unit; shp stays within 2.2 mV of its rest while the pair acts.
+
 ## Shaper and its OTA (rasqfe_shaper, rasqfe_ota)
 
 - OTA with pfet_01v8 loads: the pair's drains sat below its sources (ff_hot, common mode 1.5 V).
@@ -249,6 +291,15 @@ row at the end.
   that load added to pz). Fix: a narrow met4 column on xcc (hz 91 fF) and xcc 14.6 um square
   (0.43 pF), so that xcc and hz's wiring add up to about the schematic's 0.52 pF: 1.274 us at ss_hot,
   0.778 us at ff_hot with low passives at -40 C (3.8 % above 0.75 us), loop 79..90 deg.
+- The recovery pair's first layout: all sink gates off vbr (LVS). Cause: the gate bar's extension
+  left 0.145 um to the bus. Fix: the bar reaches the bus.
+- Dummy sink units kept by LVS: a series stack's inner nodes float, so a dummy with only its end
+  terminals tied is not shorted. Fix: every unit has contacts on its inner stripes; only the dummy
+  rows carry vias from them to vss. The last dummy's gate and drain missed the vss bus: bus
+  lengthened.
+- Drain strap of the sink units near the stacks' tops: t0 to `in` 0.83 fF and tp to pz 12.2 fF
+  (extracted). Fix: the strap on the units' lower edge and tp on met4: 0.41 and 6.7 fF, of which
+  4.5 fF is in the 1:12 ratio.
 
 ## Re-arm, start-up and the references' loops (sequencer, peak detector's reset, servo)
 
