@@ -12,8 +12,13 @@
 .param dvth = 0.010
 .include $ROOT/benches/lib/rasqfe_chain.spice
 .include $ROOT/benches/lib/rasqfe_logic.spice
-* the clock runs throughout
-vclk clksrc 0 pulse(0 {vdd} 0 2n 2n 48n 100n)
+* the clock: 10 MHz windows from 1.1 us before each charge to 12.6 us after it (each frame is read,
+* reset and re-armed by then), and on through the quiet window; one PULSE source with a pulse
+* count a window, in series (their sum); no edges between windows (design review E8)
+vclk0 clksrc c1 pulse(0 {vdd} 0 2n 2n 48n 100n 176)
+vclk1 c1 c2 pulse(0 {vdd} 23.9u 2n 2n 48n 100n 137)
+vclk2 c2 c3 pulse(0 {vdd} 43.9u 2n 2n 48n 100n 137)
+vclk3 c3 0 pulse(0 {vdd} 63.9u 2n 2n 48n 100n 361)
 * charges: trapezoids with 10 ns edges and a 30 ns top, area I x 40 ns
 iq cath in pwl(0 0 5u 0 5.01u 50n 5.04u 50n 5.05u 0
 + 25u 0 25.01u 1u 25.04u 1u 25.05u 0

@@ -78,6 +78,15 @@ def frame_parts(frame_deck):
     return "\n".join(src), "\n".join(control)
 
 
+def clock_lines(frame_deck):
+    """The bench clock's PULSE sources (lines starting with vclk) of benches/frame.sp, whose windows
+    the frame_leak decks share."""
+    lines = [l for l in frame_deck.splitlines() if re.match(r"^vclk\w*\s", l, re.I)]
+    if not lines:
+        raise LeakError("benches/frame.sp: no clock source (vclk) found")
+    return "\n".join(lines)
+
+
 def channel(header, netlist, ileak, vth):
     bench = with_leakage(read(os.path.join(ROOT, "benches", "lib", "rasqfe_bench.spice")), ileak)
     return (f".include {header}\n.include {netlist}\n"
@@ -135,10 +144,11 @@ def frame_deck(header, netlist, ileak, vth, vb, start):
     guess only) and trig low: with only shp and trig set, the operating point at ss_cold and 2 nA
     failed (its Newton steps did not converge, and the co-simulated logic alternated with the
     analog solution until ngspice gave up)."""
-    src, control = frame_parts(read(os.path.join(ROOT, "benches", "frame.sp")))
+    frame = read(os.path.join(ROOT, "benches", "frame.sp"))
+    src, control = frame_parts(frame)
     logic = read(os.path.join(ROOT, "benches", "lib", "rasqfe_logic.spice")).replace("$ROOT", ROOT)
     return (f"* frame_leak: frames at {ileak} with the threshold from 1 nA (benches/frame_leak.py)\n"
-            + channel(header, netlist, ileak, vth) + logic + "\nvclk clksrc 0 pulse(0 {vdd} 0 2n 2n 48n 100n)\n"
+            + channel(header, netlist, ileak, vth) + logic + "\n" + clock_lines(frame) + "\n"
             + start + "\n" + ".nodeset v(trig)=0\n"
             + "* KLU, as in the frame bench's deck (design review E8)\n.option klu\n"
             + src + "\n" + control + "\n.end\n")

@@ -1,7 +1,7 @@
 * linearity: gain and nonlinearity at the held output (rows gain, inl). Charges of 0.5, 1, 2, 5,
 * 10, 20, 30 and 40 fC, sp = 25 us apart (the recovery pair returns csa_out within 10 us of 40 fC,
 * row recovery; the datasheet states the rates), each held and read by the bench ADC
-* through the sequencer; the clock runs from 3.9 us before each charge to 15 us after it, with no edges between;
+* through the sequencer; the clock runs from 1.1 us before each charge to 12.6 us after it, with no edges between;
 * the amplitude is the tracked baseline at `out` just before the charge less the value the ADC
 * read in that charge's window. A charge that the channel did not read in its window (no trigger)
 * prints as missed. benches/linfit.py fits the line (post script). Threshold: half of 0.5 fC below
@@ -11,22 +11,23 @@
 .include $ROOT/benches/lib/rasqfe_bench.spice
 .param dvth = 0.0025
 * the spacing of the charges: their times, the clock's windows and the measures' windows follow it
-* (at least 20 us: a clock window runs from 3.9 us before its charge to 15.1 us after it, and a
+* (at least 20 us: a clock window runs from 1.1 us before its charge to 12.6 us after it, and a
 * charge's measures to 19.5 us after it)
 .param sp = 25u
 .csparam sp = {sp}
 .include $ROOT/benches/lib/rasqfe_chain.spice
 .include $ROOT/benches/lib/rasqfe_logic.spice
-* the clock: 10 MHz windows from about 4 us before each charge to 15 us after it, one PULSE source
-* with a pulse count a window, in series (their sum); no edges between windows
-vclk0 clksrc c1 pulse(0 {vdd} 0 2n 2n 48n 100n 201)
-vclk1 c1 c2 pulse(0 {vdd} {1.1u + 1*sp} 2n 2n 48n 100n 190)
-vclk2 c2 c3 pulse(0 {vdd} {1.1u + 2*sp} 2n 2n 48n 100n 190)
-vclk3 c3 c4 pulse(0 {vdd} {1.1u + 3*sp} 2n 2n 48n 100n 190)
-vclk4 c4 c5 pulse(0 {vdd} {1.1u + 4*sp} 2n 2n 48n 100n 190)
-vclk5 c5 c6 pulse(0 {vdd} {1.1u + 5*sp} 2n 2n 48n 100n 190)
-vclk6 c6 c7 pulse(0 {vdd} {1.1u + 6*sp} 2n 2n 48n 100n 190)
-vclk7 c7 0 pulse(0 {vdd} {1.1u + 7*sp} 2n 2n 48n 100n 190)
+* the clock: 10 MHz windows from 1.1 us before each charge to 12.6 us after it (each frame is read,
+* reset and re-armed by then), one PULSE source with a pulse count a window, in series (their sum);
+* no edges between windows (design review E8)
+vclk0 clksrc c1 pulse(0 {vdd} 0 2n 2n 48n 100n 176)
+vclk1 c1 c2 pulse(0 {vdd} {3.9u + 1*sp} 2n 2n 48n 100n 137)
+vclk2 c2 c3 pulse(0 {vdd} {3.9u + 2*sp} 2n 2n 48n 100n 137)
+vclk3 c3 c4 pulse(0 {vdd} {3.9u + 3*sp} 2n 2n 48n 100n 137)
+vclk4 c4 c5 pulse(0 {vdd} {3.9u + 4*sp} 2n 2n 48n 100n 137)
+vclk5 c5 c6 pulse(0 {vdd} {3.9u + 5*sp} 2n 2n 48n 100n 137)
+vclk6 c6 c7 pulse(0 {vdd} {3.9u + 6*sp} 2n 2n 48n 100n 137)
+vclk7 c7 0 pulse(0 {vdd} {3.9u + 7*sp} 2n 2n 48n 100n 137)
 * charges: trapezoids with 10 ns edges and a 30 ns top, area I x 40 ns
 iq cath in pwl(0 0 5u 0 5.01u 12.5n 5.04u 12.5n 5.05u 0
 + {5u + 1*sp} 0 {5u + 1*sp + 10n} 25n {5u + 1*sp + 40n} 25n {5u + 1*sp + 50n} 0
@@ -36,6 +37,10 @@ iq cath in pwl(0 0 5u 0 5.01u 12.5n 5.04u 12.5n 5.05u 0
 + {5u + 5*sp} 0 {5u + 5*sp + 10n} 500n {5u + 5*sp + 40n} 500n {5u + 5*sp + 50n} 0
 + {5u + 6*sp} 0 {5u + 6*sp + 10n} 750n {5u + 6*sp + 40n} 750n {5u + 6*sp + 50n} 0
 + {5u + 7*sp} 0 {5u + 7*sp + 10n} 1u {5u + 7*sp + 40n} 1u {5u + 7*sp + 50n} 0)
+
+* KLU, ngspice's other sparse solver: the same circuit and tolerances in less CPU time (design
+* review E8)
+.option klu
 
 .control
 set num_threads=1

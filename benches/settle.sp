@@ -45,6 +45,10 @@ rholdb holdb 0 1k
 rpdrstb vddb pdrstb 1k
 rvthb vthb 0 1k
 
+* KLU, ngspice's other sparse solver: the same circuit and tolerances in less CPU time (design
+* review E8)
+.option klu
+
 .control
 set num_threads=1
 save v(vdda) v(vddb) v(xa.shp) v(xb.shp) v(triga) v(xa.vgf) v(xb.vgf) v(xa.csa_out) v(xb.csa_out) v(xa.xcsab.x) v(xb.xcsab.x)

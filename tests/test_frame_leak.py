@@ -76,3 +76,12 @@ def test_nodesets_refuse_garbled_or_missing_shp():
         fl.nodesets("xdut.shp = 1.2x\n")
     with pytest.raises(fl.LeakError):
         fl.nodesets("xdut.shp 1.2\n")
+
+
+def test_the_frame_decks_clock_windows_are_taken_and_a_deck_without_a_clock_fails():
+    deck = "vclk0 clksrc c1 pulse(0 1 0 2n 2n 48n 100n 3)\nvclk1 c1 0 pulse(0 1 5u 2n 2n 48n 100n 3)\nx\n"
+    assert fl.clock_lines(deck).splitlines() == deck.splitlines()[:2]
+    real = fl.clock_lines(fl.read(os.path.join(fl.ROOT, "benches", "frame.sp")))
+    assert len(real.splitlines()) == 4
+    with pytest.raises(fl.LeakError):
+        fl.clock_lines("* no clock\niq cath in 0\n")
