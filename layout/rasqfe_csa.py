@@ -12,16 +12,18 @@ Floor plan, left to right:
   - the matched pair: 13 pfet_01v8_lvt units (Mf at the centre, 6 Mpz on each side) in one
     column and 13 MIM units (Cf at the centre, 6 Cpz on each side) in the column beside it, one
     unit of each in a row, and a dummy row (pfet and MIM, every terminal on csa_out) at each end.
-    Every row is wired alike: the MOS unit's source strap runs under the csa_out, vgf, pz, vbr,
-    tp and vss buses (in that order, so that pz's bus has vgf's beside it, not csa_out's) to the
-    MIM's bottom plate; the MIM top plates share one narrow met4 column (csa_out). Only the vias
+    Every row is wired alike: the MOS unit's source strap runs under the csa_out, vgf, pz, vss and
+    vgr buses (in that order, so that pz's bus has vgf's beside it, not csa_out's) to the MIM's
+    bottom plate; the MIM top plates share one narrow met4 column (csa_out). Only the vias
     differ: the Mf row's strap has none on the pz bus and runs on to the input device's gate (the
     net `in`, kept apart from csa_out's wiring).
-  - the recovery pair's sink units, one in the gap below each row's pfet unit: three 20 um
-    gates in series along the row, from the channel to the buses, under met1 at vss; the drain
-    on an li strap to the tp bus (met4), the gate on the vbr bus; the dummy rows' units shorted
-    to vss. Unit 0's steering pair sits at the left end of the Mf row's unit, under in's strap;
-    the pz units' pair sits below the array, on the pz and tp buses.
+  - the recovery pair, one unit in the gap below each row's pfet unit: the sink (three 20 um
+    gates in series along the row, from under the channel to the buses, under met1 at vss; its
+    gate's pad at the left end on the vbr line) and, beside the sink's top stripe, its own
+    steering pair standing upright: xra, whose drain rises on met1 to the row's source strap (pz,
+    or in on the Mf row), and xrb in an n-well strip at vdd shared down the column. Each unit's
+    top node is one short li strip; the gates share one pad on the vgr bus. The dummy rows'
+    units sit on vss.
 Units are um; every coordinate is snapped to the 5 nm grid.
 """
 import sys
@@ -34,7 +36,7 @@ L = {
     "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "rpm": (86, 20),
     "polyres": (66, 13), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
-    "capm": (89, 44), "met3_label": (70, 5), "met4_label": (71, 5), "met2_label": (69, 5),
+    "capm": (89, 44), "met1_label": (68, 5), "met3_label": (70, 5), "met4_label": (71, 5), "met2_label": (69, 5),
 }
 
 ly = db.Layout()
@@ -228,19 +230,20 @@ def tap_ring(x0, y0, x1, y1, imp, ring_w=0.34):
 
 
 # ----------------------------------------------------------------------------- gates in a row
-def fingers(x0, y0, w, l, nf, bar, contacts):
+def fingers(x0, y0, w, l, nf, contacts):
     """nf gates of length l in a row across one diffusion w high, lower left (x0, y0), with SD
-    stripes at the ends and between them; a poly bar 0.3 high joins the gates 0.155 above the
-    diffusion (bar=1) or below it (bar=-1). contacts {stripe: (ya, yb)}: an li column over ya..yb
-    with licons where it crosses the diffusion (none on the other stripes). Returns the stripes'
-    centres and the bar's (y0, y1)."""
+    stripes at the ends and between them; short poly bridges above the diffusion join each gate to
+    the next (a bar along the row would face the pfet unit's well above it). contacts {stripe:
+    (ya, yb)}: an li column over ya..yb with licons where it crosses the diffusion. Returns the
+    stripes' centres and the bridges' (y0, y1)."""
     dx = nf * l + (nf + 1) * SD
     box("diff", x0, y0, x0 + dx, y0 + w)
-    by = (y0 + w + 0.155, y0 + w + 0.455) if bar > 0 else (y0 - 0.455, y0 - 0.155)
+    by = (y0 + w + 0.13, y0 + w + 0.455)
     for j in range(nf):
         px = x0 + SD + j * (l + SD)
-        box("poly", px, min(by[0], y0 - 0.13), px + l, max(by[1], y0 + w + 0.13))
-    box("poly", x0 + SD, by[0], x0 + dx - SD, by[1])
+        box("poly", px, y0 - 0.13, px + l, y0 + w + 0.13)
+        if j:
+            box("poly", px - SD - 0.3, by[0], px + 0.3, by[1])
     xs = [x0 + SD / 2 + k * (l + SD) for k in range(nf + 1)]
     for k, (ya, yb) in contacts.items():
         cx = xs[k] - 0.085
@@ -248,6 +251,16 @@ def fingers(x0, y0, w, l, nf, bar, contacts):
              0.17, 0.17)
         box("li", cx, ya, cx + 0.17, yb)
     return xs, by
+
+
+def vfet(x0, y0, w, l, imp):
+    """one upright gate of length l across a diffusion w wide, lower left (x0, y0), with a licon
+    in the SD stripe at each end; its implant imp"""
+    box("diff", x0, y0, x0 + w, y0 + l + 2 * SD)
+    box("poly", x0 - 0.13, y0 + SD, x0 + w + 0.13, y0 + SD + l)
+    for yc in (y0 + SD / 2, y0 + SD + l + SD / 2):
+        box("licon", x0 + w / 2 - 0.085, yc - 0.085, x0 + w / 2 + 0.085, yc + 0.085)
+    box(imp, x0 - 0.125, y0 - 0.125, x0 + w + 0.125, y0 + l + 2 * SD + 0.125)
 
 
 def up(xc, yc, top, base=0):
@@ -295,8 +308,7 @@ def mim(x0, y0, side, strip=None):
 
 # ----------------------------------------------------------------------------- the floor plan
 GAP = 2.0                 # between blocks of the amplifier column (n-wells 1.64 apart)
-TRUNKS = ["vgr", "vss", "sms", "nbf", "f", "vcnf", "hz", "vcp", "pl", "vbpf", "vdd", "ssf",
-          "csa_out"]
+TRUNKS = ["vss", "sms", "nbf", "f", "vcnf", "hz", "vcp", "pl", "vbpf", "vdd", "ssf", "csa_out"]
 TRUNK_PITCH = 1.4
 
 
@@ -408,7 +420,6 @@ def build():
     csa_top = ytop + 1.0
 
     # --- the matched pair
-    xm0 = tx["csa_out"] + 3.0
     row_pitch = 11.0
     nrow = 15
     centre = 7
@@ -417,29 +428,33 @@ def build():
     y_in = (yin[0] + yin[1]) / 2
     ym0 = y_in - probe - centre * row_pitch
     unit_w = 0.68 + 0.8 + 8 * 4 + 9 * SD
+    x_k = max(right) + 1.4                       # the sink units' vss stripes
+    x_e = x_k + 3 * 20 + 4 * SD                  # their top stripes' right edge
+    xm0 = x_e - 6.6 - unit_w
+    if xm0 < tx["csa_out"] + 2.9:
+        raise ValueError("the pfet units overlap the channel")
     x_d = xm0 + unit_w + 1.5
     x_g = x_d + 1.5
     x_pz = x_g + 1.5
-    x_vbr = x_pz + 1.5
-    x_tp = x_vbr + 1.5
-    x_vss = x_tp + 1.5
-    x_tab = x_vss + 1.2
+    x_vss = x_pz + 1.5
+    x_a = x_e + 0.3                              # xra's diffusion
+    x_b = x_e + 1.24                             # xrb's diffusion, in the n-well strip
+    x_gr = x_e + 2.0                             # the vgr bus and each row's gate pad
+    x_tab = x_gr + 0.9
     x_cap = x_tab + 1.5                          # CAPM's left edge
-    x_k = max(right) + 0.6                       # the sink units' drain stripes
-    # each row's straps and the trunks or buses that they land on: the same straps in every
-    # row; only these vias differ (g, d, s: the pfet unit; kg, kd, kn: the sink unit's gate,
-    # drain and inner stripes)
+    x_vbr = x_k - 0.5                            # the vbr line and each sink's gate pad
+    # each row's straps and the buses that they land on: the same straps in every row; only these
+    # vias differ (g, d, s: the pfet unit)
     vias = {
-        "dummy": {"g": [x_d], "d": [x_d], "s": [x_d, x_tab],        # pfet shorted to csa_out,
-                  "kg": [x_vss], "kd": [x_vss], "kn": [1, 2]},      # sink shorted to vss
-        "mpz": {"g": [x_g], "d": [x_d], "s": [x_pz, x_tab],
-                "kg": [x_vbr], "kd": [x_tp], "kn": []},
-        "mf": {"g": [x_g], "d": [x_d], "s": [x_tab],               # in: on to the input device
-               "kg": [x_vbr], "kd": [], "kn": []},                  # t0: on to the steering pair
+        "dummy": {"g": [x_d], "d": [x_d], "s": [x_d, x_tab]},      # pfet shorted to csa_out
+        "mpz": {"g": [x_g], "d": [x_d], "s": [x_pz, x_tab]},
+        "mf": {"g": [x_g], "d": [x_d], "s": [x_tab]},              # in: on to the input device
     }
+    pads = []
     for r in range(nrow):
         ry = ym0 + r * row_pitch
         role = "dummy" if r in (0, nrow - 1) else ("mf" if r == centre else "mpz")
+        dummy = role == "dummy"
         p = mos(xm0, ry + 1.5, "p", 5, 4, 8, 1, lvt=True, tie=True)
         row = p["rows"][0]
         gy0, gy1 = row["g"]
@@ -453,149 +468,99 @@ def build():
         capy = ry + 0.63
         plate = mim(x_cap, capy, 9.34, strip=TOP_STRIP)
         box("met3", x_tab - TRUNK_W / 2, row["s"][0] - 0.1, plate[0], row["s"][1] + 0.1)
-        # the sink unit, in the gap below the pfet unit: 3 gates of 20 um in series, drain stripe
-        # at the left, source stripe at the right; a p-tap rail below and met1 over it at vss
+        # the sink unit, in the gap below the pfet unit: 3 gates of 20 um in series along the row,
+        # vss stripe at the left, top stripe (t) at the right, the gate's pad beyond the vss stripe;
+        # a p-tap rail below, met1 over it at vss
         wk = 2.025 if role == "mf" else 2.0
         yk = ry - 1.48
         top = yk + wk + 0.03
-        xs, bar = fingers(x_k, yk, wk, 20, 3, 1, {0: (yk - 0.03, top), 1: (ry - 0.95, top),
-                                                  2: (ry - 0.95, top), 3: (ry - 0.95, top)})
-        box("nsdm", x_k - 0.125, yk - 0.125, xs[3] + SD / 2 + 0.125, yk + wk + 0.125)
-        tap_side(x_k + 0.45, ry - 2.10, x_vss + 0.3, ry - 1.76, "psdm", 1)
-        box("met1", x_k + 0.45, ry - 2.06, x_vbr - 0.3, ry + 0.9)
-        up(x_vss, ry - 1.93, 3, base=1)
-        box("mcon", xs[3] - 0.085, ry - 0.8, xs[3] + 0.085, ry - 0.63)
-        # drain: an li strap along the diffusion's lower edge, under the met1, to the bus region
-        yd = ry - 1.315
-        box("li", xs[0] - 0.085, yd - 0.085, x_tp + 0.175, yd + 0.085)
-        up(x_tp, yd, 2)
-        box("met2", x_tp - 0.185, yd - 0.16, x_vss + 0.185, yd + 0.16)
-        # gate: the bar on to a pad under the vbr bus
+        xs, bar = fingers(x_k, yk, wk, 20, 3, {k: (yk - 0.03, top) for k in range(4)})
+        box("poly", x_vbr - 0.165, bar[0], x_k + SD + 0.3, bar[1])
+        box("nsdm", x_k - 0.125, yk - 0.125, x_e + 0.125, yk + wk + 0.125)
         yg = (bar[0] + bar[1]) / 2
-        box("poly", xs[2], bar[0], x_vbr, bar[1])
-        gate_pad(x_vbr, yg, 2)
-        box("met2", x_vbr - 0.185, yg - 0.16, x_vss + 0.185, yg + 0.16)
-        for xv in v["kd"]:
-            up(xv, yd, 3, base=2)
-            if xv == x_tp:
-                to4(xv, yd)
-        for xv in v["kg"]:
-            up(xv, yg, 3, base=2)
-        for k in v["kn"]:                        # the inner stripes on the met1 above
+        gate_pad(x_vbr, yg, 1)
+        tap_side(x_k + 0.45, ry - 2.10, x_vss + 0.3, ry - 1.76, "psdm", 1)
+        box("met1", x_k - 0.03, ry - 2.06, (x_e + 0.3 + 0.37) if dummy else xs[3] - 0.5, ry + 0.9)
+        up(x_vss, ry - 1.93, 3, base=1)
+        for k in ([0, 1, 2, 3] if dummy else [0]):        # stripes on the met1 above
             box("mcon", xs[k] - 0.085, ry - 0.8, xs[k] + 0.085, ry - 0.63)
-        if r == 1:
-            kg_lo = yg
-        if r == nrow - 2:
-            kg_hi, kd_hi = yg, yd
-        if r == nrow - 1:
-            kv_hi = yg
+        if dummy:                                          # sink's gate on the met1 (vss)
+            box("met1", x_vbr - 0.16, yg - 0.16, x_k, yg + 0.16)
+        else:
+            pads.append(yg)
+        # the steering pair beside the stack's top: xra (nfet) and xrb (pfet, in the n-well strip)
+        # stand upright, sources and drains at their ends; t is one li strip across the three
+        ya = ry - 0.2
+        vfet(x_a, ya, 0.42, 0.5, "nsdm")
+        vfet(x_b, ya, 0.42, 8, "psdm")
+        box("nsdm", x_e, ya - 0.125, x_a, ya + 1.205)
+        box("poly", x_a + 0.55, ya + SD, x_b - 0.13, ya + SD + 0.5)
+        box("li", xs[3] - 0.085, ya + 0.06, x_b + 0.375, ya + 0.23)
+        # xra's drain: met1 up to the source strap (pz, or in on the Mf row)
+        yd = ya + 0.5 + 1.5 * SD
+        box("li", x_a + 0.045, yd - 0.085, x_a + 0.375, yd + 0.085)
+        box("mcon", x_a + 0.125, yd - 0.085, x_a + 0.295, yd + 0.085)
+        box("met1", x_a + 0.05, yd - 0.145, x_a + 0.37, row["s"][1])
+        if not dummy:
+            via1(x_a + 0.05, row["s"][0], x_a + 0.37, row["s"][1])
+        # xrb's source and the n-tap above it (vdd line: met1 over the strip); the gates' pad
+        ysrc = ya + 8.58 - SD / 2
+        ytap = ya + 8.58 + 0.27
+        box("tap", x_b, ytap, x_b + 0.42, ytap + 0.41)
+        box("nsdm", x_b - 0.125, ya + 8.705, x_b + 0.545, ytap + 0.535)
+        box("licon", x_b + 0.125, ytap + 0.12, x_b + 0.295, ytap + 0.29)
+        box("mcon", x_b + 0.125, ytap + 0.12, x_b + 0.295, ytap + 0.29)
+        box("li", x_b + 0.045, ytap + 0.12, x_b + 0.375, ytap + 0.29)
+        ygp = ry + 2.0
+        box("poly", x_b + 0.4, ygp - 0.135, x_gr, ygp + 0.135)
+        gate_pad(x_gr, ygp, 2)
+        if dummy:                                          # xrb's source on its gate, all on vss
+            box("li", x_b + 0.045, ysrc - 0.085, x_gr + 0.085, ysrc + 0.085)
+            box("li", x_gr - 0.085, ygp, x_gr + 0.085, ysrc + 0.085)
+            strap((ygp - 0.16, ygp + 0.16), x_vss - 0.4, x_gr + 0.185, [x_vss])
+        else:
+            box("li", x_b + 0.045, ysrc - 0.085, x_b + 0.375, ytap + 0.29)
+            up(x_gr, ygp, 3, base=2)
     ylo = ym0 + 0.63 + 0.3
+    ytop_a = ym0 + (nrow - 1) * row_pitch
     # the top plates' met4 column: a narrow strip down the units' centres. Magic's extraction
     # counts met4 over a MIM's bottom plate as wiring capacitance even where CAPM lies between
     # them, so a full-width column added about 13 fF a unit (in to csa_out, pz to csa_out)
     box("met4", x_cap + 4.67 - TOP_STRIP / 2, ylo, x_cap + 4.67 + TOP_STRIP / 2, csa_top + 1.0)
 
-    # --- the steering pair of unit 0, at the left end of the Mf row's sink unit: xra0 under in's
-    # strap (its drain through a via), xrb0 under xin's source strap (vdd); gates on the vgr trunk
-    xg = tx["vgr"]
-    ya = y_in - 0.21
-    _, bar_a = fingers(x_k, ya, 0.42, 0.5, 1, -1, {1: (y_in - 0.2, y_in + 0.2)})
-    box("nsdm", x_k - 0.125, ya - 0.125, x_k + 1.08 + 0.125, ya + 0.545)
-    up(x_k + 0.79 + SD / 2, y_in, 2)
-    y_pa = ya - 0.8
-    box("poly", x_k + SD, y_pa - 0.135, xg + 0.165, bar_a[1])
-    gate_pad(xg, y_pa, 3)
-    y_vdd = sum(pin["rows"][0]["s"]) / 2
-    yb = y_vdd - 0.21
-    x_bs = x_k + 8.29 + SD / 2                   # xrb0's source stripe
-    _, bar_b = fingers(x_k, yb, 0.42, 8, 1, 1, {1: (yb - 0.03, yb + 0.45)})
-    box("psdm", x_k - 0.125, yb - 0.125, x_k + 8.58 + 0.125, yb + 0.545)
-    tap_x = x_k + 8.58 + 0.27
-    box("tap", tap_x, yb, tap_x + 0.41, yb + 0.41)
-    box("nsdm", tap_x - 0.125, yb - 0.125, tap_x + 0.535, yb + 0.535)
-    box("licon", tap_x + 0.12, yb + 0.12, tap_x + 0.29, yb + 0.29)
-    box("li", tap_x + 0.12, yb + 0.035, tap_x + 0.29, yb + 0.375)
-    up(tap_x + 0.205, yb + 0.205, 1)
-    up(x_bs, y_vdd, 2)
-    box("met1", x_bs - 0.16, y_vdd - 0.16, tap_x + 0.365, y_vdd + 0.16)
-    box("nwell", x_k - 0.18, yb - 0.21, tap_x + 0.41 + 0.18, yb + 0.63)
-    y_pb = bar_b[1] + 0.65
-    box("poly", x_k + SD, bar_b[0], xg + 0.165, y_pb + 0.135)
-    gate_pad(xg, y_pb, 3)
-    # t0: one li column from xrb0's drain through the sink's drain stripe to xra0's source
-    box("li", x_k + SD / 2 - 0.085, yb - 0.03, x_k + SD / 2 + 0.085, ya + 0.45)
-    cuts("licon", x_k + 0.06, yb + 0.06, x_k + 0.23, yb + 0.36, 0.17, 0.17)
-    cuts("licon", x_k + 0.06, ya + 0.06, x_k + 0.23, ya + 0.36, 0.17, 0.17)
-    reach("vgr", y_pa)
-    reach("vgr", y_pb)
+    # vss and vdd from their trunks: met2 straps below the array, where no other met2 runs
+    met2 = db.Region(TOP.begin_shapes_rec(LI["met2"]))
 
-    # --- the steering pair of the 12 pz units, below the array: xrap (nfet) under its tp comb,
-    # xrbp (pfet, two rows of 6 fingers) below it, in an n-well between two n-tap rails on vdd
-    y_tc = ym0 - 2.4                             # xrap's tp comb
-    y_ra = y_tc - 1.075                          # its diffusion
-    y_pc = y_ra - 0.45                           # its pz comb
-    xa = x_pz - 10.5
-    con = {k: ((y_ra - 0.03, y_tc + 0.085) if k % 2 == 0 else (y_pc - 0.085, y_ra + 0.45))
-           for k in range(13)}
-    xs_a, bar_ra = fingers(xa, y_ra, 0.42, 0.5, 12, 1, con)
-    box("nsdm", xa - 0.125, y_ra - 0.125, xs_a[-1] + SD / 2 + 0.125, y_ra + 0.545)
-    for k, xc in enumerate(xs_a):
-        box("mcon", xc - 0.085, (y_tc if k % 2 == 0 else y_pc) - 0.085,
-            xc + 0.085, (y_tc if k % 2 == 0 else y_pc) + 0.085)
-    box("met1", xs_a[0] - 0.16, y_tc - 0.16, x_tp + 0.16, y_tc + 0.16)
-    box("met1", xs_a[1] - 0.16, y_pc - 0.16, x_pz + 0.16, y_pc + 0.16)
-    up(x_tp, y_tc, 3, base=1)
-    to4(x_tp, y_tc)
-    up(x_pz, y_pc, 3, base=1)
-    y_ga = (bar_ra[0] + bar_ra[1]) / 2
-    box("poly", xa - 0.565, bar_ra[0], xa + SD, bar_ra[1])
-    gate_pad(xa - 0.4, y_ga, 2)
-    strap((y_ga - 0.16, y_ga + 0.16), xg - 0.4, xa - 0.4, [xg])
-    reach("vgr", y_ga)
-    yb0 = y_ra - 5.38                            # xrbp's lower n-tap rail
-    xb = xg + 0.4
-    y_cb = yb0 + 1.86                            # its tp comb
-    lines = []
-    for y0, side in ((yb0 + 0.61, 1), (yb0 + 2.69, -1)):
-        rail = (yb0 + 0.085, y0 + 0.45) if side > 0 else (y0 - 0.03, yb0 + 3.635)
-        comb = (y0 - 0.03, y_cb + 0.085) if side > 0 else (y_cb - 0.085, y0 + 0.45)
-        con = {k: comb if k % 2 else rail for k in range(7)}
-        xs_b, bar_rb = fingers(xb, y0, 0.42, 8, 6, side, con)
-        box("psdm", xb - 0.125, y0 - 0.125, xs_b[-1] + SD / 2 + 0.125, y0 + 0.545)
-        box("poly", xg - 0.165, bar_rb[0], xb + SD, bar_rb[1])
-        lines.append(bar_rb)
-    x_be = xs_b[-1] + SD / 2
-    for k in (1, 3, 5):
-        box("mcon", xs_b[k] - 0.085, y_cb - 0.085, xs_b[k] + 0.085, y_cb + 0.085)
-    box("met1", xs_b[1] - 0.16, y_cb - 0.16, x_tp + 0.16, y_cb + 0.16)
-    up(x_tp, y_cb, 3, base=1)
-    to4(x_tp, y_cb)
-    box("poly", xg - 0.165, lines[0][0], xg + 0.165, lines[1][1])
-    gate_pad(xg, y_cb, 3)
-    reach("vgr", y_cb)
-    for yr in (yb0, yb0 + 3.38):
-        tap_side(x_k, yr, x_be + 0.4, yr + 0.34, "nsdm", 1)
-        up(tx["vdd"], yr + 0.17, 3, base=1)
-        reach("vdd", yr + 0.17)
-    box("nwell", x_k - 0.18, yb0 - 0.18, x_be + 0.58, yb0 + 3.9)
-    # vss: the bus down to a strap from the vss trunk below the pair
-    y_vs = yb0 - 1.0
+    def free_y(x0, x1, y):
+        while not met2.interacting(db.Region(db.Box(g(x0), g(y - 0.5), g(x1), g(y + 0.5)))).is_empty():
+            y -= 0.1
+        return y
+
+    y_vs = free_y(tx["vss"] - 0.4, x_vss + 0.4, ym0 - 3.0)
     strap((y_vs - 0.16, y_vs + 0.16), tx["vss"] - 0.4, x_vss + 0.4, [tx["vss"], x_vss])
+    reach("vss", y_vs)
+    y_vd = free_y(tx["vdd"] - 0.4, x_b + 0.6, y_vs - 1.0)
+    strap((y_vd - 0.16, y_vd + 0.16), tx["vdd"] - 0.4, x_b + 0.6, [tx["vdd"]])
+    via1(x_b + 0.05, y_vd - 0.16, x_b + 0.37, y_vd + 0.16, 0.085, 0.055)
+    reach("vdd", y_vd)
+    box("met1", x_b + 0.05, y_vd - 0.16, x_b + 0.37, ytop_a + 9.26)
+    box("nwell", x_e + 1.06, ym0 - 0.5, x_e + 1.96, ytop_a + 9.44)
 
-    # buses: vgf and pz past every row, dummies too (each active row sees them on both sides);
-    # csa_out's met3 bus up to the top; vbr over the active sink units; tp on met4 from the pair
-    # below up to the last active unit; vss from its strap up to the last dummy
+    # buses (met3): vgf, pz and vgr past every row, dummies too (each active row sees them on both
+    # sides; the dummies' pads have no via to vgr); csa_out up to the top; vss from its strap up
+    # to the last dummy; vbr a met1 line over the sinks' gate pads at the left end
     r1 = ym0 + 1.5
-    r13 = ym0 + (nrow - 1) * row_pitch + 1.5 + 7.0
+    r13 = ytop_a + 1.5 + 7.0
     box("met3", x_g - 0.3, r1, x_g + 0.3, r13)
-    box("met3", x_pz - 0.3, y_pc - 0.3, x_pz + 0.3, r13)
+    box("met3", x_pz - 0.3, r1, x_pz + 0.3, r13)
     box("met3", x_d - 0.3, ym0 + 1.5, x_d + 0.3, csa_top + 1.0)
-    box("met3", x_vbr - 0.3, kg_lo - 0.3, x_vbr + 0.3, kg_hi + 0.3)
-    box("met3", x_vss - 0.3, y_vs - 0.3, x_vss + 0.3, kv_hi + 0.3)
-    box("met4", x_tp - 0.3, y_cb - 0.3, x_tp + 0.3, kd_hi + 0.3)
+    box("met3", x_vss - 0.3, y_vs - 0.3, x_vss + 0.3, ytop_a + 2.3)
+    box("met3", x_gr - 0.3, r1, x_gr + 0.3, r13)
+    box("met1", x_vbr - 0.16, pads[0] - 0.16, x_vbr + 0.16, pads[-1] + 0.16)
     label("vgf", "met3_label", x_g, (r1 + r13) / 2)
     label("pz", "met3_label", x_pz, (r1 + r13) / 2)
-    label("vbr", "met3_label", x_vbr, (kg_lo + kg_hi) / 2)
+    label("vgr", "met3_label", x_gr, (r1 + r13) / 2)
+    label("vbr", "met1_label", x_vbr, (pads[0] + pads[1]) / 2)
     # csa_out: the channel's trunk, the met3 bus and the MIM column joined by met4 at the top
     span["csa_out"] = (span["csa_out"][0], csa_top + 1.0)
     box("met4", tx["csa_out"] - 0.3, csa_top, x_cap + 4.67 + TOP_STRIP / 2, csa_top + 1.0)
@@ -608,7 +573,7 @@ def build():
     # the trunks
     for net, (lo, hi) in span.items():
         box("met3", tx[net] - TRUNK_W / 2, lo, tx[net] + TRUNK_W / 2, hi)
-    for net in ("nbf", "vbpf", "vcp", "vcnf", "vdd", "vss", "vgr"):
+    for net in ("nbf", "vbpf", "vcp", "vcnf", "vdd", "vss"):
         label(net, "met3_label", tx[net], (span[net][0] + span[net][1]) / 2)
 
 
