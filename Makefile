@@ -89,7 +89,7 @@ review: deps logic gds
 # run 30 at a time), corners in turn, the longest bench first; lines in build/crossings.txt
 XCORNERS := x_ss_cold_hv x_ff_hot_lv x_ss_lowrc_cold x_ss_lowrc_hot x_ff_highrc_cold x_ff_highrc_hot
 XJOBS ?= 2
-XBENCHES ?= frame tail noise late pulse loop_shaper loop_pkd loop_csa loop_servo loop_refs startup
+XBENCHES ?= frame tail noise late recovery pulse loop_shaper loop_pkd loop_csa loop_servo loop_refs startup
 crossings: deps logic gds
 	@mkdir -p $(BUILD)/crossings
 	@printf '%s\n' $(XBENCHES) | xargs -P $(XJOBS) -I{} sh -c 'for c in $(XCORNERS); do \

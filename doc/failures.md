@@ -297,9 +297,19 @@ decks, 40 fC and 100 fC in track mode) unless a line says otherwise.
   terminals tied is not shorted. Fix: every unit has contacts on its inner stripes; only the dummy
   rows carry vias from them to vss. The last dummy's gate and drain missed the vss bus: bus
   lengthened.
-- Drain strap of the sink units near the stacks' tops: t0 to `in` 0.83 fF and tp to pz 12.2 fF
-  (extracted). Fix: the strap on the units' lower edge and tp on met4: 0.41 and 6.7 fF, of which
-  4.5 fF is in the 1:12 ratio.
+- One steering pair shared by the twelve pz-side units, below the array on a tp bus: about 20 fF of
+  bus on tp, out of the 1:12 ratio with unit 0's top node. tp swings about 0.8 V at each switch of
+  the pair and put that charge on pz: the whole channel on this core missed late_event (16 mV at
+  ff_hot), inl (1.15 % at ff_hot), undershoot (2.07 % at ss_cold), pz_mismatch_40fc, frames at ss_hot
+  and overload_trig (11.1 us at ss_hot). Fix: one steering pair a unit, each unit's top node a short
+  strip in its own row: 0.51 fF on t0 and 0.505 fF on each of t1..t12.
+- A 40 um poly gate bar along each sink stack: 24.5 fF from vbr to pz and 9.7 fF to vgf (the bar's
+  fringe onto the pfet unit's n-well above it). Fix: short bridges between the stack's gates:
+  18.6 fF to pz (1.55 fF a unit), 1.77 fF to `in`; about 0.2 fF of that to `in` stays out of ratio
+  (the stacks' end-caps face the row below; shields did not change Magic's count).
+- The vgr pad's poly contact 0.205 um from xrb's p+ diffusion (DRC: 0.235 um, licon.9 with psdm.5a).
+  Fix: the pad moved 0.05 um. The vgr bus stopped at the first and last active rows, so those rows'
+  top nodes saw less of vgr (0.063 against 0.074 fF): the bus runs on past the dummy rows.
 
 ## Re-arm, start-up and the references' loops (sequencer, peak detector's reset, servo)
 
