@@ -1,14 +1,14 @@
-* rasqfe_csa_bias: bias lines, vref replica, 1 UT target, reset servo and recovery driver of the charge amplifier
+* rasqfe_csa_bias: bias lines, vref replica, 1.37 UT target, reset servo and recovery driver of the charge amplifier
 * rasqfe_csa (leaf block, schematic; the drawn core is rasqfe_csa alone). SKY130 1.8 V devices.
 *
 * Ports
 *   csa_out  the CSA's output, sensed by the servo
-*   vref     replica of the DC level of in, trimmed so that pz (vref plus the first integrator's
-*            offset) sits within 1.8 mV of in over the corners; 4 pF MIM decoupling inside
+*   vref     replica of the DC level of in, trimmed about 9 mV low, so that pz (vref plus the first
+*            integrator's offset) sits 4.7..6.1 mV below in over the corners; 4 pF MIM decoupling inside
 *   v2ut     2 UT reference: a PTAT current I_2ut (0.60 uA at tt) SOURCED by rasqfe_bias, equal to
 *            half the bias core current V_Rb/R_b. It ends in an nfet diode here; a 3:2 copy sinks
-*            through R2 (1.5 units of res_high_po w = 0.35 l = 20, the same units as the bias's R_b) hung
-*            from vref, so node x = vref - (3/8) V_Rb = vref - 1.02 UT. The servo forces csa_out = x.
+*            through R2 (2 units of res_high_po w = 0.35 l = 20, the same units as the bias's R_b) hung
+*            from vref, so node x = vref - (1/2) V_Rb = vref - 1.37 UT. The servo forces csa_out = x.
 *   ib_csa   2 uA (tt) sourced by rasqfe_bias; ends in the nfet diode xnd
 *   vgf      the reset gate (Mf and the 12 Mpz in rasqfe_csa), driven by the servo
 *   vgr      the recovery pair's steering gate (high: the sinks draw from in and pz)
@@ -19,7 +19,7 @@
 *   vdd vss  supply
 *
 * Slow servo: a one-stage nA OTA integrating on the reset gates drives vgf (down to turn the reset
-* on) so that csa_out = x, i.e. VSD(Mf) = 1 UT; it stops while the recovery pair acts.
+* on) so that csa_out = x, i.e. VSD(Mf) = 1.37 UT; it stops while the recovery pair acts.
 * Recovery driver: a comparator on the servo's own inputs (csa_out against x) turns the recovery pair
 * on while csa_out is more than about 20 mV below x; the pair's bounded current returns csa_out.
 * Noise: bias lines RC-filtered (1 Mohm/20 pF, 0.5 Mohm/10 pF, 0.5 Mohm/5 pF).
@@ -93,10 +93,10 @@ xccn vcnf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * xri: 7 fingers of 12.5 um at 11.7 uA (current density within 4 % of xin's, the rest trimmed by
 *      xrs2; the same VSD through the same fold level)
 xri fr vref vdd vdd sky130_fd_pr__pfet_01v8 w=87.5 l=0.35 nf=7 ad=12.7 as=12.7 pd=89.5 ps=89.5
-* xrs: 2 fingers of the fold sink's L; xrs2 (3.5 um) trims vref 3.6 mV below in, the first
-*      integrator's offset at tt, so that pz - in = +0.4 / -0.7 / +0.2 / +1.8 mV (tt, ss_cold, ss_hot, ff_hot)
+* xrs: 2 fingers of the fold sink's L; xrs2 (10 um) trims vref about 9 mV below in: pz - in =
+*      -5.3 / -5.4 / -6.1 / -4.7 mV (tt, ss_cold, ss_hot, ff_hot), each Mpz about 20 % under Mf at rest
 xrs fr nbf snd vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=2 ad=5.8 as=5.8 pd=84 ps=84
-xrs2 fr nbf snd vss sky130_fd_pr__nfet_01v8 w=3.5 l=8 ad=1.02 as=1.02 pd=7.6 ps=7.6
+xrs2 fr nbf snd vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrc vref vcnf fr vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=2.9 pd=24 ps=24
 * xrpl: 10 load fingers at xpl's density (2.8 uA) so that the cascode branch survives 0.5 uA of
 *      external load; xrpc at xpc's density
@@ -105,17 +105,16 @@ xrpc vref vcp rpl vdd sky130_fd_pr__pfet_01v8 w=28 l=1 nf=7 ad=4.1 as=4.1 pd=30 
 * 4 pF decoupling of vref (noise); the replica loop stays single-pole (crossover about 8 MHz)
 xcr vref vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
-* ======== 1 UT target x = vref - 1.5 I_2ut R2 ========
+* ======== 1.37 UT target x = vref - 1.5 I_2ut R2 ========
 * xvd1,2: termination of I_2ut (2 units 2/4); xvs1..3: 3 units sink 1.5 I_2ut = 0.85 uA (tt) from x
 xvd1 v2ut v2ut vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xvd2 v2ut v2ut vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xvs1 x v2ut vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xvs2 x v2ut vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xvs3 x v2ut vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6
-* R2: 1.5 units w = 0.35 l = 20, the bias's R_b units (the match that makes 1.5 I_2ut R2 = (3/8) V_Rb)
+* R2: 2 units w = 0.35 l = 20, the bias's R_b units (the match that makes 1.5 I_2ut R2 = (1/2) V_Rb)
 xr21 vref r21 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xr22 r21 x vss sky130_fd_pr__res_high_po w=0.35 l=20
-xr23 r21 x vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * ======== slow servo on vgf ========
 * nA reference: xnx (0.42/15 on nbf, source on snd) about 60 nA into xpn (16/1); the tail is a

@@ -392,9 +392,30 @@ evidence is in the design failures record.
      - a pfet_01v8's gate would sit below vss at ss_cold
    * - CSA cell
      - one cell with the servo and vref
-     - the drawn core (amplifier, Cf, Mf, 12 Cpz and Mpz) and a schematic leaf rasqfe_csa_bias
-       (bias lines, vref replica, 2 UT target, servo, start-up mode)
+     - the drawn core (amplifier, Cf, Mf, 12 Cpz and Mpz, the recovery pair) and a schematic leaf
+       rasqfe_csa_bias (bias lines, vref replica, 1 UT target, servo, recovery comparator, start-up
+       mode)
      - matching and parasitics decide the core; the leaf holds the slow circuits
+   * - Recovery pair (G4)
+     - a pfet unit Mr beside Mf and twelve copies beside the Mpz on one gate, a bounded current,
+       driven from the servo's own input pair
+     - a bounded current sink on ``in`` and twelve copies on pz (three nfet_01v8 2/20 in series a
+       unit, the unit on ``in`` 1.25 % wider), each unit with its own steering pair (an nfet to
+       ``in`` or pz, a weak pfet from vdd while off); a comparator of its own (pfet pair at
+       120 nA) on the servo's inputs, csa_out against the servo's target x, trips about 18 mV below
+       x and also opens the servo's output
+     - the pfet pair's current is exponential in each unit's VSG against its own source, and pz -
+       ``in`` has a sigma of 2.5 mV: 7 % of the pair's current reached shp (pz_mismatch_40fc
+       missed); its 1.5 pF of gates could not be turned on within microseconds; with its wells at
+       vdd it stayed off at ss_cold. The servo's own pair runs at 0.1..0.7 nA, too little to switch
+       anything within microseconds: the comparator shares the servo's inputs and target, not its
+       devices (design failures record)
+   * - vref
+     - a replica of ``in``
+     - a replica of ``in`` trimmed 3.6 mV low, so that pz (vref plus the first integrator's offset)
+       sits at ``in``: pz - ``in`` +0.4 / -0.7 / +0.2 / +1.8 mV
+     - Mpz copies Mf only with the same terminal voltages; at 1 UT a 3.6 mV error moved each Mpz
+       15 % from Mf
    * - Levels
      - in 0.77 V (ss_cold) to 1.5 V (ff_hot)
      - in 0.59 V (ss_cold) to 1.23 V (ff_hot)
