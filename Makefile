@@ -97,12 +97,13 @@ crossings: deps logic gds
 	@cat $(BUILD)/crossings/*.txt | grep -E '^[a-z_0-9]+ x_|^row ' | tee $(BUILD)/crossings.txt
 
 # the channel in a dosimeter's stream, outside CI (the datasheet's use limits): the burst bench's ten
-# charges 10 us apart at 20, 30 and 40 fC (2, 3 and 4 nA of signal), at 1 and 0.1 nA of leakage, and a
-# 0.5 nA rise of the leakage along ramps of 0.1, 1, 3 and 10 ms; lines in build/stream.txt
+# charges 10 us apart at 30 and 40 fC (3 and 4 nA of signal; 20 fC, 2 nA, is the rows' case) at 1 and
+# 0.1 nA of leakage, and a 0.5 nA rise of the leakage along ramps of 0.1, 1, 3 and 10 ms; lines in
+# build/stream.txt
 SCORNERS := tt,ss_cold,ss_hot,ff_hot
 stream: deps logic gds
 	@mkdir -p $(BUILD); : > $(BUILD)/stream.txt
-	@for i in 1n 0.1n; do signoff sim signoff/rasqfe.toml burst --corner $(SCORNERS) --at iqb=0.5u,0.75u,1u --at ileak=$$i -j $(XJOBS) \
+	@for i in 1n 0.1n; do signoff sim signoff/rasqfe.toml burst --corner $(SCORNERS) --at iqb=0.75u,1u --at ileak=$$i -j $(XJOBS) \
 	  --out $(BUILD)/stream/burst_$$i | grep -E '^burst ' | tee -a $(BUILD)/stream.txt; done
 	signoff sim signoff/rasqfe.toml leak_step --corner $(SCORNERS) --at tramp=100u,1m,3m,10m -j $(XJOBS) \
 	  --out $(BUILD)/stream/leak | grep -E '^leak_step ' | tee -a $(BUILD)/stream.txt

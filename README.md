@@ -28,55 +28,62 @@ and hold modes and an output buffer for the ADC's 4 pF), `rasqfe_disc` (leading-
 the top `rasqfe`. The sequencer `rtl/rasqfe_seq.sv` runs the handshake and raises err when the ADC
 does not answer or the channel is held silent; it goes through the kit's stock OpenROAD flow
 (`flow/`). A Python model of noise and errors (`model/`) takes its parameters from block simulations
-at each corner and agrees with the transistors' ENC within 1.2 % at every corner.
+at each corner and agrees with the transistors' ENC within 1.5 % at every corner (run F).
 
 ## Results
 
-The clean-clone CI of this revision (`CI=true bash .ci/run` in a fresh clone of commit 48387ba with
-an empty HOME and ../shared beside it, 2026-12-23): `signoff run signoff/rasqfe.toml` ran every row
-of the whole channel with the drawn core extracted (rasqfe_csa: devices and capacitance by Magic, 68
-parasitic capacitors in the benches' netlist) and every other block as schematic. signoff's own
-values table labels these runs "schematic" (its word for a channel whose other cells have no
-layout). A cell shows the row's worst value at that corner; made by `python3 tools/results_table.py
-build/signoff/rasqfe/spec/values.csv`; the datasheet adds each row's worst corner and margin. The
-logic and flow rows run once (their column is tt). Not met or not built: `signoff/pending`, with the
-reason for each line.
+Run F: `signoff run signoff/rasqfe.toml` on commit 3bb892d (2026-12-24, this machine, 8 cores), whose
+circuits, benches and layout are this revision's: every row of the whole channel with the drawn core
+extracted (rasqfe_csa: devices and capacitance by Magic) and every other block as schematic.
+signoff's own values table labels these runs "schematic" (its word for a channel whose other cells
+have no layout). A cell shows the row's worst value at that corner; made by `python3
+tools/results_table.py build/signoff/rasqfe/spec/values.csv`; the datasheet adds each row's worst
+corner and margin. The logic and flow rows run once (their column is tt). The rows from "csa_out
+back" down are the channel in a dosimeter's stream (design review F1, F2, G4). Not met or not built:
+`signoff/pending`, with the reason for each line.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| ENC, 10 pF, 1 nA (e rms) | <= 700 | 441.8 | 397.4 | 466.2 | 478.8 |
-| ENC at tt, stretch (e rms) | <= 450 | 441.8 |  |  |  |
-| Peaking time, 20 fC (us) | 0.75..1.30 | 0.9911 | 1.233 | 1.289 | 0.7956 |
-| Peaking time, 20 fC, ff with low passives at -40 C (us) | 0.75..1.30 |  |  |  | 0.7592 |
-| Gain at out, 0.5..40 fC (mV/fC) | 8..12 | 9.718 | 8.563 | 8.56 | 10.77 |
-| Nonlinearity (% FS) | <= 1 | 0.2091 | 0.1496 | 0.4394 | 0.5043 |
-| Hold error at 20 fC, mean -+ 3 sigma (mV) | -8..8 | -6.03 / +4.73 |  |  |  |
-| Undershoot after 40 fC (% of peak) | <= 2 | 0.1107 | 0.4054 | 0.06004 | 0.08461 |
-| Power, idle (mW) | <= 0.5 | 0.4313 |  |  |  |
-| Hold droop over 20 us at 85 C, stretch (mV) | <= 1 | 0.1079 | 0.1937 | 0.1937 | 0.0409 |
+| ENC, 10 pF, 1 nA (e rms) | <= 700 | 426.1 | 385.8 | 452 | 460.7 |
+| ENC at tt, stretch (e rms) | <= 450 | 426.1 |  |  |  |
+| Peaking time, 20 fC (us) | 0.75..1.30 | 0.9915 | 1.229 | 1.291 | 0.7916 |
+| Peaking time, 20 fC, ff with low passives at -40 C (us) | 0.75..1.30 |  |  |  | 0.7571 |
+| Gain at out, 0.5..40 fC (mV/fC) | 8..12 | 9.683 | 8.548 | 8.553 | 10.75 |
+| Nonlinearity (% FS) | <= 1 | 0.5748 | 0.4288 | 0.6198 | 0.7002 |
+| Hold error at 20 fC, mean -+ 3 sigma (mV) | -8..8 | -4.46 / +3.95 |  |  |  |
+| Undershoot after 40 fC (% of peak) | <= 2 | 0.4151 | 0.7902 | 0.3558 | 0.4141 |
+| Power, idle (mW) | <= 0.5 | 0.4559 |  |  |  |
+| Hold droop over 20 us at 85 C, stretch (mV) | <= 1 | 0.104 | 0.1721 | 0.1721 | 0.0694 |
 | Frames held, read and reset (of 4), tt | >= 4 | 4 |  |  |  |
 | Frames held, read and reset (of 4) | >= 4 | 4 | 4 | 4 | 4 |
-| Phase margin, CSA (deg) | >= 45 | 85.01 | 83.61 | 89.11 | 88.56 |
-| Phase margin, INT1 and INT2 (deg) | >= 45 | 55.28 | 58.82 | 55.45 | 52.76 |
-| Phase margin, peak detector loops (deg) | >= 45 | 73.6 | 74.8 | 75.51 | 71.36 |
+| Phase margin, CSA (deg) | >= 45 | 84.63 | 82.31 | 90.55 | 89.12 |
+| Phase margin, INT1 and INT2 (deg) | >= 45 | 55.15 | 58.66 | 55 | 52.56 |
+| Phase margin, peak detector loops (deg) | >= 45 | 73.6 | 74.79 | 75.51 | 71.36 |
 | Bias start-up (us) | <= 20 | 0.5772 | 0.8317 | 0.7777 | 0.4631 |
-| Event at 94% of its peak: held - extreme (mV) | -3..3 | -0.8115 | -0.415 | -0.9891 | -1.183 |
+| Event at 94% of its peak: held - extreme (mV) | -3..3 | -0.6086 | -0.303 | -0.7583 | 7.61 |
 | Sequencer bench failures | 0 | 0 |  |  |  |
 | Sequencer reset test: unknown outputs | 0 | 0 |  |  |  |
-| Model ENC against the transistors' (%) | <= 15 | 0.2901 | 1.065 | 1.159 | 0.3657 |
+| Model ENC against the transistors' (%) | <= 15 | 0.28 | 1.049 | 1.474 | 0.3254 |
 | Sequencer flow: routing and rule violations | 0 | 0 |  |  |  |
 | Sequencer flow: setup slack (ns) | >= 0 | 76.2 |  |  |  |
 | Sequencer flow: hold slack (ns) | >= 0 | 0.098 |  |  |  |
 | Frames at leakage 0.3 and 2 nA, threshold fixed (of 4) | >= 4 | 4 | 4 | 4 | 4 |
 | 5 fC at 5.5..8 us after 40 fC: not read or within 20 % (of 5) | >= 5 | 5 | 5 | 5 | 5 |
-| Undershoot after 2 fC (% of peak) | <= 2 | 0.2239 | 0.1891 | 0.2113 | 0.1447 |
-| Undershoot after 40 fC, pole-zero mismatch, 30 samples (%) | <= 2 | 0.1404 |  |  |  |
-| Undershoot after 2 fC, pole-zero mismatch, 30 samples (%) | <= 2 | 0.7071 |  |  |  |
-| Settling from a supply ramp, shp within 1 mV (ms) | <= 5 | 1.777 | 1.764 | 2.189 | 2.291 |
+| Undershoot after 2 fC (% of peak) | <= 2 | 0.00507 | 0.2054 | 0.05227 | 0.01363 |
+| Undershoot after 40 fC, pole-zero mismatch, 30 samples (%) | <= 2 | 0.9257 |  |  |  |
+| Undershoot after 2 fC, pole-zero mismatch, 30 samples (%) | <= 2 | 0.0713 |  |  |  |
+| Settling from a supply ramp, shp within 1 mV (ms) | <= 5 | 1.895 | 1.955 | 3.053 | 3.041 |
+| csa_out back within 10 mV after 40 fC (us) | <= 20 | 15.41 | 18.92 | 20.84 | 11.32 |
+| Recovery pair's switch-ons after 40 fC | 1 | 1 | 1 | 1 | 1 |
+| Phase margin, reset servo at 0.1, 1, 2 nA (deg) | >= 45 | 87.48 | 84.44 | 88.65 | 87.56 |
+| Ten 20 fC 10 us apart: largest read deviation (%) | <= 3 | 0.117 | 0.289 | 0.316 | 0.03126 |
+| The same at 0.1 nA of leakage (%) | <= 3 | 0.02771 |  | 0.6018 |  |
+| 100 fC overload: its peak to trig's fall (us) | <= 10 | 8.214 | 8.728 | 9.95 | 6.131 |
+| 5 and 20 fC after 100 fC: read deviation (%) | <= 5 | 0.1124 | 0.498 | 0.7293 | 0.1231 |
 
-`signoff run signoff/rasqfe_csa.toml` (the drawn core alone, 2026-12-23): SIGNOFF PASS, DRC zero,
-LVS match, area 25,106 um2, csa_loop 84.9 / 83.5 / 89.0 / 88.4 deg at tt / ss_cold / ss_hot /
-ff_hot. The design review record has every finding with its run; the datasheet has the rest.
+`signoff run signoff/rasqfe_csa.toml` (the drawn core alone, 2026-12-24, same revision): SIGNOFF
+PASS, DRC zero, LVS match, area 25,920 um2, csa_loop 84.6 / 82.3 / 90.6 / 89.1 deg at tt / ss_cold /
+ss_hot / ff_hot. The design review record has every finding with its run; the datasheet has the rest.
 
 ## Use
 
@@ -93,7 +100,9 @@ Other targets: `make model-sweep` (the model's records: ENC against detector cap
 threshold; generated tables and plot in doc/), `make flow` (the sequencer through the stock
 OpenROAD flow), `make enc-parts` and `make sizing` (the model's ENC parts at tt and the input
 device's sizing record, design/sizing.md, generated), `make review` (the design review's runs outside
-CI, recorded in the design review record), `make crossings`.
+CI, recorded in the design review record), `make crossings`, `make stream` (the channel in a
+dosimeter's stream: bursts at 3 and 4 nA of signal and at 0.1 and 1 nA of leakage, and the leakage
+rising along ramps, for the datasheet's use limits; lines in build/stream.txt).
 
 The project needs `signoff`, the sign-off command installed on this machine, besides ngspice,
 Icarus Verilog and the SKY130 kit. `signoff run` ends with its verdict; only SIGNOFF PASS is signed

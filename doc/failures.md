@@ -152,6 +152,22 @@ decks, 40 fC and 100 fC in track mode) unless a line says otherwise.
   their drains (0 V to `in`) and kicked the bias line vbr up 60 mV, five times the designed current
   for tens of us. Fix: steering: the stacks always conduct, from vdd through a weak pfet while the
   pair is off, so turning on moves no stack node.
+- The servo's target at 1 UT (the plan) with the recovery pair: the whole channel on the extracted
+  core read 2 fC at ss_hot 20.1 % below 10 mV/fC (15.98 mV; the frame rows' band is 20 %), and the
+  rows function, rearm and leak_frames missed there. Cause: at ss_hot the gain at out is 8.5 mV/fC
+  (-15 %), and small charges read about 1 mV short of it: reading the bench ADC after samp's edge
+  has settled (design review F9) adds the sampling switch's charge to the read (0.6 mV), and at
+  1 UT Mf's small-signal conductance, 3.7 times that at 2 UT, took another 0.4 mV (2 fC at shp:
+  8.50 against 8.72 mV/fC at 2 UT, schematic). Attempts: (1) the shaper's gain raised 5 % by R2 up
+  and C2 down (same R2 C2): the peaking spread widened, ss_hot 1.295 us and ff at -40 C 0.750 us
+  (schematic), no margin left; (2) the same by R_in2 down and Cp up: +3.3 % of gain, peaking spread
+  still wider (1.291 / 0.752 us); (3) the target at 1.67 UT: 2 fC read 16.59 mV at ss_hot but the
+  recovery row missed (20.5 us at ss_hot: Mf's tail from the comparator's 18 mV to 10 mV is slower),
+  and a lower comparator threshold (12 mV) overshot csa_out 10 mV above rest (24.8 us). Kept: the
+  target at 1.37 UT (R2 two units) with vref trimmed about 9 mV low, so that each Mpz carries about
+  20 % less than Mf at rest (its slow tail after a charge is in the signal's direction, where the
+  undershoot rows do not count it). Extracted at ss_hot (sims while choosing): 2 fC read 16.34 and
+  16.45 mV in the frame bench, 16.12 mV at 0.3 nA right after 40 fC (0.7 % inside the band).
 - With the sinks matched, shp still sat 7 mV below its rest while the pair acted (tt). Cause: the
   amplifier's finite gain leaves C_in/A0 (about 2 %) of the charge the pair takes on `in` itself,
   so csa_out, and with it Cpz's current into pz, rises 2 % short of the copies' pull. Fix: the unit
@@ -451,6 +467,15 @@ decks, 40 fC and 100 fC in track mode) unless a line says otherwise.
 - Open: a whole run within 30 minutes is not shown. The cuts above take about a fifth off hold,
   frame, late and tail; linearity, rearm and the loop benches are as they were (loop_pkd 43 s and
   power 90 s at tt, not changed).
+
+- CI time with the recovery pair and the stream's rows (2026-12-24): the whole channel's spec check
+  took 1951 s on 8 cores (about 252 CPU minutes); the frame bench alone took 1.4 times its
+  earlier time at tt (schematic: 95 s before, 129 s after; 116 s with single-device sinks; slower
+  still with the recovery disabled: the new devices, not the recovery's events, cost it). Fix: the frame and linearity decks' clocks run in windows from
+  1.1 us before each charge to 12.6 us after it (frame_leak takes the frame deck's windows), KLU in
+  the linearity and settle decks: 1598 s for the spec check (run E, unloaded). A 50 ns step limit in
+  the burst deck saved nothing (230 s either way: the clock's edges set the steps). Not met: the
+  whole CI is expected at about 31 to 33 minutes on 8 cores, over the aim of 30.
 
 ## Crossings of the specification's ranges and shp's resting level (review/crossings.toml)
 

@@ -256,7 +256,8 @@ discriminator's delay. The dead time is therefore 7.1 us for most charges and 7.
 ss_hot. For 10 % of events lost to dead time, the event rate is about 0.1 / 7.8 us, or 13,000
 events/s.
 
-The sequencer is not the limit for large charges; the CSA's PMOS reset is (the datasheet, Use
-limits, Rate). The gain and linearity rows are met with charges 200 us apart (5,000/s of
-full-scale charges). No run here measures the rate at which a spectrum of charges starts to read
-low. That needs a pile-up run with a stated charge spectrum.
+At the revision with the recovery pair the charge amplifier is no longer the limit at these rates:
+the gain and linearity rows are met with charges 25 us apart, and ten 20 fC charges 10 us apart
+(2 nA of signal) read within 3 % at every corner (the datasheet, Use limits, Rate, with the larger
+currents that `make stream` ran). No run here measures a spectrum of charges at random times; that
+needs a pile-up run with a stated charge spectrum.
