@@ -416,7 +416,7 @@ evidence is in the design failures record.
    * - CSA cell
      - one cell with the servo and vref
      - the drawn core (amplifier, Cf, Mf, 12 Cpz and Mpz, the recovery pair) and a schematic leaf
-       rasqfe_csa_bias (bias lines, vref replica, 1 UT target, servo, recovery comparator, start-up
+       rasqfe_csa_bias (bias lines, vref replica, 1.37 UT target, servo, recovery comparator, start-up
        mode)
      - matching and parasitics decide the core; the leaf holds the slow circuits
    * - Recovery pair (G4)
@@ -435,10 +435,11 @@ evidence is in the design failures record.
        devices (design failures record)
    * - vref
      - a replica of ``in``
-     - a replica of ``in`` trimmed 3.6 mV low, so that pz (vref plus the first integrator's offset)
-       sits at ``in``: pz - ``in`` +0.4 / -0.7 / +0.2 / +1.8 mV
-     - Mpz copies Mf only with the same terminal voltages; at 1 UT a 3.6 mV error moved each Mpz
-       15 % from Mf
+     - a replica of ``in`` trimmed about 9 mV low: pz (vref plus the first integrator's offset) sits
+       4.7 to 6.1 mV below ``in``, each Mpz about 20 % under Mf at rest
+     - small charges at ss_hot read within the frame rows' 20 % band only with the pole-zero copies
+       a little weak (design failures record, the servo's target); the cost is late_event at
+       ff_hot and recovery at ss_hot (pending)
    * - Levels
      - in 0.77 V (ss_cold) to 1.5 V (ff_hot)
      - in 0.59 V (ss_cold) to 1.23 V (ff_hot)

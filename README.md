@@ -10,7 +10,7 @@ sequencer that runs the handshake. The specification asks for an equivalent nois
  detector anode                                                                    vth (pin)
  10 pF, 1 nA  in --[ CSA ]--csa_out--[ Cpz || Mpz ]--pz--[ INT1 ]--i1--[ Rp, Cp ]--[ INT2 ]--shp--+--[ DISC ]--trig--+
                   Cf || Mf (PMOS reset)                   R1 || C1                  R2 || C2      |                  |
-                  slow servo: Vsd(Mf) = 1 UT; recovery pair (sinks on in, 12 on pz)             +--[ PKD ]--out--> ADC
+                  slow servo: Vsd(Mf) = 1.37 UT; recovery pair (sinks on in, 12 on pz)             +--[ PKD ]--out--> ADC
  [ BIAS ] beta multiplier, start-up, currents, 2 UT reference, vref2                              hold, pd_rst  ^ trig
  [ SEQ ]  rtl/rasqfe_seq.sv: clk, rst_n, trig, done -> hold, pd_rst, ready, err ------------------------------+
 ```
@@ -20,7 +20,7 @@ The blocks (one file each in `cells/`): `rasqfe_bias` (beta multiplier with star
 continuous reset, pole-zero pair of 12 copies, and the recovery pair: a bounded current sink on `in`
 with 12 copies on pz, so that a fast return of csa_out leaves shp undisturbed; drawn by
 `layout/rasqfe_csa.py`), `rasqfe_csa_bias` (its bias lines, vref replica, the slow servo that holds
-the reset at Vsd = 1 UT, and the comparator on the servo's inputs that turns the recovery pair on
+the reset at Vsd = 1.37 UT, and the comparator on the servo's inputs that turns the recovery pair on
 while csa_out is more than about 20 mV below its target and stops the servo meanwhile),
 `rasqfe_shaper` (CR-RC^2 from two single-stage `rasqfe_ota` integrators with followers, res_high_po
 and MIM, and a slow baseline holder that keeps shp at vref2 whatever the leakage), `rasqfe_pkd` (OTA peak detector with track, peak
