@@ -474,8 +474,9 @@ decks, 40 fC and 100 fC in track mode) unless a line says otherwise.
   still with the recovery disabled: the new devices, not the recovery's events, cost it). Fix: the frame and linearity decks' clocks run in windows from
   1.1 us before each charge to 12.6 us after it (frame_leak takes the frame deck's windows), KLU in
   the linearity and settle decks: 1598 s for the spec check (run E, unloaded). A 50 ns step limit in
-  the burst deck saved nothing (230 s either way: the clock's edges set the steps). Not met: the
-  whole CI is expected at about 31 to 33 minutes on 8 cores, over the aim of 30.
+  the burst deck saved nothing (230 s either way: the clock's edges set the steps). The clean-clone
+  CI of commit d166f1a took 26.6 minutes on 8 cores (spec check 1378 s, faults 165 s), within the
+  aim of 30.
 
 ## Crossings of the specification's ranges and shp's resting level (review/crossings.toml)
 
