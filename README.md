@@ -39,8 +39,9 @@ signoff's own values table labels these runs "schematic" (its word for a channel
 have no layout). A cell shows the row's worst value at that corner; made by `python3
 tools/results_table.py build/signoff/rasqfe/spec/values.csv`; the datasheet adds each row's worst
 corner and margin. The logic and flow rows run once (their column is tt). The rows from "csa_out
-back" down are the channel in a dosimeter's stream (design review F1, F2, G4). Not met or not built:
-`signoff/pending`, with the reason for each line.
+back" down are the channel in a dosimeter's stream (design review F1, F2, G4). The peaking time is
+counted from the start of the 20 fC charge pulse (0.5 uA, 10 ns edges, 30 ns top) to the shaper's
+peak. Not met or not built: `signoff/pending`, with the reason for each line.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|

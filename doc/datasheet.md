@@ -75,7 +75,9 @@ own slow and fast Liberty corners): their column is tt. Outside the locked corne
 record, section Crossings): peaking was met at the six crossings of the specification's ranges at
 the revision before the recovery pair (3 to 9 ns of margin; not run again); at this revision
 late_event is met at all six, and recovery misses at one (slow devices, res and cap low, 1.62 V,
-85 C: 24.8 us).
+85 C: 24.8 us). The peaking time is counted from the start of the 20 fC charge pulse (0.5 uA, 10 ns
+edges, 30 ns top) to the shaper's peak. A shorter pulse gives a shorter figure: with a 10 ns top it
+falls below 0.75 us at fast devices, low passives, 1.98 V and -40 C.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
