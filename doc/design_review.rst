@@ -244,7 +244,8 @@ left for later work, not mended here.
      - bench clocks with no edges while stopped; KLU in the long decks but linearity
      - the clean-clone CI's wall time
      - 44 min whole: the aim of 30 minutes is not reached (run C; CPU figures in the design
-       failures record, "CI time")
+       failures record, "CI time"); 26.6 min (d166f1a), 80 min on a slower machine (db4abec,
+       2026-12-24): open
    * - E9 loops with no stability figure
      - the reset servo (which once oscillated), the vref replica, the vref2 follower
      - medium

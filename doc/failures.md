@@ -477,6 +477,15 @@ decks, 40 fC and 100 fC in track mode) unless a line says otherwise.
   the burst deck saved nothing (230 s either way: the clock's edges set the steps). The clean-clone
   CI of commit d166f1a took 26.6 minutes on 8 cores (spec check 1378 s, faults 165 s), within the
   aim of 30.
+- The clean-clone CI of commit db4abec (2026-12-24, documents changed only since d166f1a) took
+  80 minutes on 8 cores (spec check 4114 s, faults 570 s), and its long benches used up to 57 % of
+  their time-outs (slowest corner: frame_leak 22 of 40 min, burst 17 of 30, settle 11 of 20, rearm
+  14 of 30). Cause: this machine's cores run the same decks about 2.5 times slower (frame at tt 487 s
+  in that CI, against 191 s for its slowest corner in d166f1a's); alone on the idle machine, frame at
+  tt took 594 s of one core, with no steal time counted. Fix taken: time-outs about three times each
+  bench's slowest corner there (frame_leak 75, burst 60, rearm 45, settle and overload 40 min), so a
+  busier machine does not time them out. The CPU is not cut: the aim of 30 minutes is missed on this
+  machine (design review E8).
 
 ## Crossings of the specification's ranges and shp's resting level (review/crossings.toml)
 
